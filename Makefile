@@ -1,0 +1,37 @@
+# EUCSAR build, demo and checks
+PYTHON ?= python3
+BUILD  := build
+COSIM  := $(BUILD)/cosim/sequencer_cosim.so
+RTL    := rtl/sequencer_cosim.v rtl/sequencer.sv rtl/clock_gate.sv
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all cosim demo check test signoff clean
+
+all: cosim cells/cdac_array.spice
+
+cosim: $(COSIM)
+
+# vlnggen names the library after its first .v file and writes it to the working folder
+$(COSIM): $(RTL)
+	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice vlnggen -- -Wall $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	test -f $@ || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
+
+cells/cdac_array.spice: scripts/gen_cdac_array.py
+	$(PYTHON) scripts/gen_cdac_array.py > $@
+
+demo: all
+	$(PYTHON) scripts/demo.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+check: all test signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,162 @@
+"""Whole-converter deck: EUCSAR with the sequencer in d_cosim, fed a sine through 200 ohm."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+COSIM = ROOT / "build" / "cosim" / "sequencer_cosim.so"
+
+CLOCK_HZ = 12e6
+CYCLES_PER_CONVERSION = 12
+CONVERSION_S = CYCLES_PER_CONVERSION / CLOCK_HZ
+RESET_S = 50e-9
+EDGE_S = 0.2e-9
+SOURCE_OHM = 200.0
+
+# record: 15 cycles in 31 conversions, -0.5 dBFS of 2.0 Vpp differential
+RECORD = 31
+RECORD_CYCLES = 15
+LEVEL_DBFS = -0.5
+START_PHASE_DEG = 23.0
+WARMUP = 2
+
+# sequencer output vector, most significant first as d_cosim lists it
+OUTPUTS = (
+    ["valid"] + [f"dout{bit}" for bit in range(9, -1, -1)]
+    + [f"nup{bit}" for bit in range(7, -1, -1)] + ["ndnu"]
+    + [f"ndn{bit}" for bit in range(7, -1, -1)]
+    + [f"pup{bit}" for bit in range(7, -1, -1)] + ["pdnu"]
+    + [f"pdn{bit}" for bit in range(7, -1, -1)]
+    + ["clkc", "trk"]
+)
+DRIVEN = [name for name in OUTPUTS if not name.startswith(("valid", "dout"))]
+CODE_LINE = re.compile(r"^EUCSAR code (\d+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    """The simulator failed or printed something the bench can't read."""
+
+
+def input_frequency():
+    return RECORD_CYCLES / (RECORD * CONVERSION_S)
+
+
+def first_sample_time():
+    # TRK falls in the middle of cycle 1; the first rising edge after reset starts cycle 1
+    first_edge = math.ceil(RESET_S * CLOCK_HZ) / CLOCK_HZ
+    return first_edge + 0.5 / CLOCK_HZ
+
+
+def sampled_phase():
+    """Phase of the sine at the first kept sample, in radians."""
+    t = first_sample_time() + WARMUP * CONVERSION_S
+    return (2 * math.pi * input_frequency() * t + math.radians(START_PHASE_DEG)) % (2 * math.pi)
+
+
+def deck(conversions, vdd_name="vdd", trim_code=8, power_window=None):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    amplitude = 0.5 * 10 ** (LEVEL_DBFS / 20)
+    period = 1 / CLOCK_HZ
+    stop = first_sample_time() + conversions * CONVERSION_S + 0.1e-6
+    trim = [("1" if trim_code >> bit & 1 else "0") for bit in (3, 2, 1, 0)]
+
+    lines = [
+        "EUCSAR whole converter with its sequencer",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'cells' / 'eucsar.spice'}",
+        "",
+        "* supplies, with the bench's own source resistance",
+        "VDDSOURCE vddsource 0 {vdd}",
+        "RVDDSOURCE vddsource vdd 1",
+        "VREFSOURCE vrefsource 0 {vref}",
+        "RVREFSOURCE vrefsource vref 1",
+        "",
+        "* sine generator, 200 ohm a side",
+        f"VSINEP sinep 0 sin({{vref/2}} {amplitude:.6f} {input_frequency():.6f} 0 0 {START_PHASE_DEG})",
+        f"VSINEN sinen 0 sin({{vref/2}} {-amplitude:.6f} {input_frequency():.6f} 0 0 {START_PHASE_DEG})",
+        f"RSOURCEP sinep vinp {SOURCE_OHM}",
+        f"RSOURCEN sinen vinn {SOURCE_OHM}",
+        "",
+        "* 12 MHz clock and reset",
+        f"VCLOCK clock 0 pulse(0 {{vdd}} 0 {EDGE_S} {EDGE_S} {period / 2 - EDGE_S:.6e} {period:.6e})",
+        f"VRESET reset_n 0 pwl(0 0 {RESET_S - 2 * EDGE_S:.6e} 0 {RESET_S - EDGE_S:.6e} {{vdd}})",
+        "",
+        "* trim code, static",
+    ]
+    for bit, level in zip((3, 2, 1, 0), trim):
+        lines.append(f"VTRIM{bit} trim{bit} 0 {{{'vdd' if level == '1' else '0'}}}")
+    lines += [
+        "",
+        "* sequencer",
+        "ABRIDGEIN [comp reset_n clock] [dcomp dreset_n dclock] logic_in",
+        ".model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}",
+        "ASEQUENCER [dcomp dreset_n dclock] [" + " ".join(f"d{name}" for name in OUTPUTS) + "] sequencer",
+        f'.model sequencer d_cosim simulation="{COSIM}"',
+        "ABRIDGEOUT [" + " ".join(f"d{name}" for name in DRIVEN) + "] ["
+        + " ".join(DRIVEN) + "] logic_out",
+        f".model logic_out dac_bridge out_low=0 out_high={{vdd}} t_rise={EDGE_S} t_fall={EDGE_S}",
+        "",
+        "* comparator output into the sequencer's flip-flop",
+        "RDECISION outp comp 100",
+        "CDECISION comp 0 3f",
+        "CDECISIONN outn 0 3f",
+        "",
+        "XDUT vinp vinn vref vdd 0 trk clkc outp outn trim3 trim2 trim1 trim0",
+        "+ " + " ".join(f"pdn{bit}" for bit in range(7, -1, -1)) + " pdnu "
+        + " ".join(f"pup{bit}" for bit in range(7, -1, -1)),
+        "+ " + " ".join(f"ndn{bit}" for bit in range(7, -1, -1)) + " ndnu "
+        + " ".join(f"nup{bit}" for bit in range(7, -1, -1)) + " eucsar",
+        "",
+        ".control",
+        "save v(vinp) v(vinn) v(outp) i(VDDSOURCE) i(VREFSOURCE)",
+        f"tran 0.1n {stop:.6e} 0 2n",
+    ]
+    if power_window is not None:
+        start, end = power_window
+        lines += [
+            f"meas tran charge_vdd integ i(VDDSOURCE) from={start:.6e} to={end:.6e}",
+            f"meas tran charge_vref integ i(VREFSOURCE) from={start:.6e} to={end:.6e}",
+            "echo \"charge_vdd_c = $&charge_vdd\"",
+            "echo \"charge_vref_c = $&charge_vref\"",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run(text, name):
+    if not COSIM.is_file():
+        raise SimulationError(f"{COSIM} is missing: run make first")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    path = folder / f"{name}.cir"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|aborted", log):
+        raise SimulationError(f"ngspice failed on {path}, see {name}.log")
+    return log
+
+
+def codes(log):
+    found = [int(match.group(1)) for match in map(CODE_LINE.match, log.splitlines()) if match]
+    if any(not 0 <= code < 1024 for code in found):
+        raise SimulationError("a code lies outside 0..1023")
+    return found
+
+
+def figure(log, name):
+    match = re.search(rf"^{name}\s*=\s*(\S+)\s*$", log, re.M)
+    if match is None:
+        raise SimulationError(f"{name} missing from the simulator's output")
+    return float(match.group(1))
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)

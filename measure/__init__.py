@@ -1,0 +1,1 @@
+"""EUCSAR measurements: sine fit, spectrum, offset search, start-up time."""

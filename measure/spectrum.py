@@ -1,0 +1,30 @@
+"""Spectrum of a coherent record: the fundamental and the largest spur."""
+
+import math
+
+import numpy as np
+
+from measure.sine import RecordError, as_record
+
+
+def bins(samples):
+    record = as_record(samples)
+    magnitude = np.abs(np.fft.rfft(record - record.mean()))
+    return magnitude[: record.size // 2 + 1]
+
+
+def sfdr_db(samples, cycles=None):
+    """Fundamental over the largest other bin (DC excluded), in dB.
+
+    Coherent sampling is assumed, so no window is applied. Without `cycles` the
+    largest bin is taken as the fundamental.
+    """
+    magnitude = bins(samples)
+    signal_bin = int(np.argmax(magnitude[1:]) + 1) if cycles is None else int(cycles)
+    if not 0 < signal_bin < magnitude.size:
+        raise RecordError("fundamental bin lies outside the spectrum")
+    spurs = np.delete(magnitude, [0, signal_bin])
+    worst = float(spurs.max())
+    if worst == 0:
+        raise RecordError("no spur at all, so the record is not a sampled signal")
+    return 20 * math.log10(magnitude[signal_bin] / worst)

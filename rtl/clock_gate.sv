@@ -1,0 +1,19 @@
+// Latch-based clock gate; the flow maps it onto sg13g2_lgcp_1
+module clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+`ifdef SG13G2_CELLS
+    sg13g2_lgcp_1 gate (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
+`else
+    logic enable_latched;
+
+    always_latch
+        if (!clk) enable_latched = enable;
+
+    assign gated_clk = clk & enable_latched;
+`endif
+
+endmodule
