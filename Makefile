@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all cosim demo check test signoff clean
 
-all: cosim cells/cdac_array.spice
+all: cosim cells/cdac_array.spice benches/recovery.sp
 
 cosim: $(COSIM)
 
@@ -21,6 +21,9 @@ $(COSIM): $(RTL)
 
 cells/cdac_array.spice: scripts/gen_cdac_array.py
 	$(PYTHON) scripts/gen_cdac_array.py > $@
+
+benches/recovery.sp: benches/gen_recovery.py
+	$(PYTHON) benches/gen_recovery.py > $@
 
 demo: all
 	$(PYTHON) scripts/demo.py

@@ -1,6 +1,7 @@
 """convert: 31 conversions of a near-Nyquist sine; sine-fit ENOB and the code range."""
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -32,7 +33,8 @@ def main():
     except sine.RecordError as error:
         adc_deck.fail(str(error))
 
-    print("codes = " + " ".join(map(str, record)))
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    (folder / "codes.txt").write_text("\n".join(map(str, record)) + "\n")
     print(f"enob_fit = {result['enob']:.3f}")
     print(f"code_min = {min(record)}")
     print(f"code_max = {max(record)}")
