@@ -22,18 +22,14 @@ RECORD = 31
 RECORD_CYCLES = 15
 LEVEL_DBFS = -0.5
 START_PHASE_DEG = 23.0
-WARMUP = 2
+WARMUP = 1
 
 # sequencer output vector, most significant first as d_cosim lists it
 OUTPUTS = (
-    ["valid"] + [f"dout{bit}" for bit in range(9, -1, -1)]
-    + [f"nup{bit}" for bit in range(7, -1, -1)] + ["ndnu"]
-    + [f"ndn{bit}" for bit in range(7, -1, -1)]
-    + [f"pup{bit}" for bit in range(7, -1, -1)] + ["pdnu"]
-    + [f"pdn{bit}" for bit in range(7, -1, -1)]
+    ["ndnu"] + [f"ndn{bit}" for bit in range(7, -1, -1)]
+    + ["pdnu"] + [f"pdn{bit}" for bit in range(7, -1, -1)]
     + ["clkc", "trk"]
 )
-DRIVEN = [name for name in OUTPUTS if not name.startswith(("valid", "dout"))]
 CODE_LINE = re.compile(r"^EUCSAR code (\d+)\s*$")
 
 
@@ -98,8 +94,8 @@ def deck(conversions, vdd_name="vdd", trim_code=8, power_window=None):
         ".model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}",
         "ASEQUENCER [dcomp dreset_n dclock] [" + " ".join(f"d{name}" for name in OUTPUTS) + "] sequencer",
         f'.model sequencer d_cosim simulation="{COSIM}"',
-        "ABRIDGEOUT [" + " ".join(f"d{name}" for name in DRIVEN) + "] ["
-        + " ".join(DRIVEN) + "] logic_out",
+        "ABRIDGEOUT [" + " ".join(f"d{name}" for name in OUTPUTS) + "] ["
+        + " ".join(OUTPUTS) + "] logic_out",
         f".model logic_out dac_bridge out_low=0 out_high={{vdd}} t_rise={EDGE_S} t_fall={EDGE_S}",
         "",
         "* comparator output into the sequencer's flip-flop",
@@ -107,11 +103,12 @@ def deck(conversions, vdd_name="vdd", trim_code=8, power_window=None):
         "CDECISION comp 0 3f",
         "CDECISIONN outn 0 3f",
         "",
+        "* the sequencer's nup and pup are its pdn and ndn registers",
         "XDUT vinp vinn vref vdd 0 trk clkc outp outn trim3 trim2 trim1 trim0",
         "+ " + " ".join(f"pdn{bit}" for bit in range(7, -1, -1)) + " pdnu "
-        + " ".join(f"pup{bit}" for bit in range(7, -1, -1)),
+        + " ".join(f"ndn{bit}" for bit in range(7, -1, -1)),
         "+ " + " ".join(f"ndn{bit}" for bit in range(7, -1, -1)) + " ndnu "
-        + " ".join(f"nup{bit}" for bit in range(7, -1, -1)) + " eucsar",
+        + " ".join(f"pdn{bit}" for bit in range(7, -1, -1)) + " eucsar",
         "",
         ".control",
         "save v(vinp) v(vinn) v(outp) i(VDDSOURCE) i(VREFSOURCE)",

@@ -1,0 +1,52 @@
+* EUCSAR comparator: preamp 1 -> preamp 2 -> latch, and the PRST delay
+.subckt comparator INP INN CLK OUTP OUTN TRIM3 TRIM2 TRIM1 TRIM0 VBP VDD VSS
+XPRE1 INP INN P1P P1N PRST VBP VDD VSS preamp wp=56u lp=0.3u ngp=8 nt=8 lr=38u
+* preamp 2: its offset is divided by preamp 1's gain, so a small pair keeps
+* preamp 1's load low; its 2.5 uA tail sets the trim step with the trim units
+XPRE2 P1P P1N P2P P2N PRST VBP VDD VSS preamp wp=8u lp=0.4u ngp=2 nt=5 lr=66u
+XLATCH P2P P2N CLK OUTP OUTN TRIM3 TRIM2 TRIM1 TRIM0 VBP VDD VSS latch
+XDELAY CLK PRST VBP VDD VSS prst_delay
+* wire loads: preamp outputs, PRST
+CWP1P P1P VSS 2f
+CWP1N P1N VSS 2f
+CWP2P P2P VSS 2f
+CWP2N P2N VSS 2f
+CWPRST PRST VSS 5f
+.ends
+
+* PRST = CLK delayed on both edges (6.6 ns tt, 10.6 ns slow, 4.9 ns fast). A
+* charges from one reference unit (0.5 uA, PTAT) after CLK rises and sets the SR
+* pair; B does the same after CLK falls and resets it. Nothing draws current at rest.
+.subckt prst_delay CLK PRST VBP VDD VSS
+XIB1P CKB CLK VDD VDD sg13_lv_pmos w=1u l=0.13u
+XIB1N CKB CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIB2P CKD CKB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XIB2N CKD CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* A: slow rise after CLK rises
+XAS AS VBP VDD VDD sg13_lv_pmos w=1u l=2u
+XAP A CKB AS VDD sg13_lv_pmos w=0.5u l=0.13u
+XAN A CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XCA A VSS cap_cmim w=1.4u l=1.4u
+* B: slow rise after CLK falls
+XBS BS VBP VDD VDD sg13_lv_pmos w=1u l=2u
+XBP B CKD BS VDD sg13_lv_pmos w=0.5u l=0.13u
+XBN B CKD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XCB B VSS cap_cmim w=1.4u l=1.4u
+* weak inverters: A and B ramp slowly, long devices keep the crowbar small
+XAIP AN A VDD VDD sg13_lv_pmos w=0.15u l=1u
+XAIN AN A VSS VSS sg13_lv_nmos w=0.15u l=1u
+XBIP BN B VDD VDD sg13_lv_pmos w=0.15u l=1u
+XBIN BN B VSS VSS sg13_lv_nmos w=0.15u l=1u
+* SR pair: Q = nand(AN, QB), QB = nand(BN, Q); AN low sets, BN low resets
+XQ1 Q AN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XQ2 Q QB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XQ3 Q AN Q1 VSS sg13_lv_nmos w=0.5u l=0.13u
+XQ4 Q1 QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XQB1 QB BN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XQB2 QB Q VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XQB3 QB BN QB1 VSS sg13_lv_nmos w=0.5u l=0.13u
+XQB4 QB1 Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* driver, PRST = not QB
+XDP PRST QB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XDN PRST QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends

@@ -1,0 +1,118 @@
+* EUCSAR latch: PMOS-input StrongARM, NOR SR hold, 4-bit trim into its inputs
+.subckt latch INP INN CLK OUTP OUTN TRIM3 TRIM2 TRIM1 TRIM0 VBP VDD VSS
+* clock inverter
+XCKP CKB CLK VDD VDD sg13_lv_pmos w=1u l=0.13u
+XCKN CKB CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* tail, on while CLK is high
+XTL T CKB VDD VDD sg13_lv_pmos w=1u l=0.13u
+* input pair: Y, the drain of the INN device, rises faster when INP > INN
+* W*L 1 um2 each; the latch offset is divided by the preamp gain (about 19)
+XM1 X INP T VDD sg13_lv_pmos w=2u l=0.5u
+XM2 Y INN T VDD sg13_lv_pmos w=2u l=0.5u
+* cross-coupled pairs; LP high means INP > INN
+XM3 LN LP X VDD sg13_lv_pmos w=0.5u l=0.13u
+XM4 LP LN Y VDD sg13_lv_pmos w=0.5u l=0.13u
+XM5 LN LP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XM6 LP LN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* reset to VSS while CLK is low
+XR1 X CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XR2 Y CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XR3 LN CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XR4 LP CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* SR hold: NOR pair, set by LP, reset by LN; both low during reset
+XA1 A1 LN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XA2 Q QB A1 VDD sg13_lv_pmos w=1u l=0.13u
+XA3 Q LN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XA4 Q QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XB1 B1 LP VDD VDD sg13_lv_pmos w=1u l=0.13u
+XB2 QB Q B1 VDD sg13_lv_pmos w=1u l=0.13u
+XB3 QB LP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XB4 QB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* output inverters: OUTP = not QB = Q
+XOP OUTP QB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XON OUTP QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XOPN OUTN Q VDD VDD sg13_lv_pmos w=1u l=0.13u
+XONN OUTN Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* trim: bit k is a stack of 2^(4-k) reference units (0.5 uA alone), so it carries
+* 2^k * 31 nA: 2^(4-k) - 1 shared units always on, then one unit into INP and one
+* into INN, of which TRIMk turns one on by its gate (VBP on, VDD off). TRIMk high
+* feeds INN (threshold up), low INP. The last units stay saturated with their
+* drains on the inputs: steering by switches at the drains failed, as the strobe
+* kicks the inputs up 0.2 V. The step at the comparator input is 2*31 nA/(A1*gm2),
+* a ratio of mirrors from VBP, so it tracks the preamp gain.
+XU3_1 M3 VBP VDD VDD sg13_lv_pmos w=1u l=2u
+XU3P INP G3P M3 VDD sg13_lv_pmos w=1u l=2u
+XU3N INN G3N M3 VDD sg13_lv_pmos w=1u l=2u
+XU2_1 U2_1 VBP VDD VDD sg13_lv_pmos w=1u l=2u
+XU2_2 U2_2 VBP U2_1 VDD sg13_lv_pmos w=1u l=2u
+XU2_3 M2 VBP U2_2 VDD sg13_lv_pmos w=1u l=2u
+XU2P INP G2P M2 VDD sg13_lv_pmos w=1u l=2u
+XU2N INN G2N M2 VDD sg13_lv_pmos w=1u l=2u
+XU1_1 U1_1 VBP VDD VDD sg13_lv_pmos w=1u l=2u
+XU1_2 U1_2 VBP U1_1 VDD sg13_lv_pmos w=1u l=2u
+XU1_3 U1_3 VBP U1_2 VDD sg13_lv_pmos w=1u l=2u
+XU1_4 U1_4 VBP U1_3 VDD sg13_lv_pmos w=1u l=2u
+XU1_5 U1_5 VBP U1_4 VDD sg13_lv_pmos w=1u l=2u
+XU1_6 U1_6 VBP U1_5 VDD sg13_lv_pmos w=1u l=2u
+XU1_7 M1 VBP U1_6 VDD sg13_lv_pmos w=1u l=2u
+XU1P INP G1P M1 VDD sg13_lv_pmos w=1u l=2u
+XU1N INN G1N M1 VDD sg13_lv_pmos w=1u l=2u
+XU0_1 U0_1 VBP VDD VDD sg13_lv_pmos w=1u l=2u
+XU0_2 U0_2 VBP U0_1 VDD sg13_lv_pmos w=1u l=2u
+XU0_3 U0_3 VBP U0_2 VDD sg13_lv_pmos w=1u l=2u
+XU0_4 U0_4 VBP U0_3 VDD sg13_lv_pmos w=1u l=2u
+XU0_5 U0_5 VBP U0_4 VDD sg13_lv_pmos w=1u l=2u
+XU0_6 U0_6 VBP U0_5 VDD sg13_lv_pmos w=1u l=2u
+XU0_7 U0_7 VBP U0_6 VDD sg13_lv_pmos w=1u l=2u
+XU0_8 U0_8 VBP U0_7 VDD sg13_lv_pmos w=1u l=2u
+XU0_9 U0_9 VBP U0_8 VDD sg13_lv_pmos w=1u l=2u
+XU0_10 U0_10 VBP U0_9 VDD sg13_lv_pmos w=1u l=2u
+XU0_11 U0_11 VBP U0_10 VDD sg13_lv_pmos w=1u l=2u
+XU0_12 U0_12 VBP U0_11 VDD sg13_lv_pmos w=1u l=2u
+XU0_13 U0_13 VBP U0_12 VDD sg13_lv_pmos w=1u l=2u
+XU0_14 U0_14 VBP U0_13 VDD sg13_lv_pmos w=1u l=2u
+XU0_15 M0 VBP U0_14 VDD sg13_lv_pmos w=1u l=2u
+XU0P INP G0P M0 VDD sg13_lv_pmos w=1u l=2u
+XU0N INN G0N M0 VDD sg13_lv_pmos w=1u l=2u
+* bit 3 gate switches
+XG3PN G3P TB3 VBP VSS sg13_lv_nmos w=0.3u l=0.13u
+XG3PP G3P TRIM3 VBP VDD sg13_lv_pmos w=0.3u l=0.13u
+XG3PU G3P TB3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XG3NN G3N TRIM3 VBP VSS sg13_lv_nmos w=0.3u l=0.13u
+XG3NP G3N TB3 VBP VDD sg13_lv_pmos w=0.3u l=0.13u
+XG3NU G3N TRIM3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XI3P TB3 TRIM3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XI3N TB3 TRIM3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* bit 2 gate switches
+XG2PN G2P TB2 VBP VSS sg13_lv_nmos w=0.3u l=0.13u
+XG2PP G2P TRIM2 VBP VDD sg13_lv_pmos w=0.3u l=0.13u
+XG2PU G2P TB2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XG2NN G2N TRIM2 VBP VSS sg13_lv_nmos w=0.3u l=0.13u
+XG2NP G2N TB2 VBP VDD sg13_lv_pmos w=0.3u l=0.13u
+XG2NU G2N TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XI2P TB2 TRIM2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XI2N TB2 TRIM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* bit 1 gate switches
+XG1PN G1P TB1 VBP VSS sg13_lv_nmos w=0.3u l=0.13u
+XG1PP G1P TRIM1 VBP VDD sg13_lv_pmos w=0.3u l=0.13u
+XG1PU G1P TB1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XG1NN G1N TRIM1 VBP VSS sg13_lv_nmos w=0.3u l=0.13u
+XG1NP G1N TB1 VBP VDD sg13_lv_pmos w=0.3u l=0.13u
+XG1NU G1N TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XI1P TB1 TRIM1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XI1N TB1 TRIM1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* bit 0 gate switches
+XG0PN G0P TB0 VBP VSS sg13_lv_nmos w=0.3u l=0.13u
+XG0PP G0P TRIM0 VBP VDD sg13_lv_pmos w=0.3u l=0.13u
+XG0PU G0P TB0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XG0NN G0N TRIM0 VBP VSS sg13_lv_nmos w=0.3u l=0.13u
+XG0NP G0N TB0 VBP VDD sg13_lv_pmos w=0.3u l=0.13u
+XG0NU G0N TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XI0P TB0 TRIM0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XI0N TB0 TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* wire loads: the latch's internal nodes
+CWX X VSS 0.5f
+CWY Y VSS 0.5f
+CWLP LP VSS 1f
+CWLN LN VSS 1f
+.ends

@@ -1,0 +1,97 @@
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from measure import offset  # noqa: E402
+
+
+def bisect(threshold, lo, hi, steps, code=8):
+    """Synthetic decisions of an ideal comparator switching at threshold, as the deck bisects."""
+    pairs = []
+    for _ in range(steps):
+        vd = (lo + hi) / 2
+        out = int(vd > threshold)
+        pairs.append((vd, out))
+        lo, hi = (lo, vd) if out else (vd, hi)
+    return "\n".join(f"decision {code} {vd:.9g} {out}" for vd, out in pairs) + "\n"
+
+
+def test_threshold_known_answer():
+    found = offset.parse(bisect(1.234e-3, -4e-3, 4e-3, 12))
+    assert offset.threshold(found[8]) == pytest.approx(1.234e-3, abs=2e-6)
+
+
+def test_threshold_sign_and_scale():
+    # a swapped sign or a factor of 2 would miss by far more than the resolution
+    for true in (-2.5e-3, 0.7e-3):
+        found = offset.parse(bisect(true, -4e-3, 4e-3, 10))
+        assert offset.threshold(found[8]) == pytest.approx(true, abs=8e-6)
+
+
+def test_threshold_out_of_window_raises():
+    found = offset.parse(bisect(5e-3, -4e-3, 4e-3, 6))
+    with pytest.raises(offset.OutOfWindow):
+        offset.threshold(found[8])
+
+
+def test_threshold_not_monotonic_raises():
+    with pytest.raises(ValueError):
+        offset.threshold([(1e-3, 0), (0.5e-3, 1), (0.8e-3, 0)])
+
+
+def test_line_fit_and_sign():
+    points = {8: 0.3e-3 + 0.5 * 0.45e-3, 0: 0.3e-3 - 7.5 * 0.45e-3}
+    pretrim, step = offset.line_fit(points)
+    assert pretrim == pytest.approx(0.3e-3, abs=1e-9)
+    assert step == pytest.approx(0.45e-3, rel=1e-9)
+    with pytest.raises(ValueError):
+        offset.line_fit({8: 0.0, 0: 1e-3})  # trim acting the wrong way
+
+
+def test_code_from_line():
+    # pretrim +1.0 mV, step 0.45 mV: code 7.5 - 2.22 = 5.28 -> 5 (residual -0.125 mV)
+    assert offset.best_code(offset.predicted(1.0e-3, 0.45e-3)) == 5
+    assert offset.best_code(offset.predicted(-1.0e-3, 0.45e-3)) == 10
+
+
+def test_best_code_unequal_both_orders():
+    assert offset.best_code({3: 0.3e-3, 4: -0.1e-3}) == 4
+    assert offset.best_code({4: -0.1e-3, 3: 0.3e-3}) == 4
+    assert offset.best_code({9: -0.05e-3, 10: 0.2e-3}) == 9
+    assert offset.best_code({10: 0.2e-3, 9: -0.05e-3}) == 9
+
+
+def test_code_bits():
+    assert offset.code_bits(11) == [1, 0, 1, 1]
+    with pytest.raises(ValueError):
+        offset.code_bits(16)
+
+
+def test_missing_or_garbled_output_raises():
+    with pytest.raises(ValueError):
+        offset.parse("")
+    with pytest.raises(ValueError):
+        offset.parse("decision 8 0.001\n")
+    with pytest.raises(ValueError):
+        offset.parse("decision 8 abc 1\n")
+    with pytest.raises(ValueError):
+        offset.nodesets("no operating point here\n")
+
+
+def test_failed_simulation_raises(tmp_path):
+    with pytest.raises(RuntimeError):
+        offset.simulate("* broken deck\n.include /nonexistent/file.spice\n.end\n", str(tmp_path), "broken")
+
+
+def test_header_at_typical_keeps_mismatch():
+    header = (".lib /m/cornerMOSlv.lib mos_ss_mismatch\n.lib /m/cornerRES.lib res_wcs_mismatch\n"
+              ".lib /m/cornerDIO.lib dio_ss\n.option seed=17 method=gear\n.temp -40\n.param vdd=1.08\n")
+    typical = offset.header_at(header, "tt", "typ", 27, 1.2)
+    assert "mos_tt_mismatch" in typical and "res_typ_mismatch" in typical and "dio_tt" in typical
+    assert ".option seed=17" in typical and ".temp 27" in typical and ".param vdd=1.2" in typical
+    with pytest.raises(ValueError):
+        offset.header_at(".temp 27\n", "tt", "typ", 27, 1.2)

@@ -1,0 +1,55 @@
+# EUCSAR
+
+EUCSAR is a 10-bit, 1 MS/s fully differential SAR ADC macro on IHP SG13G2 at 1.2 V. It
+digitises the multiplexed channels of a biopotential acquisition chip in a wearable monitor.
+Full scale is 2.0 Vpp differential, set by a 1.0 V reference at any supply from 1.08 to 1.32 V,
+and the input common mode is 0.5 V. The capacitor array uses split-MSB, discharge-only
+switching: the MSB capacitor is split into a bank that starts at VREF and can only discharge and
+a bank that starts at VSS and can only charge, so every down-transition draws nothing from the
+reference, and a single unit (C0) switched on one side resolves the last bit without a dummy
+capacitor or a half reference.
+
+```
+ VINP -200R-> [bootstrap P] --TOPP--+-----------------------------+
+                                     |                             v
+                      [cdac P: v-bank 256u, g-bank 256u]   [comparator]
+                                                             preamp 1 -> preamp 2 -> latch (trim<3:0>, SR hold) -> OUTP
+                      [cdac N: v-bank 256u, g-bank 256u]     ^ VBP     (outputs shorted by PRST)   ^ CLKC
+ VINN -200R-> [bootstrap N] --TOPN--+-----------------------------+
+                                                           [bias: beta multiplier + start-up]
+ sequencer.sv (d_cosim, Verilator, 12 MHz): TRK, CLKC, PDN/PUP/NDN/NUP -> transistor drivers; OUTP -> D<9:0>
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+| command | does |
+|---|---|
+| `make` | builds the sequencer for ngspice (`ngspice vlnggen`) and the generated netlists |
+| `make demo` | converts the test sine at typical, prints the codes and ENOB, writes docs/plots/convert_tt.png |
+| `make check` | the test command: unit tests, then `signoff run` whole on each configuration in signoff/ |
+
+CI runs `.ci/run`, which installs what the checks use and then calls `make check`.
+
+## Tools
+
+The project needs ngspice 45 with XSPICE and OSDI, Verilator (through `ngspice vlnggen`),
+Icarus Verilog, Python 3 with NumPy, pytest and Matplotlib, GNU make and g++, the IHP SG13G2
+kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the project's sign-off command. The last line
+of `signoff run` is its verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+everything that failed is on the list in signoff/pending.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| cells/ | one SPICE subcircuit a block, and the top `eucsar` |
+| rtl/ | the sequencer and its d_cosim wrapper |
+| benches/ | ngspice decks and the command benches of the sign-off |
+| measure/ | the measurements the benches use (sine fit, spectrum, offset search, start-up time) |
+| scripts/ | generators of regular netlists and the demo |
+| signoff/ | the sign-off configuration, the specification's limits and the pending list |
+| docs/ | design notes, the review table and the failure notes |
