@@ -23,7 +23,10 @@ PLOT = ROOT / "docs" / "plots" / "convert_tt.png"
 def main():
     command = ["signoff", "sim", "signoff/eucsar.toml", "convert", "--corner", "tt"]
     subprocess.run(command, cwd=ROOT, check=True)
-    codes = np.loadtxt(RUN / "codes.txt")
+    report(np.loadtxt(RUN / "codes.txt"))
+
+
+def report(codes):
     result = sine.enob(codes, 15)
     print("codes:", " ".join(str(int(code)) for code in codes))
     print(f"ENOB {result['enob']:.2f} bit, SINAD {result['sinad_db']:.1f} dB, "
@@ -41,7 +44,7 @@ def main():
     axis.set_xlabel("input phase (cycles)")
     axis.set_ylabel("code")
     axis.set_title(f"convert, tt, schematic: ENOB {result['enob']:.2f} bit")
-    axis.legend(loc="lower left", fontsize=8)
+    axis.legend(loc="upper left", fontsize=8)
     figure.tight_layout()
     PLOT.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(PLOT)
