@@ -45,68 +45,53 @@ module sequencer (
 
     // falling-edge gates
     logic       end_of_conversion;
-    logic [7:0] bank_step;
-    logic       unit_step;
-    logic [7:0] bank_clk;
-    logic       unit_clk;
+    logic [9:1] p_higher;
+    logic [9:1] n_higher;
+    logic [9:1] step_clk;
     logic       track_clk;
     logic       output_clk;
 
     assign end_of_conversion = (cycle == 4'd11);
-    assign unit_step         = (cycle == 4'd10);
 
-    // bank b steps after the decision of cycle 9 - b (D(b + 2))
+    // step s follows the decision of cycle s + 1: banks b7..b0 for s = 1..8, then C0
     generate
-        for (genvar b = 0; b < 8; b++) begin : bank
-            assign bank_step[b] = (cycle == 4'(9 - b));
+        for (genvar s = 1; s <= 9; s++) begin : step
+            logic p_side, n_side;
 
             clock_gate gate (
                 .clk      (clk_n),
-                .enable   (bank_step[b] || end_of_conversion),
-                .gated_clk(bank_clk[b])
+                .enable   (cycle == 4'(s + 1) || end_of_conversion),
+                .gated_clk(step_clk[s])
             );
 
-            logic p_higher, n_higher;
-
-            always_ff @(posedge bank_clk[b] or negedge rst_n)
+            always_ff @(posedge step_clk[s] or negedge rst_n)
                 if (!rst_n) begin
-                    p_higher <= 1'b0;
-                    n_higher <= 1'b0;
+                    p_side <= 1'b0;
+                    n_side <= 1'b0;
                 end else if (end_of_conversion) begin
-                    p_higher <= 1'b0;
-                    n_higher <= 1'b0;
+                    p_side <= 1'b0;
+                    n_side <= 1'b0;
                 end else begin
-                    p_higher <= comp;
-                    n_higher <= ~comp;
+                    p_side <= comp;
+                    n_side <= ~comp;
                 end
 
-            assign pdn[b] = p_higher;
-            assign ndn[b] = n_higher;
+            assign p_higher[s] = p_side;
+            assign n_higher[s] = n_side;
         end
     endgenerate
 
     // v-bank of the higher side discharges, g-bank of the lower side charges
-    assign nup = pdn;
-    assign pup = ndn;
-
-    // C0 of the higher side after D1
-    clock_gate unit_gate (
-        .clk      (clk_n),
-        .enable   (unit_step || end_of_conversion),
-        .gated_clk(unit_clk)
-    );
-
-    always_ff @(posedge unit_clk or negedge rst_n)
-        if (!rst_n) begin
-            pdnu <= 1'b0;
-            ndnu <= 1'b0;
-        end else if (end_of_conversion) begin
-            pdnu <= 1'b0;
-            ndnu <= 1'b0;
-        end else begin
-            pdnu <= comp;
-            ndnu <= ~comp;
+    always_comb
+        for (int b = 0; b < 8; b++) begin
+            pdn[b] = p_higher[8 - b];
+            ndn[b] = n_higher[8 - b];
         end
+
+    assign nup  = pdn;
+    assign pup  = ndn;
+    assign pdnu = p_higher[9];
+    assign ndnu = n_higher[9];
 
     // tracking switch
     clock_gate track_gate (
