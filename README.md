@@ -22,7 +22,27 @@ capacitor or a half reference.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one CI run of `signoff run signoff/eucsar.toml` (2026-12-24, the
+run recorded in docs/review.md) on the schematics of the transistor cells with the kit's models.
+No figure comes from an extracted layout or from the model yet, because neither exists.
+
+| row (the specification's limit) | figure | tt | slow | fast | state |
+|---|---|---|---|---|---|
+| function_tt, function_corners (ENOB >= 9.0 bit, whole converter, 31-sample sine fit) | enob_fit | 9.28 | 9.46 | 9.40 | met (schematic) |
+| code range, neither 0 nor 1023 | code_min .. code_max | 14 .. 1010 | 17 .. 1007 | 11 .. 1013 | met (schematic) |
+| sampler_sfdr (>= 70 dB at slow) | sfdr_db | | 96.5 | | met (schematic) |
+| aperture delay (printed) | aperture_ns | | -1.68 | | (schematic) |
+| comp_offset_trimmed (<= 1.2 mV, 30 samples) | offset_mv, worst | 0.22 | 1.09 | 1.22 | not met at fast, 1 of 90 (schematic) |
+| pre-trim offset (printed) | offset_pretrim_mv, range | -2.61 .. 1.49 | -2.25 .. 1.92 | -2.94 .. 1.46 | (schematic) |
+| comp_noise (<= 600 uV rms, estimate from .noise) | noise_uv | 204 | 170 | 246 | met (schematic, estimate) |
+| preamp 1 tail V_SD (own row, >= 100 mV) | tail_vsd_mv | 402 | 188 | 620 | met (schematic) |
+| bias_startup (<= 2 us, worse of 1 us and 1 ms ramps) | t_start_us | 0.42 | 0.74 | 0.07 | met (schematic) |
+| overload recovery (own row, 0 wrong at slow) | wrong_decisions | | 0 | | met (schematic) |
+| power (<= 60 uW at tt, analog plus routed sequencer) | analog_uw | 15.0 | | | analog only; the sequencer's routed figure is not built |
+| model_agreement, enob_model, logic and flow rows | | | | | not built (signoff/pending) |
+
+The verdict of that run is SIGNOFF OPEN once signoff/pending lists exactly what fails; the
+pending list gives each open row with its best figure.
 
 ## Commands
 
