@@ -41,8 +41,8 @@ No figure comes from an extracted layout or from the model yet, because neither 
 | power (<= 60 uW at tt, analog plus routed sequencer) | analog_uw | 15.0 | | | analog only; the sequencer's routed figure is not built |
 | model_agreement, enob_model, logic and flow rows | | | | | not built (signoff/pending) |
 
-The verdict of that run is SIGNOFF OPEN once signoff/pending lists exactly what fails; the
-pending list gives each open row with its best figure.
+On this state of the project `signoff run` ends SIGNOFF OPEN: everything that fails is on the
+list in signoff/pending, which gives each open row with its best figure.
 
 ## Commands
 
