@@ -18,21 +18,22 @@ transistor cells; none is from an extracted layout or the model, which do not ex
 
 ## Bench times (R4)
 
-The times below are from the CI run of 2026-12-24 (`.ci/run` on a fresh clone with an empty
-HOME, 8 cores, one ngspice thread a run, all benches side by side), read from the run folders'
-file times; the whole run is the `time` of `.ci/run`.
+The times below are from the two CI runs of 2026-12-24 (`.ci/run` on a fresh clone with an
+empty HOME, 8 cores, one ngspice thread a run, all benches side by side), read from the run
+folders' file times; the whole run is the `time` of `.ci/run`. Where one figure is given it is
+from the first run.
 
 | bench | runs | time a run | budget | over by |
 |---|---|---|---|---|
-| convert | 3 corners | 15.8 to 16.9 min (16.6 min alone, one thread, at tt) | 10 min | about 65 % |
-| power | tt | 4.9 min | 3 min | about 65 % |
+| convert | 3 corners | 15.8 to 16.9 min, then 19.2 to 20.3 min (16.6 min alone at tt) | 10 min | 60 to 100 % |
+| power | tt | 4.9 min, then 6.9 min | 3 min | 65 to 130 % |
 | sampler | slow | 4.7 min | 1 min | about 4.5 times |
 | recovery | slow | 1.8 min | 1 min | about 80 % |
 | trim | 90 (30 samples x 3 corners) | 7 to 11 s, median 9 s | 10 s | the slowest few under load |
 | noise | 3 corners | 1 to 2 s | 1 min | |
 | startup | 3 corners | 4 to 5 s | 1 min | |
 | planted fault 2 (startup at 3 corners) | 1 | 7 s | | |
-| whole CI (build, 60 unit tests, signoff run) | 1 | 17.4 min wall, 73.5 CPU-min | 30 min | |
+| whole CI (build, 60 unit tests, signoff run) | 2 | 17.4 min wall (73.5 CPU-min), then 20.7 min (81.8 CPU-min), ending SIGNOFF OPEN | 30 min | |
 
 The whole-converter benches are slow for one reason. The top holds about 360 PSP transistors and
 1030 kit capacitor subcircuits (each with its own series resistor node), and every strobe makes
