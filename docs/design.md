@@ -9,7 +9,8 @@ differential residue halves while the common mode stays at 0.5 V. After the nint
 one C0 unit of the higher side discharges, which gives the last 1 LSB step.
 
 All figures on this page come from schematic simulations with the kit's models. Each names the
-command that made it; `signoff sim` runs are from the project root.
+run that made it; `signoff sim` runs are from the project root, and a probe deck is a one-off
+deck kept outside the repository.
 
 ## Blocks
 
