@@ -53,13 +53,12 @@ def sampled_phase():
     return (2 * math.pi * input_frequency() * t + math.radians(START_PHASE_DEG)) % (2 * math.pi)
 
 
-def deck(conversions, vdd_name="vdd", trim_code=8, power_window=None):
+def deck(conversions, trim_code=8, power_window=None):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     amplitude = 0.5 * 10 ** (LEVEL_DBFS / 20)
     period = 1 / CLOCK_HZ
     stop = first_sample_time() + conversions * CONVERSION_S + 0.1e-6
-    trim = [("1" if trim_code >> bit & 1 else "0") for bit in (3, 2, 1, 0)]
 
     lines = [
         "EUCSAR whole converter with its sequencer",
@@ -85,8 +84,9 @@ def deck(conversions, vdd_name="vdd", trim_code=8, power_window=None):
         "",
         "* trim code, static",
     ]
-    for bit, level in zip((3, 2, 1, 0), trim):
-        lines.append(f"VTRIM{bit} trim{bit} 0 {{{'vdd' if level == '1' else '0'}}}")
+    for bit in (3, 2, 1, 0):
+        level = "{vdd}" if trim_code >> bit & 1 else "0"
+        lines.append(f"VTRIM{bit} trim{bit} 0 {level}")
     lines += [
         "",
         "* sequencer",
