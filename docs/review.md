@@ -6,7 +6,7 @@ transistor cells; none is from an extracted layout or the model, which do not ex
 
 | # | finding | fix in the design | run or test | state |
 |---|---|---|---|---|
-| R1 | preamps can't leave overload within a bit cycle | PRST shorts each preamp's outputs from about 8 ns after the strobe until about 8 ns after the DAC update (6.6 ns at tt, 10.6 ns at slow) | `recovery` bench (benches/recovery.sp): the comparator in the whole top with its real DAC drivers and array, four frames alternating a full DAC swing (about 1 V of residue) with a sampled 0.25 LSB of the other sign, both signs and both orders, 40 strobes at 12 MHz | answered: wrong_decisions = 0 at slow and at tt (`signoff sim signoff/eucsar.toml recovery --corner slow`, and the CI run) |
+| R1 | preamps can't leave overload within a bit cycle | PRST shorts each preamp's outputs from about 8 ns after the strobe until about 8 ns after the DAC update (6.6 ns at tt, 10.6 ns at slow) | `recovery` bench (benches/recovery.sp): the comparator in the whole top with its real DAC drivers and array, four frames alternating a full DAC swing (about 1 V of residue) with a sampled 0.25 LSB of the other sign, both signs and both orders, 40 strobes at 12 MHz | answered: wrong_decisions = 0 at slow in both CI runs; an earlier `signoff sim signoff/eucsar.toml recovery --corner tt`, on a first cut of the comparator and sampler, also gave 0 |
 | R2 | trim held from typical drifts past 1.2 mV | preamp 1 pair 16.8 um2 a device, trim of bias-mirrored currents into the latch's inputs, 0.45 mV step centred on a half step | `trim` bench, 30 samples at tt, slow and fast, prints trim_step_mv at each corner | open: 1 of 90 values over (1.219 mV at fast, sample 6); step 0.44..0.49 mV at tt, 0.32..0.38 at slow, 0.56..0.61 at fast, a drift of -24 % and +28 % against the 20 % budget. The crossing runs (slow-hot, fast-low) are not done yet |
 | R3 | top-plate parasitic shrinks full scale and test sines clip | Cp budget 96 fF a side; test level -0.5 dBFS | `convert` prints code_min and code_max | answered: codes 14..1010 at tt, 17..1007 at slow, 11..1013 at fast. Cp is about 109 fF a side at tt, over its budget (docs/design.md), and the fitted amplitude reads -0.23 dBFS at tt |
 | R4 | CI time does not add up | short benches, 8-conversion power bench, trim <= 10 s a run | the CI log's bench times, below | partly answered: the whole CI takes 17.4 to 20.7 min, trim about 9 s a run, but convert, power and sampler are over their budgets |
