@@ -23,7 +23,7 @@ capacitor or a half reference.
 ## Results
 
 All figures come from one CI run of `signoff run signoff/eucsar.toml` (2026-12-24, the
-run recorded in docs/review.md) on the schematics of the transistor cells with the kit's models.
+run recorded in doc/review.md) on the schematics of the transistor cells with the kit's models.
 No figure comes from an extracted layout or from the model yet, because neither exists.
 
 | row (the specification's limit) | figure | tt | slow | fast | state |
@@ -49,7 +49,7 @@ list in signoff/pending, which gives each open row with its best figure.
 | command | does |
 |---|---|
 | `make` | builds the sequencer for ngspice (`ngspice vlnggen`) and the generated netlists |
-| `make demo` | converts the test sine at typical, prints the codes and ENOB, writes docs/plots/convert_tt.png |
+| `make demo` | converts the test sine at typical, prints the codes and ENOB, writes doc/plots/convert_tt.png |
 | `make check` | the test command: unit tests, then `signoff run` whole on each configuration in signoff/ |
 
 CI runs `.ci/run`, which installs what the checks use and then calls `make check`.
@@ -72,4 +72,4 @@ everything that failed is on the list in signoff/pending.
 | measure/ | the measurements the benches use (sine fit, spectrum, offset search, start-up time) |
 | scripts/ | generators of regular netlists and the demo |
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |
-| docs/ | design notes, the review table and the failure notes |
+| doc/ | design notes, the review table and the failure notes |
