@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from measure import sine
 
 RUN = ROOT / "build" / "signoff" / "eucsar.sim.convert" / "spec" / "convert" / "tt"
-PLOT = ROOT / "docs" / "plots" / "convert_tt.png"
+PLOT = ROOT / "doc" / "plots" / "convert_tt.png"
 
 
 def main():
