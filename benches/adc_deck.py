@@ -13,7 +13,9 @@ COSIM = ROOT / "build" / "cosim" / "sequencer_cosim.so"
 CLOCK_HZ = 12e6
 CYCLES_PER_CONVERSION = 12
 CONVERSION_S = CYCLES_PER_CONVERSION / CLOCK_HZ
+RESET_LOW_S = 10e-9
 RESET_S = 50e-9
+IDLE_CYCLES = 2
 EDGE_S = 0.2e-9
 SOURCE_OHM = 200.0
 
@@ -42,9 +44,14 @@ def input_frequency():
 
 
 def first_sample_time():
-    # TRK falls in the middle of cycle 1; the first rising edge after reset starts cycle 1
+    # the counter idles two cycles after reset; TRK falls in the middle of cycle 1
     first_edge = math.ceil(RESET_S * CLOCK_HZ) / CLOCK_HZ
-    return first_edge + 0.5 / CLOCK_HZ
+    return first_edge + (IDLE_CYCLES + 0.5) / CLOCK_HZ
+
+
+def last_code_time(conversions):
+    """When the last of `conversions` codes is out: valid rises on the falling edge of cycle 11."""
+    return first_sample_time() + (conversions - 1) * CONVERSION_S + 10 / CLOCK_HZ
 
 
 def sampled_phase():
@@ -53,12 +60,20 @@ def sampled_phase():
     return (2 * math.pi * input_frequency() * t + math.radians(START_PHASE_DEG)) % (2 * math.pi)
 
 
-def deck(conversions, trim_code=8, power_window=None):
+def segment_phase_deg(first_kept):
+    """Start phase for a run whose first kept conversion is record index `first_kept`."""
+    return (START_PHASE_DEG + 360 * input_frequency() * first_kept * CONVERSION_S) % 360
+
+
+def deck(conversions, trim_code=8, power_window=None, start_phase_deg=START_PHASE_DEG):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     amplitude = 0.5 * 10 ** (LEVEL_DBFS / 20)
     period = 1 / CLOCK_HZ
-    stop = first_sample_time() + conversions * CONVERSION_S + 0.1e-6
+    stop = last_code_time(conversions)
+    if power_window is not None:
+        stop = max(stop, power_window[1])
+    stop += 20e-9
 
     lines = [
         "EUCSAR whole converter with its sequencer",
@@ -73,14 +88,15 @@ def deck(conversions, trim_code=8, power_window=None):
         "RVREFSOURCE vrefsource vref 1",
         "",
         "* sine generator, 200 ohm a side",
-        f"VSINEP sinep 0 sin({{vref/2}} {amplitude:.6f} {input_frequency():.6f} 0 0 {START_PHASE_DEG})",
-        f"VSINEN sinen 0 sin({{vref/2}} {-amplitude:.6f} {input_frequency():.6f} 0 0 {START_PHASE_DEG})",
+        f"VSINEP sinep 0 sin({{vref/2}} {amplitude:.6f} {input_frequency():.6f} 0 0 {start_phase_deg:.6f})",
+        f"VSINEN sinen 0 sin({{vref/2}} {-amplitude:.6f} {input_frequency():.6f} 0 0 {start_phase_deg:.6f})",
         f"RSOURCEP sinep vinp {SOURCE_OHM}",
         f"RSOURCEN sinen vinn {SOURCE_OHM}",
         "",
-        "* 12 MHz clock and reset",
+        "* 12 MHz clock; reset starts high so the flops see its falling edge",
         f"VCLOCK clock 0 pulse(0 {{vdd}} 0 {EDGE_S} {EDGE_S} {period / 2 - EDGE_S:.6e} {period:.6e})",
-        f"VRESET reset_n 0 pwl(0 0 {RESET_S - 2 * EDGE_S:.6e} 0 {RESET_S - EDGE_S:.6e} {{vdd}})",
+        f"VRESET reset_n 0 pwl(0 {{vdd}} {RESET_LOW_S:.6e} {{vdd}} {RESET_LOW_S + EDGE_S:.6e} 0"
+        f" {RESET_S - EDGE_S:.6e} 0 {RESET_S:.6e} {{vdd}})",
         "",
         "* trim code, static",
     ]
@@ -126,10 +142,11 @@ def deck(conversions, trim_code=8, power_window=None):
     return "\n".join(lines)
 
 
-def run(text, name):
+def run(text, name, folder=None):
     if not COSIM.is_file():
         raise SimulationError(f"{COSIM} is missing: run make first")
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = Path(folder or os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.cir"
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)

@@ -24,6 +24,10 @@ module sequencer (
 
     localparam logic [3:0] LAST_CYCLE = 4'd12;
 
+    // After reset the counter idles through 14, 15 and 0 before cycle 1, so the first
+    // conversion tracks for at least two and a half cycles after reset is released.
+    localparam logic [3:0] RESET_CYCLE = 4'd14;
+
     logic [3:0] cycle;
     logic       clk_n;
 
@@ -32,7 +36,7 @@ module sequencer (
     // cycle counter, rising edge
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
-            cycle <= LAST_CYCLE;
+            cycle <= RESET_CYCLE;
         else
             cycle <= (cycle == LAST_CYCLE) ? 4'd1 : cycle + 4'd1;
 
