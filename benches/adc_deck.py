@@ -18,6 +18,7 @@ RESET_S = 50e-9
 IDLE_CYCLES = 2
 EDGE_S = 0.2e-9
 SOURCE_OHM = 200.0
+STEP_EDGE_S = 2e-9
 
 # record: 15 cycles in 31 conversions, -0.5 dBFS of 2.0 Vpp differential
 RECORD = 31
@@ -65,7 +66,29 @@ def segment_phase_deg(first_kept):
     return (START_PHASE_DEG + 360 * input_frequency() * first_kept * CONVERSION_S) % 360
 
 
-def deck(conversions, trim_code=8, power_window=None, start_phase_deg=START_PHASE_DEG):
+def held_inputs(levels, step_after_s=20e-9):
+    """Source lines for inputs held at one differential level a conversion.
+
+    Each level (volts, differential, around vref/2) is set `step_after_s` after the sample
+    before its conversion is taken, so it settles through the whole tracking phase and each
+    step lands while the samplers hold."""
+    corners_p, corners_n = ["0 {vref/2 + %.6f}" % (levels[0] / 2)], ["0 {vref/2 - %.6f}" % (levels[0] / 2)]
+    for index, level in enumerate(levels[1:], start=1):
+        t = first_sample_time() + (index - 1) * CONVERSION_S + step_after_s
+        previous = levels[index - 1]
+        for when, value in ((t, previous), (t + STEP_EDGE_S, level)):
+            corners_p.append("%.6e {vref/2 + %.6f}" % (when, value / 2))
+            corners_n.append("%.6e {vref/2 - %.6f}" % (when, value / 2))
+    return [
+        "* held differential levels, one a conversion, 200 ohm a side",
+        "VSINEP sinep 0 pwl(" + " ".join(corners_p) + ")",
+        "VSINEN sinen 0 pwl(" + " ".join(corners_n) + ")",
+    ]
+
+
+def deck(conversions, trim_code=8, power_window=None, start_phase_deg=START_PHASE_DEG,
+         inputs=None):
+    """The whole converter; `inputs` replaces the sine generator's two source lines."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     amplitude = 0.5 * 10 ** (LEVEL_DBFS / 20)
@@ -87,9 +110,13 @@ def deck(conversions, trim_code=8, power_window=None, start_phase_deg=START_PHAS
         "VREFSOURCE vrefsource 0 {vref}",
         "RVREFSOURCE vrefsource vref 1",
         "",
+    ]
+    lines += inputs or [
         "* sine generator, 200 ohm a side",
         f"VSINEP sinep 0 sin({{vref/2}} {amplitude:.6f} {input_frequency():.6f} 0 0 {start_phase_deg:.6f})",
         f"VSINEN sinen 0 sin({{vref/2}} {-amplitude:.6f} {input_frequency():.6f} 0 0 {start_phase_deg:.6f})",
+    ]
+    lines += [
         f"RSOURCEP sinep vinp {SOURCE_OHM}",
         f"RSOURCEN sinen vinn {SOURCE_OHM}",
         "",

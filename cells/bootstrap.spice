@@ -17,6 +17,9 @@ XBHN1 BH TRKI BHM VSS sg13_lv_nmos w=1u l=0.13u
 XBHN2 BHM TRKD VSS VSS sg13_lv_nmos w=1u l=0.13u
 XBHP1 BH TRKI VDD VDD sg13_lv_pmos w=1u l=0.13u
 XBHP2 BH TRKD VDD VDD sg13_lv_pmos w=1u l=0.13u
+* BH is half-driven while TRKI falls and B drops half a volt through XMB's overlap:
+* about 14 fF keeps that kick within 60 mV of ground
+XCBH BH VSS cap_cmim w=3u l=3u
 * XN = not (TRKI or TRKD): X is lifted only once TRKD has fallen, and released with TRKI
 XXN1 XN TRKI VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XXN2 XN TRKD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -39,10 +42,13 @@ XCX X VSS cap_cmim w=5u l=5u
 XCB T B cap_cmim w=26u l=26u
 * precharge of T to VDD in hold (G low); off in track (G = T)
 XMT T G VDD T sg13_lv_pmos w=1u l=0.13u
-* bottom plate to VSS in hold and while the gate rises
-XMB B BH VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
-* bottom plate to the input in track
-XMI VIN G B VSS sg13_lv_nmos w=2u l=0.13u
+* bottom plate to VSS in hold and while the gate rises; wide, since the gate's
+* charge, drawn from T in 0.2 ns, pushes B below ground by I times its Ron
+XMB B BH VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
+* bottom plate to the input in track; weak (about 30 kOhm), so B and with it the
+* gate rise over a few ns, no faster than the top plate follows a full-scale step:
+* the gate never stands more than the boost above the top plate (oxide budget)
+XMI VIN G B VSS sg13_lv_nmos w=0.15u l=1u
 * T to the gate in track
 XM4 G P T T sg13_lv_pmos w=4u l=0.13u ng=2
 * P follows B in track (XN5 starts it, XN6 holds it at the input)

@@ -44,3 +44,23 @@ at fast (.ac of each stage with its real load).
 The PRST delay cell costs about 1 uW, which no budget line names. The bias generator draws
 1.07 uA at tt including its start-up (`signoff sim signoff/eucsar.toml startup --corner tt`),
 against 2 uA.
+
+## Reset and the first conversion
+
+The first conversion after reset is tracked, and its valid is not withheld. While rst_n is low
+TRK is held high (the sampler tracks) and the cycle counter sits at 14; after release it counts
+14, 15 and 0 before cycle 1, so the first conversion tracks for at least two and a half clock
+cycles (about 208 ns at 12 MHz) before TRK falls on the falling edge of cycle 1, more than the
+two cycles of every later conversion. Its code is therefore a real sample and leaves with valid
+like any other. The asynchronous reset needs an edge: the benches start rst_n high, pull it low
+and release it (a reset held low from time zero gives Verilator no negedge, and a flop on a
+gated clock then keeps its initial value).
+
+## Sampler oxide
+
+No sampler device may see more than VDD + 0.1 V across its oxide. The oxide bench
+(benches/oxide.sp) drives both samplers with their CDAC and comparator load from 200 ohm sources
+stepping a full scale in every hold, and prints the worst gate-to-source, gate-to-drain or
+accumulation-side gate-to-bulk voltage above VDD (own row oxide_over_vdd, at most 100 mV). The
+bootstrap capacitor's bottom plate follows the input through a weak XMI so the gate rises no
+faster than the top plate follows a full-scale step (doc/failures/bootstrap-oxide-edge.md).
