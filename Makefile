@@ -6,7 +6,7 @@ RTL    := rtl/sequencer_cosim.v rtl/sequencer.sv rtl/clock_gate.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim demo check test signoff clean
+.PHONY: all cosim demo check test signoff crossings clean
 
 all: cosim cells/cdac_array.spice benches/recovery.sp
 
@@ -35,6 +35,10 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: all test signoff
+
+# once, outside CI; results recorded in doc/crossings.md
+crossings: all
+	sh crossings/run.sh
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,36 @@
+#!/bin/sh
+# EUCSAR crossings and overload, run once outside CI: make crossings
+set -u
+out=build/crossings
+jobs=${JOBS:-2}
+mkdir -p "$out"
+rm -f "$out/summary.log"
+status=0
+
+run() {
+    tag=$1
+    bench=$2
+    shift 2
+    log="$out/$bench-$tag.log"
+    signoff sim crossings/crossings.toml "$bench" -j "$jobs" --out "$out/$bench-$tag" "$@" > "$log" 2>&1 || status=1
+    grep -v "^Not a sign-off" "$log" | sed "s/^/$tag: /" | tee -a "$out/summary.log"
+}
+
+for bench in startup noise recovery sampler oxide trim; do
+    samples=""
+    if [ "$bench" = trim ]; then samples="--samples 30"; fi
+    # shellcheck disable=SC2086
+    {
+        run ss-1.08V-85C "$bench" --corner slow --at temp=85 $samples
+        run ff-1.08V-85C "$bench" --corner fast --at temp=85 --at vdd=1.08 $samples
+        run ff-1.32V-m40C "$bench" --corner fast --at temp=-40 $samples
+        run ss-bcs "$bench" --corner ss_bcs $samples
+        run ff-wcs "$bench" --corner ff_wcs $samples
+    }
+done
+
+for corner in tt slow fast; do
+    run "$corner" overload --corner "$corner"
+done
+
+exit $status
