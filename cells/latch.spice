@@ -3,8 +3,9 @@
 * clock inverter
 XCKP CKB CLK VDD VDD sg13_lv_pmos w=1u l=0.13u
 XCKN CKB CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* tail, on while CLK is high
-XTL T CKB VDD VDD sg13_lv_pmos w=1u l=0.13u
+* tail, on while CLK is high; l=0.5u keeps the pair near weak inversion at fast, where a
+* minimum-length tail let the cross-coupled pairs' mismatch move the offset with the corner
+XTL T CKB VDD VDD sg13_lv_pmos w=1u l=0.5u
 * input pair: Y, the drain of the INN device, rises faster when INP > INN
 * W*L 1 um2 each; the latch offset is divided by the preamp gain (about 19)
 XM1 X INP T VDD sg13_lv_pmos w=2u l=0.5u
