@@ -32,7 +32,7 @@ COUTN outn 0 3f
 * latch input pair replica (bench), gates at the preamp output's common mode
 ELATCH lcm 0 xcomp.p2p 0 1
 VLATCH linp lcm dc 0 ac 1
-XRTAIL rt 0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XRTAIL rt 0 vdd vdd sg13_lv_pmos w=1u l=0.5u
 XRP rx linp rt vdd sg13_lv_pmos w=2u l=0.5u
 XRN ry lcm rt vdd sg13_lv_pmos w=2u l=0.5u
 VRX rx 0 0.3

@@ -34,13 +34,13 @@ XOP OUTP QB VDD VDD sg13_lv_pmos w=1u l=0.13u
 XON OUTP QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XOPN OUTN Q VDD VDD sg13_lv_pmos w=1u l=0.13u
 XONN OUTN Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* trim: bit k is a stack of 2^(4-k) reference units (0.5 uA alone), so it carries
-* 2^k * 31 nA: 2^(4-k) - 1 shared units always on, then one unit into INP and one
-* into INN, of which TRIMk turns one on by its gate (VBP on, VDD off). TRIMk high
+* trim: bit k is a stack of 2^(4-k) units on VBT (0.48 uA alone at tt), so it carries
+* 2^k * 30 nA: 2^(4-k) - 1 shared units always on, then one unit into INP and one
+* into INN, of which TRIMk turns one on by its gate (VBT on, VDD off). TRIMk high
 * feeds INN (threshold up), low INP. The last units stay saturated with their
 * drains on the inputs: steering by switches at the drains failed, as the strobe
-* kicks the inputs up 0.2 V. The step at the comparator input is 2*31 nA/(A1*gm2),
-* a ratio of mirrors from VBP, so it tracks the preamp gain.
+* kicks the inputs up 0.2 V. The step at the comparator input is 2*30 nA/(A1*gm2),
+* 0.41 mV at tt; VBT below makes the current follow gm2 rather than the PTAT unit.
 XU3_1 M3 VBT VDD VDD sg13_lv_pmos w=1u l=2u
 XU3P INP G3P M3 VDD sg13_lv_pmos w=1u l=2u
 XU3N INN G3N M3 VDD sg13_lv_pmos w=1u l=2u
@@ -112,13 +112,16 @@ XG0NU G0N TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XI0P TB0 TRIM0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XI0N TB0 TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * trim reference VBT: the units below carry a mix of the PTAT unit current and V_D/R, a
-* diode voltage over an rppd string. A PTAT trim current gives a step that grows with n Ut
-* (-24 % at slow, +28 % at fast); about one third PTAT and two thirds V_D/R keeps it flat.
-* D: 4 quarter units into the diode XTND, with R in parallel; XTNM copies the diode's share
-XTB1_0 D VBP VDD VDD sg13_lv_pmos w=0.5u l=4u
-XTB1_1 D VBP VDD VDD sg13_lv_pmos w=0.5u l=4u
-XTB1_2 D VBP VDD VDD sg13_lv_pmos w=0.5u l=4u
-XTB1_3 D VBP VDD VDD sg13_lv_pmos w=0.5u l=4u
+* diode voltage over an rppd string of the loads' kind. A PTAT trim current gives a step that
+* grows with n Ut (-24 % at slow, +28 % at fast); about a quarter PTAT keeps it within 5 %.
+* V_D/R is 0.53 of D's feed at tt, so the diode still carries 20 % of it at slow.
+* D: 6 sub-units into the diode XTND, with R in parallel; XTNM copies the diode's share
+XTB1_0 D VBP VDD VDD sg13_lv_pmos w=0.5u l=6u
+XTB1_1 D VBP VDD VDD sg13_lv_pmos w=0.5u l=6u
+XTB1_2 D VBP VDD VDD sg13_lv_pmos w=0.5u l=6u
+XTB1_3 D VBP VDD VDD sg13_lv_pmos w=0.5u l=6u
+XTB1_4 D VBP VDD VDD sg13_lv_pmos w=0.5u l=6u
+XTB1_5 D VBP VDD VDD sg13_lv_pmos w=0.5u l=6u
 XTND D D VSS VSS sg13_lv_nmos w=2u l=8u
 XTR0 D TR1 VSS rppd w=0.5u l=200u
 XTR1 TR1 TR2 VSS rppd w=0.5u l=200u
@@ -127,15 +130,16 @@ XTR3 TR3 TR4 VSS rppd w=0.5u l=200u
 XTR4 TR4 TR5 VSS rppd w=0.5u l=200u
 XTR5 TR5 TR6 VSS rppd w=0.5u l=200u
 XTR6 TR6 TR7 VSS rppd w=0.5u l=200u
-XTR7 TR7 TR8 VSS rppd w=0.5u l=200u
-XTR8 TR8 VSS VSS rppd w=0.5u l=200u
+XTR7 TR7 VSS VSS rppd w=0.5u l=200u
 XTNM M D VSS VSS sg13_lv_nmos w=2u l=8u
-* M: 5 quarter units less the diode's share, that is a quarter unit of PTAT plus V_D/R
-XTB2_0 M VBP VDD VDD sg13_lv_pmos w=0.5u l=4u
-XTB2_1 M VBP VDD VDD sg13_lv_pmos w=0.5u l=4u
-XTB2_2 M VBP VDD VDD sg13_lv_pmos w=0.5u l=4u
-XTB2_3 M VBP VDD VDD sg13_lv_pmos w=0.5u l=4u
-XTB2_4 M VBP VDD VDD sg13_lv_pmos w=0.5u l=4u
+* M: 7 sub-units less the diode's share, that is one sub-unit of PTAT plus V_D/R
+XTB2_0 M VBP VDD VDD sg13_lv_pmos w=0.5u l=6u
+XTB2_1 M VBP VDD VDD sg13_lv_pmos w=0.5u l=6u
+XTB2_2 M VBP VDD VDD sg13_lv_pmos w=0.5u l=6u
+XTB2_3 M VBP VDD VDD sg13_lv_pmos w=0.5u l=6u
+XTB2_4 M VBP VDD VDD sg13_lv_pmos w=0.5u l=6u
+XTB2_5 M VBP VDD VDD sg13_lv_pmos w=0.5u l=6u
+XTB2_6 M VBP VDD VDD sg13_lv_pmos w=0.5u l=6u
 * long NMOS: the copy's drain sits 0.2 to 0.7 V above the diode's
 XTNX M M VSS VSS sg13_lv_nmos w=2u l=8u
 XTNY VBT M VSS VSS sg13_lv_nmos w=2u l=8u
