@@ -19,7 +19,7 @@ deck kept outside the repository.
 | sampler | cells/bootstrap.spice | two NMOS switches in series (24u and 8u, L 0.13u) whose gate is driven to VIN + VDD by a 26 x 26 um cap_cmim; in hold the middle node is lifted to about VDD - Vt so the top-plate device leaks only near 0 V |
 | CDAC | cells/cdac.spice, cells/cdac_array.spice, cells/dac_switch.spice | 512 cap_cmim units of 2.0 x 2.0 um a side, each its own instance, typed out by scripts/gen_cdac_array.py; one inverter switch a group, VREF/VSS, with a buffer sized by group |
 | preamp | cells/preamp.spice | PMOS pair with bulk to source, four rppd legs a load, an NMOS across the outputs for PRST |
-| latch | cells/latch.spice | PMOS-input StrongARM latch, NOR SR hold, trim as binary stacks of bias units steered into its input nodes by their gates |
+| latch | cells/latch.spice | PMOS-input StrongARM latch with a 1u/0.5u tail, NOR SR hold, trim as binary stacks of units steered into its input nodes by their gates, fed from its own reference VBT |
 | comparator | cells/comparator.spice | preamp 1 (56u/0.3u pair, 4 uA) into preamp 2 (8u/0.4u pair, 2.5 uA) into the latch; PRST from a current-starved delay of CLK on both edges |
 | bias | cells/bias.spice | weak-inversion beta multiplier, K = 8, R_B of rppd like the loads, cascoded NMOS, always-on weak start-up pull-up that is shut off once the core runs |
 | top | cells/eucsar.spice | the blocks wired, with estimated wire loads on the top plates |
@@ -28,6 +28,39 @@ The gain of each preamp is about ln(K) R_L/R_B, a ratio of rppd resistors, so it
 temperature and the resistor corner: 4.46 and 4.10 at tt, 4.41 and 4.22 at slow, 4.37 and 3.89
 at fast (.ac of each stage with its real load).
 
+## Trim
+
+The trim code is chosen for each part at tt and 27 C and then held, so the trim must cancel the
+same offset at every corner. Each of the four bits steers a binary share of current into one of
+the latch's inputs, that is into one of preamp 2's loads. The step at the comparator input is
+then 2 I_0/(A1 gm2), with I_0 the current of bit 0 (about 30 nA at tt). Since gm2 is I/(n Ut),
+a PTAT I_0 gives a step that grows with n Ut, -24 % at slow and +28 % at fast, while the
+threshold mismatch that the trim cancels does not move. So the units take their gate from a
+reference VBT inside the latch. Its diode carries about a quarter PTAT current plus V_D/R, the
+voltage of a long NMOS diode across a string of rppd (the preamp loads' kind). V_D/R is nearly
+flat over the corners, and the quarter of PTAT cancels what is left of the gain's drift. The
+PTAT share is made as the difference between seven like sub-units of the VBP mirror and the
+diode's share of six, without an amplifier.
+
+| figure (30 samples a corner, schematic) | tt | slow | fast |
+|---|---|---|---|
+| step, trim_step_mv | 0.368..0.449 | 0.339..0.443 | 0.394..0.458 |
+| step against the same sample's step at tt | | -9.4..-1.0 % | +1.1..+6.8 % |
+| pre-trim offset, offset_pretrim_mv | -2.49..1.54 | -2.12..1.89 | -2.72..1.38 |
+| trimmed offset, offset_mv, worst | 0.22 | 0.78 | 0.72 |
+
+The figures come from `signoff sim signoff/eucsar.toml trim --corner X`, one corner at a time.
+The pre-trim offset still moves between corners, by 0.29 mV rms at slow and 0.28 mV at fast.
+About half of that comes from the L mismatch of preamp 1's pair, which the kit draws as a
+fixed 2 nm a device and whose effect on the threshold depends on the short-channel term of the
+process corner. The rest comes from the latch's cross-coupled pairs, whose share is divided by
+an integration gain that falls at fast. The latch's longer tail halves that share at fast.
+
+At the crossings the worst trimmed offset is 0.47 mV at slow and 85 C and 0.28 mV at fast, -40 C
+and 1.08 V (`signoff sim signoff/eucsar.toml trim --corner slow --at temp=85`, and `--corner fast
+--at temp=-40 --at vdd=1.08`). The note "Comparator trim over the corners" keeps the diagnosis
+and the attempts.
+
 ## Departures from the block budgets
 
 | budget | first cut | reason |
@@ -35,7 +68,8 @@ at fast (.ac of each stage with its real load).
 | top-plate parasitic Cp <= 96 fF a side | about 109 fF at tt (small-signal probe of the top plate, array subtracted) | the comparator's input is about 95 fF while the preamps amplify (40 fF while PRST shorts their outputs) because of the Miller effect of preamp 1's wide pair; full scale shrinks to about 1.94 Vpp, still above the 1.888 Vpp test sine |
 | preamp tail <= 4 uA | preamp 1 4 uA, preamp 2 2.5 uA | preamp 2's tail was cut to make room for the trim's 0.47 uA in the preamp budget |
 | preamp gain 4..6 | preamp 2 is 3.89 at fast | whole chain 17.0 at fast (noise bench), enough for the latch |
-| trim step drift <= 20 % | -24 % at slow, +28 % at fast (0.33..0.36 and 0.57..0.60 mV against 0.44..0.47 mV at tt; `signoff sim signoff/eucsar.toml trim --corner X --samples 3`) | the step is 2 x 31 nA/(A1 gm2), a ratio of mirrors from VBP that tracks the gain but still scales with n Ut |
+| trim step 0.45 mV, reach +-3.4 mV | 0.41 mV at tt (0.37..0.45 over 30 samples), reach +-3.1 mV (`signoff sim signoff/eucsar.toml trim --corner tt`) | the step fell with the flat trim reference; the pre-trim offsets at tt span -2.49 to +1.54 mV |
+| latch and trim <= 1 uW | the trim reference draws 1.7 uA more at tt (probe deck, operating point); analog_uw went from 14.99 to 16.74 uW (`signoff sim signoff/eucsar.toml power --corner tt`) | a flat step needs V_D/R, and a small current needs a long resistor |
 | PRST delay about 8 ns | 6.6 ns at tt, 10.6 ns at slow, 4.9 ns at fast (benches/comparator_step.sp) | kept short enough that the preamps still get 31 ns at slow |
 | CDAC <= 3 uW | 3.16 uW at tt, 3.40 uW at slow (benches/cdac_settle.sp, code 665) | the reference charge is set by C_T and VREF; the drivers take 0.15 uW |
 | hold droop <= 0.25 LSB at fast | 0.47 mV (0.24 LSB) at the full-scale extremes (probe deck at fast) | met, with little margin |

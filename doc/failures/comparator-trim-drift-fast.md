@@ -10,8 +10,6 @@ the preamp gain but still scales with n Ut. It grows from 0.44..0.49 mV at tt to
 at fast (+28 %) and shrinks to 0.32..0.38 mV at slow (-24 %), so a large correction chosen at tt
 over-corrects at fast by a quarter of itself.
 
-Fix: not made yet; this is the first attempt on the row, which stays in signoff/pending with its
-best figure. The trim current has to follow gm2 in weak inversion, that is I/(n Ut), rather than
-the absolute current, for example by feeding the trim units from a copy of preamp 2's own tail so
-that the ratio cancels the temperature term, or by lowering the pre-trim offset so that codes far
-from the centre are rarer.
+Fix: the step drift was one of two causes. The note "Comparator trim over the corners" gives
+the other (the pre-trim offset itself moves between corners), the fix of both and the figures
+after.
