@@ -113,7 +113,8 @@ XI0P TB0 TRIM0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XI0N TB0 TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * trim reference VBT: the units below carry a mix of the PTAT unit current and V_D/R, a
 * diode voltage over an rppd string of the loads' kind. A PTAT trim current gives a step that
-* grows with n Ut (-24 % at slow, +28 % at fast); about a quarter PTAT keeps it within 5 %.
+* grows with n Ut (-24 % at slow, +28 % at fast); about a quarter PTAT holds it within 5 %
+* without mismatch and within 10 % for each of 30 mismatch samples.
 * V_D/R is 0.53 of D's feed at tt, so the diode still carries 20 % of it at slow.
 * D: 6 sub-units into the diode XTND, with R in parallel; XTNM copies the diode's share
 XTB1_0 D VBP VDD VDD sg13_lv_pmos w=0.5u l=6u
