@@ -5,10 +5,14 @@ COSIM  := $(BUILD)/cosim/sequencer_cosim.so
 RTL    := rtl/sequencer_cosim.v rtl/sequencer.sv rtl/clock_gate.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# KLayout's Python (it has the klayout module) and the kit's KLayout folder, for the layout
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+GDS := $(BUILD)/gds/comparator.gds
 
-.PHONY: all cosim demo check test signoff clean
+.PHONY: all cosim layout demo check test signoff clean
 
-all: cosim cells/cdac_array.spice benches/recovery.sp
+all: cosim cells/cdac_array.spice benches/recovery.sp layout
 
 cosim: $(COSIM)
 
@@ -18,6 +22,11 @@ $(COSIM): $(RTL)
 	cd $(BUILD)/cosim && ngspice vlnggen -- -Wall $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 \
 		|| { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
+
+layout: $(GDS)
+
+$(GDS): layout/comparator.py
+	$(KLAYOUT_PYTHON) layout/comparator.py $@
 
 cells/cdac_array.spice: scripts/gen_cdac_array.py
 	$(PYTHON) scripts/gen_cdac_array.py > $@

@@ -6,12 +6,7 @@ XPRE1 INP INN P1P P1N PRST VBP VDD VSS preamp wp=56u lp=0.3u ngp=8 nt=8 lr=38u
 XPRE2 P1P P1N P2P P2N PRST VBP VDD VSS preamp wp=8u lp=0.4u ngp=2 nt=5 lr=66u
 XLATCH P2P P2N CLK OUTP OUTN TRIM3 TRIM2 TRIM1 TRIM0 VBP VDD VSS latch
 XDELAY CLK PRST VBP VDD VSS prst_delay
-* wire loads: preamp outputs, PRST
-CWP1P P1P VSS 2f
-CWP1N P1N VSS 2f
-CWP2P P2P VSS 2f
-CWP2N P2N VSS 2f
-CWPRST PRST VSS 5f
+* wires: drawn in layout/comparator.py and extracted, so no estimated loads here
 .ends
 
 * PRST = CLK delayed on both edges (6.6 ns tt, 10.6 ns slow, 4.9 ns fast). A

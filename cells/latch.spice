@@ -110,9 +110,4 @@ XG0NP G0N TB0 VBP VDD sg13_lv_pmos w=0.3u l=0.13u
 XG0NU G0N TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XI0P TB0 TRIM0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XI0N TB0 TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* wire loads: the latch's internal nodes
-CWX X VSS 0.5f
-CWY Y VSS 0.5f
-CWLP LP VSS 1f
-CWLN LN VSS 1f
 .ends

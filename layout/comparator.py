@@ -1,0 +1,356 @@
+"""EUCSAR comparator layout: places IHP SG13G2 PCells and wires them, writes one GDS.
+
+Run with the KLayout Python ($PYTHON_EXE):  python layout/comparator.py build/gds/comparator.gds
+Schematic: cells/preamp.spice, cells/latch.spice, cells/comparator.spice.
+
+Floor plan: rows of devices, bottom to top. Every device terminal rises (resistor
+bottoms fall) on Metal2 into the channel beside its own row, where each net has one
+Metal3 track; a net found in more than one channel also has one Metal4 column in the
+spine at the right, which joins its tracks. Ports are labelled on their Metal3 tracks.
+Matching: preamp 1's pair is a cross-quad (A B B A over B A A B, dummies at the row
+ends), preamp 2's and the latch's pairs are A B B A, each pair of load resistor strings
+is interleaved A B B A A B B A, the 34 trim units form one array.
+"""
+import os
+import sys
+
+KIT = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech', 'klayout')
+os.environ.setdefault('KLAYOUT_PATH', KIT)
+sys.path += [os.path.join(KIT, 'python'), os.path.join(KIT, 'python', 'pycell4klayout-api', 'source', 'python')]
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell library)
+
+# Device sizes (um), as in the netlists; a size change is one edit here.
+P1_W, P1_L, P1_NG = 56, 0.3, 8     # preamp 1 pair, each device (comparator.spice XPRE1)
+P1_NT, P1_LR = 8, 38               # preamp 1 tail units, rppd leg length
+P2_W, P2_L, P2_NG = 8, 0.4, 2      # preamp 2 pair (XPRE2)
+P2_NT, P2_LR = 5, 66               # preamp 2 tail units, rppd leg length
+R_W = 0.5                          # rppd leg width, four legs a load
+TAIL_L = 2                         # tail unit 1u/2u, ng = nt
+SW_W, SW_L = 1, 0.13               # preamp output short (NMOS)
+LP_W, LP_L = 2, 0.5                # latch input pair
+TRIM_W, TRIM_L = 1, 2              # trim unit (latch.spice XU*)
+CAP_W = 1.4                        # PRST delay cap_cmim, square
+
+# Grid (um): Metal2 drops and Metal3/Metal4 tracks are 0.26/0.3 wide on a 0.6 um pitch.
+TRACK, DROP, PITCH = 0.30, 0.26, 0.60
+GAP = 0.7                          # between devices in a row
+TAP_EVERY = 14.0                   # a substrate or well tie at least this often along a row
+
+ly = db.Layout()
+ly.dbu = 0.001
+top = ly.create_cell('comparator')
+L = {n: ly.layer(a, b) for n, (a, b) in dict(
+    Activ=(1, 0), GatPoly=(5, 0), Cont=(6, 0), Metal1=(8, 0), Via1=(19, 0), Metal2=(10, 0),
+    Via2=(29, 0), Metal3=(30, 0), Via3=(49, 0), Metal4=(50, 0), NWell=(31, 0), TopMetal1=(126, 0),
+    Metal3pin=(30, 2), Metal3txt=(30, 25)).items()}
+
+
+def box(layer, x0, y0, x1, y1):
+    top.shapes(L[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def sq(layer, x, y, h):
+    box(layer, x - h, y - h, x + h, y + h)
+
+
+def pcell(name, x, y, **params):
+    cell = ly.create_cell(name, 'SG13_dev', params)   # sizes as strings ('2u'), via counts as integers
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+    return cell
+
+
+def shapes(cell, layer, x, y):
+    """Merged boxes of one layer of a placed PCell, in top-cell um, left to right."""
+    reg = db.Region(cell.begin_shapes_rec(ly.layer(*layer))).merged()
+    return sorted((p.bbox().to_dtype(ly.dbu).moved(x, y) for p in reg.each()), key=lambda b: b.left)
+
+
+class Row:
+    """Devices side by side on y = y0; terminals go to the channel above (or below)."""
+
+    def __init__(self, well=None, tall=False):
+        self.tall = tall
+        self.well, self.x, self.pins, self.height, self.bottom, self.since_tap = well, 0.0, [], 0.0, -0.45, 0.0
+        rows.append(self)
+
+    def pin(self, net, x, y, down=False, m2=False):
+        self.pins.append((net, x, y, down, m2))
+
+    def mos(self, kind, d, g, s, w, l, ng=1):
+        """One kit MOS: strips alternate S D S ...; gates tied by a poly bar on top."""
+        x, c = self.x + (0.35 if kind == 'pmos' else 0), None
+        c = pcell(kind, x, self.y0, w=f'{w}u', l=f'{l}u', ng=str(ng))
+        act = shapes(c, (1, 0), x, self.y0)
+        atop, aright = max(b.top for b in act), max(b.right for b in act)
+        for i, m in enumerate(shapes(c, (8, 0), x, self.y0)):
+            xc = m.center().x
+            yv = max(m.top - 0.2, m.center().y)
+            box('Metal1', xc - 0.105, yv - 0.225, xc + 0.105, yv + 0.225)    # 0.09 um2 (M1.d)
+            self.pin(d if i % 2 else s, xc, yv)
+        ybar = atop + 0.27
+        xg = aright + 0.45
+        for f in shapes(c, (5, 0), x, self.y0):
+            box('GatPoly', f.left, f.top - 0.01, f.right, ybar)
+        box('GatPoly', x + 0.3, ybar - 0.15, xg + 0.15, ybar + 0.15)
+        sq('Cont', xg, ybar, 0.08)
+        box('Metal1', xg - 0.13, ybar - 0.18, xg + 0.13, ybar + 0.18)
+        self.pin(g, xg, ybar)
+        self.height = max(self.height, ybar + 0.2 - self.y0)
+        self.x = xg + 0.15 + GAP + (0.35 if kind == 'pmos' else 0)
+        self.since_tap += self.x - x
+        if self.since_tap > TAP_EVERY:
+            self.tie()
+
+    def tie(self):
+        """ntap in a PMOS row (its well's net), ptap (VSS) in any other."""
+        kind = 'ntap1' if self.well else 'ptap1'
+        # In a well over 3 um wide the deck grows nBuLay 1 um inside the well's edge; an
+        # ntap there sits wholly inside that, or its own nBuLay leaves a notch (NBL.a, NBL.b).
+        inset = 1.4 if self.tall else 0.3
+        c = pcell(kind, self.x + inset, self.y0 + (1.0 if self.tall else 0), w='1u', l='0.78u')
+        m = shapes(c, (8, 0), self.x + inset, self.y0 + (1.0 if self.tall else 0))[0]
+        self.pin(self.well or 'VSS', m.center().x, m.center().y)
+        self.x = m.right + inset - 0.1 + GAP
+        self.height = max(self.height, 1.0)
+        self.since_tap = 0
+
+    def res(self, a, b, length):
+        """One rppd leg, upright: a at its top end (up), b at its bottom end (down)."""
+        x = self.x + 0.3
+        c = pcell('rppd', x, self.y0, w=f'{R_W}u', l=f'{length}u', b='0')
+        heads = sorted(shapes(c, (8, 0), x, self.y0), key=lambda h: h.bottom)
+        self.pin(b, heads[0].center().x, heads[0].center().y, down=True)
+        self.pin(a, heads[-1].center().x, heads[-1].center().y)
+        self.height = max(self.height, length + 0.45)
+        self.bottom = -0.65
+        self.x = x + 1.2
+
+    def cap(self, plus, minus):
+        """cap_cmim: Metal5 bottom plate (minus) and TopMetal1 top plate (plus) down to Metal2."""
+        x = self.x + 1.0
+        pcell('cmim', x, self.y0, w=f'{CAP_W}u', l=f'{CAP_W}u')
+        yc = self.y0 + CAP_W / 2
+        pcell('via_stack', x - 0.35, yc, b_layer='Metal2', t_layer='Metal5', vn_columns=1, vn_rows=1)
+        self.pin(minus, x - 0.35, yc, m2=True)
+        xt = x + CAP_W + 2.2
+        pcell('via_stack', xt, yc, b_layer='Metal2', t_layer='TopMetal1', vn_columns=1, vn_rows=1,
+              vt1_columns=1, vt1_rows=1)
+        box('TopMetal1', x + 0.07, yc - 0.82, xt + 0.9, yc + 0.82)
+        for xs in (x - 0.35, xt):                     # Metal3 and Metal4 landing pads (M3.d, M4.d)
+            sq('Metal3', xs, yc, 0.21)
+            sq('Metal4', xs, yc, 0.21)
+        self.pin(plus, xt, yc, m2=True)
+        self.height = max(self.height, CAP_W + 0.8)
+        self.bottom = -0.8
+        self.x = xt + 1.8
+
+    def place(self, y0):
+        self.y0 = y0
+
+
+def preamp_loads(r, outp, outn, tag, length):
+    """Four rppd legs a side in series, interleaved A B B A A B B A; each string's
+    joints alternate between the top and bottom ends, as in a meander."""
+    legs = {}
+    for side, out in (('P', outp), ('N', outn)):
+        nodes = [out] + [f'{tag}R{side}{k}' for k in (1, 2, 3)] + ['VSS']
+        legs[side] = [(nodes[k], nodes[k + 1]) if k % 2 == 0 else (nodes[k + 1], nodes[k]) for k in range(4)]
+    for side in 'PNNPPNNP':
+        r.res(*legs[side].pop(0), length)
+    r.x += 1.0
+
+
+PORTS = 'INP INN CLK OUTP OUTN TRIM3 TRIM2 TRIM1 TRIM0 VBP VDD VSS'.split()
+
+
+def build():
+    """Rows bottom to top, each with its channel; then tracks, the spine and the labels."""
+    makers = [
+        ('res', None, lambda r: (preamp_loads(r, 'P1P', 'P1N', 'A', P1_LR), preamp_loads(r, 'P2P', 'P2N', 'B', P2_LR))),
+        ('pmos', 'S1', lambda r: quad(r, 'ABBA')),      # preamp 1 pair, cross-quad, bulk S1
+        ('pmos', 'S1', lambda r: quad(r, 'BAAB')),
+        ('pmos', 'S2', pair2),                           # preamp 2 pair, bulk S2
+        ('pmos', 'VDD', tails_and_latch_p),
+        ('nmos', None, latch_n),
+        ('pmos', 'VDD', lambda r: trim_units(r, (0,))),  # the trim array: two rows
+        ('pmos', 'VDD', lambda r: trim_units(r, (1, 2, 3))),
+        ('pmos', 'VDD', trim_switch_p),
+        ('nmos', None, trim_switch_n),
+        ('pmos', 'VDD', delay_p),
+        ('nmos', None, delay_n),
+        ('cap', None, lambda r: (r.cap('DA', 'VSS'), r.cap('DB', 'VSS'))),
+    ]
+    y, chans = 0.0, []
+    for kind, well, make in makers:
+        r = Row(well, tall=well in ('S1', 'S2'))
+        r.place(y)
+        if kind != 'cap':
+            r.tie()
+        make(r)
+        if kind != 'cap':
+            r.tie()
+        if well:
+            box('NWell', 0, y - 0.45, r.x, y + r.height + 0.1)
+        for down in (True, False):
+            pins = [p for p in r.pins if p[3] == down]
+            if not pins:
+                continue
+            start = y + r.bottom - 0.7 if down else y + r.height + 0.7
+            chans.append((start, -1 if down else 1, pins))
+        nets = {p[0] for p in r.pins if not p[3]}
+        y += r.height + 0.7 + len(nets) * PITCH + 1.2
+    width = max(r.x for r in rows) if rows else 0
+    return wire(chans, width + 1.5)
+
+
+rows = []
+
+
+def wire(chans, spine):
+    """Metal2 drops from the pins to one Metal3 track a net in each channel; Metal4 spine columns."""
+    tracks = {}
+    for start, sense, pins in chans:
+        nets = list(dict.fromkeys(p[0] for p in pins))
+        for k, net in enumerate(nets):
+            yt = start + sense * k * PITCH
+            xs = []
+            for n, x, yp, down, m2 in pins:
+                if n != net:
+                    continue
+                if not m2:
+                    sq('Via1', x, yp, 0.095)
+                box('Metal2', x - DROP / 2, yp - sense * 0.145, x + DROP / 2, yt + sense * 0.145)
+                sq('Via2', x, yt, 0.095)
+                xs.append(x)
+            tracks.setdefault(net, []).append([yt, min(xs), max(xs)])
+    for i, net in enumerate(sorted(n for n, t in tracks.items() if len(t) > 1)):
+        xc = spine + i * PITCH
+        ys = [t[0] for t in tracks[net]]
+        box('Metal4', xc - TRACK / 2, min(ys) - 0.15, xc + TRACK / 2, max(ys) + 0.15)
+        for t in tracks[net]:
+            sq('Via3', xc, t[0], 0.095)
+            t[2] = xc
+    for net, ts in tracks.items():
+        for yt, x0, x1 in ts:
+            box('Metal3', x0 - 0.15, yt - TRACK / 2, x1 + 0.15, yt + TRACK / 2)
+        if net in PORTS:
+            yt, x0, x1 = ts[0]
+            box('Metal3pin', x0 - 0.15, yt - TRACK / 2, x1 + 0.15, yt + TRACK / 2)
+            top.shapes(L['Metal3pin']).insert(db.DText(net, db.DTrans(x0, yt)))
+    missing = set(PORTS) - set(tracks)
+    if missing:
+        raise RuntimeError(f'ports with no wire: {sorted(missing)}')
+
+
+def quad(r, pattern):
+    dummy = lambda: r.mos('pmos', 'S1', 'S1', 'S1', P1_W / P1_NG, P1_L, 1)
+    dummy()
+    for c in pattern:
+        d, g = ('P1N', 'INP') if c == 'A' else ('P1P', 'INN')
+        r.mos('pmos', d, g, 'S1', P1_W / 4, P1_L, P1_NG // 4)
+    dummy()
+
+
+def pair2(r):
+    dummy = lambda: r.mos('pmos', 'S2', 'S2', 'S2', P2_W / P2_NG, P2_L, 1)
+    dummy()
+    for c in 'ABBA':
+        d, g = ('P2N', 'P1P') if c == 'A' else ('P2P', 'P1N')
+        r.mos('pmos', d, g, 'S2', P2_W / 2, P2_L, P2_NG // 2)
+    dummy()
+
+
+def tails_and_latch_p(r):
+    r.mos('pmos', 'S1', 'VBP', 'VDD', P1_NT, TAIL_L, P1_NT)     # preamp 1 tail
+    r.mos('pmos', 'S2', 'VBP', 'VDD', P2_NT, TAIL_L, P2_NT)     # preamp 2 tail
+    r.mos('pmos', 'LCKB', 'CLK', 'VDD', 1, 0.13)                # clock inverter
+    r.mos('pmos', 'LT', 'LCKB', 'VDD', 1, 0.13)                 # latch tail
+    for c in 'ABBA':                                            # latch pair
+        d, g = ('LX', 'P2P') if c == 'A' else ('LY', 'P2N')
+        r.mos('pmos', d, g, 'LT', LP_W / 2, LP_L)
+    r.mos('pmos', 'LLN', 'LLP', 'LX', 0.5, 0.13)                # XM3
+    r.mos('pmos', 'LLP', 'LLN', 'LY', 0.5, 0.13)                # XM4
+    r.mos('pmos', 'LA1', 'LLN', 'VDD', 1, 0.13)                 # XA1
+    r.mos('pmos', 'LQ', 'LQB', 'LA1', 1, 0.13)                  # XA2
+    r.mos('pmos', 'LB1', 'LLP', 'VDD', 1, 0.13)                 # XB1
+    r.mos('pmos', 'LQB', 'LQ', 'LB1', 1, 0.13)                  # XB2
+    r.mos('pmos', 'OUTP', 'LQB', 'VDD', 1, 0.13)                # XOP
+    r.mos('pmos', 'OUTN', 'LQ', 'VDD', 1, 0.13)                 # XOPN
+
+
+def latch_n(r):
+    r.mos('nmos', 'P1P', 'PRST', 'P1N', SW_W, SW_L)              # preamp 1 output short
+    r.mos('nmos', 'P2P', 'PRST', 'P2N', SW_W, SW_L)              # preamp 2 output short
+    r.mos('nmos', 'LCKB', 'CLK', 'VSS', 0.5, 0.13)
+    for d, g in (('LLN', 'LLP'), ('LLP', 'LLN'), ('LX', 'LCKB'), ('LY', 'LCKB'), ('LLN', 'LCKB'), ('LLP', 'LCKB'),
+                 ('LQ', 'LLN'), ('LQ', 'LQB'), ('LQB', 'LLP'), ('LQB', 'LQ'), ('OUTP', 'LQB'), ('OUTN', 'LQ')):
+        r.mos('nmos', d, g, 'VSS', 0.5, 0.13)
+
+
+def trim_units(r, bits):
+    """The 34 trim units, one array of two rows: bit 0's stack, then bits 1, 2, 3."""
+    for k in bits:
+        n = 2 ** (4 - k) - 1                   # shared units always on, in series from VDD
+        nodes = ['VDD'] + [f'U{k}_{i}' for i in range(1, n)] + [f'M{k}']
+        for i in range(n):
+            r.mos('pmos', nodes[i + 1], 'VBP', nodes[i], TRIM_W, TRIM_L)
+        r.mos('pmos', 'P2P', f'G{k}P', f'M{k}', TRIM_W, TRIM_L)  # XUkP: drain on the latch's INP
+        r.mos('pmos', 'P2N', f'G{k}N', f'M{k}', TRIM_W, TRIM_L)  # XUkN
+
+
+def trim_switch_p(r):
+    for k in (3, 2, 1, 0):
+        t, tb = f'TRIM{k}', f'TB{k}'
+        r.mos('pmos', f'G{k}P', t, 'VBP', 0.3, 0.13)            # XGkPP
+        r.mos('pmos', f'G{k}P', tb, 'VDD', 0.3, 0.13)           # XGkPU
+        r.mos('pmos', f'G{k}N', tb, 'VBP', 0.3, 0.13)           # XGkNP
+        r.mos('pmos', f'G{k}N', t, 'VDD', 0.3, 0.13)            # XGkNU
+        r.mos('pmos', tb, t, 'VDD', 0.5, 0.13)                  # XIkP
+
+
+def trim_switch_n(r):
+    for k in (3, 2, 1, 0):
+        t, tb = f'TRIM{k}', f'TB{k}'
+        r.mos('nmos', f'G{k}P', tb, 'VBP', 0.3, 0.13)           # XGkPN
+        r.mos('nmos', f'G{k}N', t, 'VBP', 0.3, 0.13)            # XGkNN
+        r.mos('nmos', tb, t, 'VSS', 0.5, 0.13)                  # XIkN
+
+
+def delay_p(r):
+    r.mos('pmos', 'DCKB', 'CLK', 'VDD', 1, 0.13)                # XIB1P
+    r.mos('pmos', 'DCKD', 'DCKB', 'VDD', 1, 0.13)               # XIB2P
+    r.mos('pmos', 'DAS', 'VBP', 'VDD', 1, 2)                    # XAS
+    r.mos('pmos', 'DA', 'DCKB', 'DAS', 0.5, 0.13)               # XAP
+    r.mos('pmos', 'DBS', 'VBP', 'VDD', 1, 2)                    # XBS
+    r.mos('pmos', 'DB', 'DCKD', 'DBS', 0.5, 0.13)               # XBP
+    r.mos('pmos', 'DAN', 'DA', 'VDD', 0.15, 1)                  # XAIP
+    r.mos('pmos', 'DBN', 'DB', 'VDD', 0.15, 1)                  # XBIP
+    r.mos('pmos', 'DQ', 'DAN', 'VDD', 0.5, 0.13)                # XQ1
+    r.mos('pmos', 'DQ', 'DQB', 'VDD', 0.5, 0.13)                # XQ2
+    r.mos('pmos', 'DQB', 'DBN', 'VDD', 0.5, 0.13)               # XQB1
+    r.mos('pmos', 'DQB', 'DQ', 'VDD', 0.5, 0.13)                # XQB2
+    r.mos('pmos', 'PRST', 'DQB', 'VDD', 1, 0.13)                # XDP
+
+
+def delay_n(r):
+    r.mos('nmos', 'DCKB', 'CLK', 'VSS', 0.5, 0.13)              # XIB1N
+    r.mos('nmos', 'DCKD', 'DCKB', 'VSS', 0.5, 0.13)             # XIB2N
+    r.mos('nmos', 'DA', 'DCKB', 'VSS', 0.5, 0.13)               # XAN
+    r.mos('nmos', 'DB', 'DCKD', 'VSS', 0.5, 0.13)               # XBN
+    r.mos('nmos', 'DAN', 'DA', 'VSS', 0.15, 1)                  # XAIN
+    r.mos('nmos', 'DBN', 'DB', 'VSS', 0.15, 1)                  # XBIN
+    r.mos('nmos', 'DQ', 'DAN', 'DQ1', 0.5, 0.13)                # XQ3
+    r.mos('nmos', 'DQ1', 'DQB', 'VSS', 0.5, 0.13)               # XQ4
+    r.mos('nmos', 'DQB', 'DBN', 'DQB1', 0.5, 0.13)              # XQB3
+    r.mos('nmos', 'DQB1', 'DQ', 'VSS', 0.5, 0.13)               # XQB4
+    r.mos('nmos', 'PRST', 'DQB', 'VSS', 0.5, 0.13)              # XDN
+
+
+if __name__ == '__main__':
+    out = sys.argv[1] if len(sys.argv) > 1 else 'build/gds/comparator.gds'
+    build()
+    os.makedirs(os.path.dirname(out) or '.', exist_ok=True)
+    ly.write(out)
+    b = top.dbbox()
+    print(f'{out}: {b.width():.1f} x {b.height():.1f} um')
