@@ -72,6 +72,7 @@ class Row:
     def __init__(self, well=None, tall=False):
         self.tall = tall
         self.well, self.x, self.pins, self.height, self.bottom, self.since_tap = well, 0.0, [], 0.0, -0.45, 0.0
+        self.wells = []                 # [x0, x1] of each stretch of the row's n-well
         rows.append(self)
 
     def pin(self, net, x, y, down=False, m2=False):
@@ -79,7 +80,9 @@ class Row:
 
     def mos(self, kind, d, g, s, w, l, ng=1):
         """One kit MOS: strips alternate S D S ...; gates tied by a poly bar on top."""
-        x, c = self.x + (0.35 if kind == 'pmos' else 0), None
+        if self.since_tap + ng * (l + 0.4) + 1 > TAP_EVERY:       # no diffusion far from a tie (LU.a)
+            self.tie()
+        x = self.x + (0.35 if kind == 'pmos' else 0)
         c = pcell(kind, x, self.y0, w=f'{w}u', l=f'{l}u', ng=str(ng))
         act = shapes(c, (1, 0), x, self.y0)
         atop, aright = max(b.top for b in act), max(b.right for b in act)
@@ -99,20 +102,27 @@ class Row:
         self.height = max(self.height, ybar + 0.2 - self.y0)
         self.x = xg + 0.15 + GAP + (0.35 if kind == 'pmos' else 0)
         self.since_tap += self.x - x
-        if self.since_tap > TAP_EVERY:
-            self.tie()
 
-    def tie(self):
-        """ntap in a PMOS row (its well's net), ptap (VSS) in any other."""
-        kind = 'ntap1' if self.well else 'ptap1'
-        # In a well over 3 um wide the deck grows nBuLay 1 um inside the well's edge; an
-        # ntap there sits wholly inside that, or its own nBuLay leaves a notch (NBL.a, NBL.b).
-        inset = 1.4 if self.tall else 0.3
-        c = pcell(kind, self.x + inset, self.y0 + (1.0 if self.tall else 0), w='1u', l='0.78u')
-        m = shapes(c, (8, 0), self.x + inset, self.y0 + (1.0 if self.tall else 0))[0]
-        self.pin(self.well or 'VSS', m.center().x, m.center().y)
-        self.x = m.right + inset - 0.1 + GAP
-        self.height = max(self.height, 1.0)
+    def tap(self, kind, net, inset, dy=0.0):
+        c = pcell(kind, self.x + inset, self.y0 + dy, w='1u', l='0.78u')
+        m = shapes(c, (8, 0), self.x + inset, self.y0 + dy)[0]
+        self.pin(net, m.center().x, m.center().y)
+        self.height = max(self.height, dy + 1.0)
+        return m
+
+    def tie(self, last=False):
+        """A ptap (VSS); in a PMOS row it breaks the well, which goes on with an ntap."""
+        if self.wells:
+            self.wells[-1][1] = self.x
+        m = self.tap('ptap1', 'VSS', 0.9 if self.wells else 0.3)
+        self.x = m.right + (0.9 if self.well else GAP)
+        if self.well and not last:
+            self.wells.append([self.x, None])
+            # In a well over 3 um wide the deck grows nBuLay 1 um inside the well's edge; an
+            # ntap there sits wholly inside that, or its own nBuLay leaves a notch (NBL.a, NBL.b).
+            inset, dy = (1.4, 1.0) if self.tall else (0.3, 0.0)
+            m = self.tap('ntap1', self.well, inset, dy)
+            self.x = m.right + GAP
         self.since_tap = 0
 
     def res(self, a, b, length):
@@ -183,15 +193,17 @@ def build():
     ]
     y, chans = 0.0, []
     for kind, well, make in makers:
+        if kind == 'cap':
+            cap_y = y - 1.0
         r = Row(well, tall=well in ('S1', 'S2'))
         r.place(y)
         if kind != 'cap':
             r.tie()
         make(r)
         if kind != 'cap':
-            r.tie()
-        if well:
-            box('NWell', 0, y - 0.45, r.x, y + r.height + 0.1)
+            r.tie(last=True)
+        for x0, x1 in r.wells:
+            box('NWell', x0, y - 0.45, x1, y + r.height + 0.1)
         for down in (True, False):
             pins = [p for p in r.pins if p[3] == down]
             if not pins:
@@ -201,13 +213,13 @@ def build():
         nets = {p[0] for p in r.pins if not p[3]}
         y += r.height + 0.7 + len(nets) * PITCH + 1.2
     width = max(r.x for r in rows) if rows else 0
-    return wire(chans, width + 1.5)
+    return wire(chans, width + 1.5, cap_y)
 
 
 rows = []
 
 
-def wire(chans, spine):
+def wire(chans, spine, cap_y):
     """Metal2 drops from the pins to one Metal3 track a net in each channel; Metal4 spine columns."""
     tracks = {}
     for start, sense, pins in chans:
@@ -224,16 +236,26 @@ def wire(chans, spine):
                 sq('Via2', x, yt, 0.095)
                 xs.append(x)
             tracks.setdefault(net, []).append([yt, min(xs), max(xs)])
-    for i, net in enumerate(sorted(n for n, t in tracks.items() if len(t) > 1)):
-        xc = spine + i * PITCH
+    # One Metal4 column a net found in several channels, on a free x near its pins (nets that
+    # reach the capacitor row, whose via stacks use Metal4, on the right of everything).
+    cols = []
+    for net in sorted((n for n, t in tracks.items() if len(t) > 1), key=lambda n: -len(tracks[n])):
         ys = [t[0] for t in tracks[net]]
-        box('Metal4', xc - TRACK / 2, min(ys) - 0.15, xc + TRACK / 2, max(ys) + 0.15)
+        lo, hi = min(ys) - 0.15, max(ys) + 0.15
+        xs = sorted(x for t in tracks[net] for x in t[1:])
+        want = round(xs[len(xs) // 2] / PITCH) if hi < cap_y else round(spine / PITCH)
+        for step in range(400):
+            xc = (want + (step + 1) // 2 * (1 if step % 2 else -1) if hi < cap_y else want + step) * PITCH
+            if xc > 0 and all(abs(xc - c) > PITCH / 2 or hi < c0 - 0.3 or lo > c1 + 0.3 for c, c0, c1 in cols):
+                break
+        cols.append((xc, lo, hi))
+        box('Metal4', xc - TRACK / 2, lo, xc + TRACK / 2, hi)
         for t in tracks[net]:
             sq('Via3', xc, t[0], 0.095)
-            t[2] = xc
+            t[1], t[2] = min(t[1], xc), max(t[2], xc)
     for net, ts in tracks.items():
         for yt, x0, x1 in ts:
-            box('Metal3', x0 - 0.15, yt - TRACK / 2, x1 + 0.15, yt + TRACK / 2)
+            box('Metal3', x0 - 0.15, yt - TRACK / 2, max(x1, x0 + 0.2) + 0.15, yt + TRACK / 2)  # M3.d
         if net in PORTS:
             yt, x0, x1 = ts[0]
             box('Metal3pin', x0 - 0.15, yt - TRACK / 2, x1 + 0.15, yt + TRACK / 2)
@@ -262,7 +284,8 @@ def pair2(r):
 
 
 def tails_and_latch_p(r):
-    r.mos('pmos', 'S1', 'VBP', 'VDD', P1_NT, TAIL_L, P1_NT)     # preamp 1 tail
+    for half in (0, 1):                                         # preamp 1 tail, in halves (LU.a)
+        r.mos('pmos', 'S1', 'VBP', 'VDD', P1_NT / 2, TAIL_L, P1_NT // 2)
     r.mos('pmos', 'S2', 'VBP', 'VDD', P2_NT, TAIL_L, P2_NT)     # preamp 2 tail
     r.mos('pmos', 'LCKB', 'CLK', 'VDD', 1, 0.13)                # clock inverter
     r.mos('pmos', 'LT', 'LCKB', 'VDD', 1, 0.13)                 # latch tail
