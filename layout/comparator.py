@@ -181,7 +181,7 @@ def build():
         ('pmos', 'S1', lambda r: quad(r, 'ABBA')),      # preamp 1 pair, cross-quad, bulk S1
         ('pmos', 'S1', lambda r: quad(r, 'BAAB')),
         ('pmos', 'S2', pair2),                           # preamp 2 pair, bulk S2
-        ('pmos', 'VDD', tails_and_latch_p),
+        ('pmos', 'VDD', latch_p_and_tails),
         ('nmos', None, latch_n),
         ('pmos', 'VDD', lambda r: trim_units(r, (0,))),  # the trim array: two rows
         ('pmos', 'VDD', lambda r: trim_units(r, (1, 2, 3))),
@@ -283,10 +283,7 @@ def pair2(r):
     dummy()
 
 
-def tails_and_latch_p(r):
-    for half in (0, 1):                                         # preamp 1 tail, in halves (LU.a)
-        r.mos('pmos', 'S1', 'VBP', 'VDD', P1_NT / 2, TAIL_L, P1_NT // 2)
-    r.mos('pmos', 'S2', 'VBP', 'VDD', P2_NT, TAIL_L, P2_NT)     # preamp 2 tail
+def latch_p_and_tails(r):
     r.mos('pmos', 'LCKB', 'CLK', 'VDD', 1, 0.13)                # clock inverter
     r.mos('pmos', 'LT', 'LCKB', 'VDD', 1, 0.13)                 # latch tail
     for c in 'ABBA':                                            # latch pair
@@ -300,6 +297,10 @@ def tails_and_latch_p(r):
     r.mos('pmos', 'LQB', 'LQ', 'LB1', 1, 0.13)                  # XB2
     r.mos('pmos', 'OUTP', 'LQB', 'VDD', 1, 0.13)                # XOP
     r.mos('pmos', 'OUTN', 'LQ', 'VDD', 1, 0.13)                 # XOPN
+    # the preamps' tails after the latch, which then sits over its NMOS half
+    for half in (0, 1):                                         # preamp 1 tail, in halves (LU.a)
+        r.mos('pmos', 'S1', 'VBP', 'VDD', P1_NT / 2, TAIL_L, P1_NT // 2)
+    r.mos('pmos', 'S2', 'VBP', 'VDD', P2_NT, TAIL_L, P2_NT)     # preamp 2 tail
 
 
 def latch_n(r):
@@ -312,14 +313,16 @@ def latch_n(r):
 
 
 def trim_units(r, bits):
-    """The 34 trim units, one array of two rows: bit 0's stack, then bits 1, 2, 3."""
+    """The 34 trim units, one array of two rows (bit 0; bits 1, 2, 3). Each bit's pair
+    that steers into the latch's inputs comes first, so those short wires stay short."""
+    for k in bits:
+        r.mos('pmos', 'P2P', f'G{k}P', f'M{k}', TRIM_W, TRIM_L)  # XUkP: drain on the latch's INP
+        r.mos('pmos', 'P2N', f'G{k}N', f'M{k}', TRIM_W, TRIM_L)  # XUkN
     for k in bits:
         n = 2 ** (4 - k) - 1                   # shared units always on, in series from VDD
         nodes = ['VDD'] + [f'U{k}_{i}' for i in range(1, n)] + [f'M{k}']
         for i in range(n):
             r.mos('pmos', nodes[i + 1], 'VBP', nodes[i], TRIM_W, TRIM_L)
-        r.mos('pmos', 'P2P', f'G{k}P', f'M{k}', TRIM_W, TRIM_L)  # XUkP: drain on the latch's INP
-        r.mos('pmos', 'P2N', f'G{k}N', f'M{k}', TRIM_W, TRIM_L)  # XUkN
 
 
 def trim_switch_p(r):
