@@ -12,7 +12,8 @@ _DECISION = re.compile(r"^decision\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 _NODE = re.compile(r"^([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 # Nodes left out of the nodesets: the SR pair (set by .ic) and the nodes that follow the
 # trim code (its pins and the trim's gate nodes), so that one set serves every code.
-_NOT_SET = re.compile(r"xcomp\.xlatch\.(q|qb|g\d[pn]|tb\d)|t[0-3]|code", re.I)
+# An extracted netlist is flat: the latch's node q is xcomp.xlatch_q there, xcomp.xlatch.q in the schematic.
+_NOT_SET = re.compile(r"xcomp\.xlatch[._](q|qb|g\d[pn]|tb\d)|t[0-3]|code", re.I)
 
 
 class OutOfWindow(ValueError):
@@ -31,6 +32,17 @@ def _bit_source(k):
     edges = [n + 0.5 for n in range(15) if ((n + 1) >> k) & 1 != (n >> k) & 1]
     terms = " ".join(f"{'+' if i % 2 == 0 else '-'} u(v(code) - {edge})" for i, edge in enumerate(edges))
     return f"BT{k} t{k} 0 v = {{vdd}} * (0 {terms})"
+
+
+def latch_node(netlist, name):
+    """The comparator's latch node NAME as the bench names it: xcomp.xlatch.NAME when the
+    netlist holds the latch subcircuit (schematic), else xcomp.xlatch_NAME (a flat extraction)."""
+    with open(netlist) as f:
+        text = f.read()
+    if not re.search(r"^\s*\.subckt\s+comparator\b", text, re.I | re.M):
+        raise ValueError(f"{netlist} holds no comparator subcircuit")
+    hierarchical = re.search(r"^\s*\.subckt\s+latch\b", text, re.I | re.M)
+    return f"xcomp.xlatch{'.' if hierarchical else '_'}{name}"
 
 
 def _circuit(header, netlist, strobe_ns):
@@ -56,7 +68,7 @@ def _circuit(header, netlist, strobe_ns):
         "COUTP outp 0 3f",
         "COUTN outn 0 3f",
         "* the SR hold stage starts in a state; a symmetric operating point leaves it metastable",
-        ".ic v(xcomp.xlatch.q)=0 v(xcomp.xlatch.qb)={vdd}",
+        f".ic v({latch_node(netlist, 'q')})=0 v({latch_node(netlist, 'qb')})={{vdd}}",
     ]
 
 

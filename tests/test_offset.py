@@ -95,3 +95,31 @@ def test_header_at_typical_keeps_mismatch():
     assert ".option seed=17" in typical and ".temp 27" in typical and ".param vdd=1.2" in typical
     with pytest.raises(ValueError):
         offset.header_at(".temp 27\n", "tt", "typ", 27, 1.2)
+
+
+def write(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return str(path)
+
+
+def test_latch_node_schematic_and_extracted(tmp_path):
+    schematic = write(tmp_path, ".subckt latch INP INN\n.ends\n.SUBCKT comparator INP INN\nXLATCH a b latch\n.ends\n")
+    assert offset.latch_node(schematic, "q") == "xcomp.xlatch.q"
+    flat = write(tmp_path, "* extracted\n.subckt comparator INP INN\nX0 xlatch_q xlatch_qb VSS VSS sg13_lv_nmos\n.ends\n")
+    assert offset.latch_node(flat, "qb") == "xcomp.xlatch_qb"
+
+
+def test_latch_node_needs_a_comparator(tmp_path):
+    with pytest.raises(ValueError):
+        offset.latch_node(write(tmp_path, ".subckt bias VBP VDD VSS\n.ends\n"), "q")
+    with pytest.raises(FileNotFoundError):
+        offset.latch_node(str(tmp_path / "missing.spice"), "q")
+
+
+def test_nodesets_leave_out_the_sr_pair_in_both_namings():
+    text = "\n".join(f"n{k} = 0.{k}" for k in range(12))
+    text += "\nxcomp.xlatch.q = 0\nxcomp.xlatch_qb = 1.2\nxcomp.xlatch_g0p = 0.5\nxcomp.xlatch_x = 0.3\n"
+    lines = offset.nodesets(text)
+    assert not any("xlatch.q)" in l or "xlatch_qb" in l or "xlatch_g0p" in l for l in lines)
+    assert ".nodeset v(xcomp.xlatch_x)=3.000000e-01" in lines
