@@ -23,10 +23,13 @@ $(COSIM): $(RTL)
 		|| { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
 
-layout: $(GDS)
+layout: $(GDS) doc/plots/comparator_layout.png
 
 $(GDS): layout/comparator.py
 	$(KLAYOUT_PYTHON) layout/comparator.py $@
+
+doc/plots/comparator_layout.png: $(GDS) layout/render.py
+	$(KLAYOUT_PYTHON) layout/render.py $(GDS) $@
 
 cells/cdac_array.spice: scripts/gen_cdac_array.py
 	$(PYTHON) scripts/gen_cdac_array.py > $@

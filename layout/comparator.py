@@ -172,17 +172,29 @@ def preamp_loads(r, outp, outn, tag, length):
 
 
 PORTS = 'INP INN CLK OUTP OUTN TRIM3 TRIM2 TRIM1 TRIM0 VBP VDD VSS'.split()
+QUIET = {'INP', 'INN', 'P1P', 'P1N'}     # preamp 1's nodes: a free track on each side of theirs
+
+
+def offsets(pins):
+    """Each net's track offset in a channel (order of first pin), and the channel's height."""
+    nets, at, y, prev = list(dict.fromkeys(p[0] for p in pins)), {}, 0.0, None
+    for net in nets:
+        if prev is not None:
+            y += 2 * PITCH if net in QUIET or prev in QUIET else PITCH
+        at[net], prev = y, net
+    return at, y + PITCH
 
 
 def build():
-    """Rows bottom to top, each with its channel; then tracks, the spine and the labels."""
+    """Rows bottom to top, each with its channel; then tracks, the spine and the labels.
+    The preamps' pair rows stand beside the tall load resistors, the other rows above both."""
     makers = [
         ('res', None, lambda r: (preamp_loads(r, 'P1P', 'P1N', 'A', P1_LR), preamp_loads(r, 'P2P', 'P2N', 'B', P2_LR))),
         ('pmos', 'S1', lambda r: quad(r, 'ABBA')),      # preamp 1 pair, cross-quad, bulk S1
         ('pmos', 'S1', lambda r: quad(r, 'BAAB')),
         ('pmos', 'S2', pair2),                           # preamp 2 pair, bulk S2
-        ('pmos', 'VDD', latch_p_and_tails),
         ('nmos', None, latch_n),
+        ('pmos', 'VDD', latch_p_and_tails),
         ('pmos', 'VDD', lambda r: trim_units(r, (0,))),  # the trim array: two rows
         ('pmos', 'VDD', lambda r: trim_units(r, (1, 2, 3))),
         ('pmos', 'VDD', trim_switch_p),
@@ -191,11 +203,15 @@ def build():
         ('nmos', None, delay_n),
         ('cap', None, lambda r: (r.cap('DA', 'VSS'), r.cap('DB', 'VSS'))),
     ]
+    beside = 4                  # rows after the resistors that stand beside them
     y, chans = 0.0, []
-    for kind, well, make in makers:
+    for n, (kind, well, make) in enumerate(makers):
         if kind == 'cap':
             cap_y = y - 1.0
         r = Row(well, tall=well in ('S1', 'S2'))
+        if 1 <= n <= beside:
+            r.x = rows[0].x + 1.0
+            y = y_side
         r.place(y)
         if kind != 'cap':
             r.tie()
@@ -210,8 +226,16 @@ def build():
                 continue
             start = y + r.bottom - 0.7 if down else y + r.height + 0.7
             chans.append((start, -1 if down else 1, pins))
-        nets = {p[0] for p in r.pins if not p[3]}
-        y += r.height + 0.7 + len(nets) * PITCH + 1.2
+        height = offsets([p for p in r.pins if not p[3]])[1]
+        y += r.height + 0.7 + height + 1.2
+        if n == 0:              # the resistors: their channel above starts at y_top
+            y_side, y_top = 0.0, y - height - 1.2
+            y_above = y
+        elif n <= beside:
+            y_side = y
+            if y_side > y_top - 0.5:
+                raise RuntimeError('the rows beside the resistors reach their channel')
+            y = y_above if n == beside else y
     width = max(r.x for r in rows) if rows else 0
     return wire(chans, width + 1.5, cap_y)
 
@@ -223,9 +247,8 @@ def wire(chans, spine, cap_y):
     """Metal2 drops from the pins to one Metal3 track a net in each channel; Metal4 spine columns."""
     tracks = {}
     for start, sense, pins in chans:
-        nets = list(dict.fromkeys(p[0] for p in pins))
-        for k, net in enumerate(nets):
-            yt = start + sense * k * PITCH
+        for net, dy in offsets(pins)[0].items():
+            yt = start + sense * dy
             xs = []
             for n, x, yp, down, m2 in pins:
                 if n != net:
@@ -246,7 +269,7 @@ def wire(chans, spine, cap_y):
         want = round(xs[len(xs) // 2] / PITCH) if hi < cap_y else round(spine / PITCH)
         for step in range(400):
             xc = (want + (step + 1) // 2 * (1 if step % 2 else -1) if hi < cap_y else want + step) * PITCH
-            if xc > 0 and all(abs(xc - c) > PITCH / 2 or hi < c0 - 0.3 or lo > c1 + 0.3 for c, c0, c1 in cols):
+            if xc > 0 and all(abs(xc - c) > 1.5 * PITCH or hi < c0 - 0.3 or lo > c1 + 0.3 for c, c0, c1 in cols):
                 break
         cols.append((xc, lo, hi))
         box('Metal4', xc - TRACK / 2, lo, xc + TRACK / 2, hi)

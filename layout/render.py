@@ -15,6 +15,14 @@ view.set_config('text-visible', 'true')
 view.load_layout(gds, True)
 props = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech', 'klayout', 'tech', 'sg13g2.lyp')
 view.load_layer_props(props)
+# the PCells' own device names (TEXT, 63/0) only clutter a picture this small
+it = view.begin_layers()
+while not it.at_end():
+    node = it.current()
+    if node.source_layer == 63:
+        node.visible = False
+        view.set_layer_properties(it, node)
+    it.next()
 view.max_hier()
 view.zoom_fit()
 view.save_image(png, 560, 1000)
