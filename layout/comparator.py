@@ -34,8 +34,8 @@ CAP_W = 1.4                        # PRST delay cap_cmim, square
 
 # Grid (um): Metal2 drops and Metal3/Metal4 tracks are 0.26/0.3 wide on a 0.6 um pitch.
 TRACK, DROP, PITCH = 0.30, 0.26, 0.60
-GAP = 0.7                          # between devices in a row
-TAP_EVERY = 14.0                   # a substrate or well tie at least this often along a row
+GAP = 0.5                          # between devices in a row
+TAP_EVERY = 18.0                   # a substrate or well tie at least this often along a row (LU.a: 20 um)
 
 ly = db.Layout()
 ly.dbu = 0.001
@@ -46,8 +46,11 @@ L = {n: ly.layer(a, b) for n, (a, b) in dict(
     Metal3pin=(30, 2), Metal3txt=(30, 25)).items()}
 
 
+cur = top                               # the cell being drawn: a row's own cell, or the top
+
+
 def box(layer, x0, y0, x1, y1):
-    top.shapes(L[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+    cur.shapes(L[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
 
 def sq(layer, x, y, h):
@@ -56,12 +59,12 @@ def sq(layer, x, y, h):
 
 def pcell(name, x, y, **params):
     cell = ly.create_cell(name, 'SG13_dev', params)   # sizes as strings ('2u'), via counts as integers
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+    cur.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
     return cell
 
 
 def shapes(cell, layer, x, y):
-    """Merged boxes of one layer of a placed PCell, in top-cell um, left to right."""
+    """Merged boxes of one layer of a PCell placed at (x, y), in um, left to right."""
     reg = db.Region(cell.begin_shapes_rec(ly.layer(*layer))).merged()
     return sorted((p.bbox().to_dtype(ly.dbu).moved(x, y) for p in reg.each()), key=lambda b: b.left)
 
@@ -76,32 +79,35 @@ class Row:
         rows.append(self)
 
     def pin(self, net, x, y, down=False, m2=False):
-        self.pins.append((net, x, y, down, m2))
+        self.pins.append([net, x, y, down, m2, False])
 
-    def mos(self, kind, d, g, s, w, l, ng=1):
-        """One kit MOS: strips alternate S D S ...; gates tied by a poly bar on top."""
+    def mos(self, kind, d, g, s, w, l, ng=1, dy=0.0, gate_left=True):
+        """One kit MOS: strips alternate S D S ...; gates tied by a poly bar on top, contacted
+        beside the first strip (a source), so that no gate wire runs along its own drain's;
+        the pairs in A B B A take it beside the last strip, which keeps both sides alike."""
         if self.since_tap + ng * (l + 0.4) + 1 > TAP_EVERY:       # no diffusion far from a tie (LU.a)
-            self.tie()
-        x = self.x + (0.35 if kind == 'pmos' else 0)
-        c = pcell(kind, x, self.y0, w=f'{w}u', l=f'{l}u', ng=str(ng))
-        act = shapes(c, (1, 0), x, self.y0)
+            self.tie(dy=dy)
+        x, y0 = self.x + (0.35 if kind == 'pmos' else 0) + (0.6 if gate_left else 0), self.y0 + dy
+        c = pcell(kind, x, y0, w=f'{w}u', l=f'{l}u', ng=str(ng))
+        act = shapes(c, (1, 0), x, y0)
         atop, aright = max(b.top for b in act), max(b.right for b in act)
-        for i, m in enumerate(shapes(c, (8, 0), x, self.y0)):
+        for i, m in enumerate(shapes(c, (8, 0), x, y0)):
             xc = m.center().x
             yv = max(m.top - 0.2, m.center().y)
             box('Metal1', xc - 0.105, yv - 0.225, xc + 0.105, yv + 0.225)    # 0.09 um2 (M1.d)
             self.pin(d if i % 2 else s, xc, yv)
         ybar = atop + 0.27
-        xg = aright + 0.45
-        for f in shapes(c, (5, 0), x, self.y0):
+        xg = x - 0.45 if gate_left else aright + 0.45
+        fingers = shapes(c, (5, 0), x, y0)
+        for f in fingers:
             box('GatPoly', f.left, f.top - 0.01, f.right, ybar)
-        box('GatPoly', x + 0.3, ybar - 0.15, xg + 0.15, ybar + 0.15)
+        box('GatPoly', min(xg - 0.15, fingers[0].left), ybar - 0.15, max(xg + 0.15, fingers[-1].right), ybar + 0.15)
         sq('Cont', xg, ybar, 0.08)
         box('Metal1', xg - 0.13, ybar - 0.18, xg + 0.13, ybar + 0.18)
         self.pin(g, xg, ybar)
         self.height = max(self.height, ybar + 0.2 - self.y0)
-        self.x = xg + 0.15 + GAP + (0.35 if kind == 'pmos' else 0)
-        self.since_tap += self.x - x
+        start, self.x = self.x, max(aright, xg + 0.15) + GAP + (0.35 if kind == 'pmos' else 0)
+        self.since_tap += self.x - start
 
     def tap(self, kind, net, inset, dy=0.0):
         c = pcell(kind, self.x + inset, self.y0 + dy, w='1u', l='0.78u')
@@ -110,11 +116,11 @@ class Row:
         self.height = max(self.height, dy + 1.0)
         return m
 
-    def tie(self, last=False):
+    def tie(self, last=False, dy=0.0):
         """A ptap (VSS); in a PMOS row it breaks the well, which goes on with an ntap."""
         if self.wells:
             self.wells[-1][1] = self.x
-        m = self.tap('ptap1', 'VSS', 0.9 if self.wells else 0.3)
+        m = self.tap('ptap1', 'VSS', 0.9 if self.wells else 0.3, dy)
         self.x = m.right + (0.9 if self.well else GAP)
         if self.well and not last:
             self.wells.append([self.x, None])
@@ -171,97 +177,181 @@ def preamp_loads(r, outp, outn, tag, length):
     r.x += 1.0
 
 
+def preamp_shorts(r):
+    """The preamps' output shorts, beside the top ends of the resistors, with a ptap each side."""
+    dy = P2_LR - 1.5
+    r.tie(dy=dy)
+    r.mos('nmos', 'P1P', 'PRST', 'P1N', SW_W, SW_L, dy=dy)     # preamp 1 output short
+    r.mos('nmos', 'P2P', 'PRST', 'P2N', SW_W, SW_L, dy=dy)     # preamp 2 output short
+    r.tie(dy=dy)
+
+
 PORTS = 'INP INN CLK OUTP OUTN TRIM3 TRIM2 TRIM1 TRIM0 VBP VDD VSS'.split()
-QUIET = {'INP', 'INN', 'P1P', 'P1N'}     # preamp 1's nodes: a free track on each side of theirs
+QUIET = {'INP', 'INN', 'P1P', 'P1N', 'P2P', 'P2N'}     # a free track on each side of these
 
 
-def offsets(pins):
-    """Each net's track offset in a channel (order of first pin), and the channel's height."""
-    nets, at, y, prev = list(dict.fromkeys(p[0] for p in pins)), {}, 0.0, None
-    for net in nets:
-        if prev is not None:
-            y += 2 * PITCH if net in QUIET or prev in QUIET else PITCH
-        at[net], prev = y, net
+def offsets(pins, local):
+    """Each net's track offset in a channel, and the channel's height. A net of this channel
+    alone may share a track with others whose pins lie apart (drops from above are Metal4,
+    from below Metal2, so no two drops can meet); every other net has a track of its own."""
+    span = {}
+    for net, x, *_ in pins:
+        lo, hi = span.get(net, (x, x))
+        span[net] = min(lo, x), max(hi, x)
+    rows = []
+    for net in span:                   # in the order of the pins
+        free = net in local and net not in QUIET
+        for t in rows:
+            if free and t[0] in local and t[0] not in QUIET and all(
+                    span[net][0] > span[m][1] + 0.9 or span[net][1] < span[m][0] - 0.9 for m in t):
+                t.append(net)
+                break
+        else:
+            rows.append([net])
+    at, y = {}, 0.0
+    for k, t in enumerate(rows):
+        if k:
+            y += 2 * PITCH if QUIET & set(t + rows[k - 1]) else PITCH
+        at.update({net: y for net in t})
     return at, y + PITCH
 
 
 def build():
-    """Rows bottom to top, each with its channel; then tracks, the spine and the labels.
-    The preamps' pair rows stand beside the tall load resistors, the other rows above both."""
+    """Rows bottom to top, each in its own cell, with their channels; then tracks, columns, labels.
+    The preamps' pair rows stand beside the tall load resistors. A row marked 'over' sends its
+    terminals down, on Metal4, into the channel of the row below, which the two then share."""
+    global cur
     makers = [
-        ('res', None, lambda r: (preamp_loads(r, 'P1P', 'P1N', 'A', P1_LR), preamp_loads(r, 'P2P', 'P2N', 'B', P2_LR))),
-        ('pmos', 'S1', lambda r: quad(r, 'ABBA')),      # preamp 1 pair, cross-quad, bulk S1
-        ('pmos', 'S1', lambda r: quad(r, 'BAAB')),
-        ('pmos', 'S2', pair2),                           # preamp 2 pair, bulk S2
-        ('nmos', None, latch_n),
-        ('pmos', 'VDD', latch_p_and_tails),
-        ('pmos', 'VDD', lambda r: trim_units(r, (0,))),  # the trim array: two rows
-        ('pmos', 'VDD', lambda r: trim_units(r, (1, 2, 3))),
-        ('pmos', 'VDD', trim_switch_p),
-        ('nmos', None, trim_switch_n),
-        ('pmos', 'VDD', delay_p),
-        ('nmos', None, delay_n),
-        ('cap', None, lambda r: (r.cap('DA', 'VSS'), r.cap('DB', 'VSS'))),
+        ('res', None, lambda r: (preamp_loads(r, 'P1P', 'P1N', 'A', P1_LR), preamp_loads(r, 'P2P', 'P2N', 'B', P2_LR),
+                                 preamp_shorts(r)), ''),
+        ('pmos', 'S1', lambda r: quad(r, 'ABBA'), 'beside'),     # preamp 1 pair, cross-quad, bulk S1
+        ('pmos', 'S1', lambda r: quad(r, 'BAAB'), 'beside'),
+        ('pmos', 'S2', pair2, 'beside'),                         # preamp 2 pair, bulk S2
+        ('nmos', None, latch_n, ''),
+        ('pmos', 'VDD', latch_p, 'over'),
+        ('pmos', 'VDD', lambda r: trim_units(r, (0,)), ''),      # the trim array: two rows
+        ('pmos', 'VDD', lambda r: trim_units(r, (1, 2, 3)), 'over'),
+        ('nmos', None, trim_switch_n, ''),
+        ('pmos', 'VDD', lambda r: (trim_switch_p(r), tails(r)), 'over'),
+        ('nmos', None, delay_n, ''),
+        ('pmos', 'VDD', delay_p, 'over'),
+        ('cap', None, lambda r: (r.cap('DA', 'VSS'), r.cap('DB', 'VSS')), ''),
     ]
-    beside = 4                  # rows after the resistors that stand beside them
-    y, chans = 0.0, []
-    for n, (kind, well, make) in enumerate(makers):
-        if kind == 'cap':
-            cap_y = y - 1.0
+    # each row in its own cell, at y = 0
+    for n, (kind, well, make, how) in enumerate(makers):
+        cur = ly.create_cell(f'row{n}')
         r = Row(well, tall=well in ('S1', 'S2'))
-        if 1 <= n <= beside:
+        r.cell, r.how = cur, how
+        r.place(0.0)
+        if how == 'beside':
             r.x = rows[0].x + 1.0
-            y = y_side
-        r.place(y)
         if kind != 'cap':
             r.tie()
         make(r)
         if kind != 'cap':
             r.tie(last=True)
         for x0, x1 in r.wells:
-            box('NWell', x0, y - 0.45, x1, y + r.height + 0.1)
-        for down in (True, False):
-            pins = [p for p in r.pins if p[3] == down]
-            if not pins:
-                continue
-            start = y + r.bottom - 0.7 if down else y + r.height + 0.7
-            chans.append((start, -1 if down else 1, pins))
-        height = offsets([p for p in r.pins if not p[3]])[1]
-        y += r.height + 0.7 + height + 1.2
-        if n == 0:              # the resistors: their channel above starts at y_top
-            y_side, y_top = 0.0, y - height - 1.2
-            y_above = y
-        elif n <= beside:
-            y_side = y
-            if y_side > y_top - 0.5:
+            box('NWell', x0, -0.45, x1, r.height + 0.1)
+        if how == 'over':
+            for p in r.pins:
+                p[5] = True
+    cur = top
+    # channels: [row below or None, row above or None, sense]; which nets belong to one alone
+    chans = []
+    for r in rows:
+        if r.how == 'over':
+            chans[-1][1] = r
+            continue
+        if any(p[3] for p in r.pins):
+            chans.append([None, r, -1])
+        if any(not p[3] for p in r.pins):
+            chans.append([r, None, 1])
+    def members(c):
+        lower, upper, sense = c
+        if sense < 0:
+            return [p for p in upper.pins if p[3]]
+        return [p for p in lower.pins if not p[3]] + (upper.pins if upper else [])
+    seen = {}
+    for c in chans:
+        for net in {p[0] for p in members(c)}:
+            seen[net] = seen.get(net, 0) + 1
+    local = {net for net, k in seen.items() if k == 1}
+    # heights and places, bottom to top
+    y, side, placed = 0.0, None, []
+    for c in chans:
+        lower, upper, sense = c
+        at, height = offsets(members(c), local)
+        if sense < 0:                   # below the resistors
+            upper.y = 0.0
+            placed.append((upper.y + upper.bottom - 0.7, -1, members(c), at))
+            continue
+        if lower.how == 'beside':
+            lower.y = side
+        elif lower is not rows[0]:
+            lower.y = y
+        start = lower.y + lower.height + 0.7
+        placed.append((start, 1, None, at))
+        end = start + height + 1.2
+        if upper:
+            upper.y = end + 0.45
+            end = upper.y + upper.height + 2.0       # ntaps of the next row's: NBL.b 1.5 um
+        c.append(len(placed) - 1)
+        if lower is rows[0]:
+            side, y_res, y = 0.0, start - 0.5, end
+        elif lower.how == 'beside':
+            side = end
+            if side > y_res:
                 raise RuntimeError('the rows beside the resistors reach their channel')
-            y = y_above if n == beside else y
-    width = max(r.x for r in rows) if rows else 0
-    return wire(chans, width + 1.5, cap_y)
+        else:
+            y = end
+    chans_abs = []
+    for c, (start, sense, pins, at) in zip(chans, placed):
+        if pins is None:
+            lower, upper = c[0], c[1]
+            pins = [p for p in lower.pins if not p[3]] + (upper.pins if upper else [])
+        absolute = []
+        for p in pins:
+            owner = next(r for r in rows if any(q is p for q in r.pins))
+            absolute.append([p[0], p[1], p[2] + owner.y] + p[3:])
+        chans_abs.append((start, sense, absolute, at))
+    for r in rows:
+        top.insert(db.DCellInstArray(r.cell.cell_index(), db.DTrans(0, r.y)))
+    cap_y = rows[-1].y - 1.0
+    width = max(r.x for r in rows)
+    return wire(chans_abs, width + 1.5, cap_y)
 
 
 rows = []
 
 
 def wire(chans, spine, cap_y):
-    """Metal2 drops from the pins to one Metal3 track a net in each channel; Metal4 spine columns."""
-    tracks = {}
-    for start, sense, pins in chans:
-        for net, dy in offsets(pins)[0].items():
+    """Metal2 drops from the pins to one Metal3 track a net in each channel; Metal4 columns."""
+    tracks, used = {}, []
+    for start, sense, pins, at in chans:
+        for net, dy in at.items():
             yt = start + sense * dy
             xs = []
-            for n, x, yp, down, m2 in pins:
+            for n, x, yp, down, m2, m4 in pins:
                 if n != net:
                     continue
                 if not m2:
                     sq('Via1', x, yp, 0.095)
-                box('Metal2', x - DROP / 2, yp - sense * 0.145, x + DROP / 2, yt + sense * 0.145)
-                sq('Via2', x, yt, 0.095)
+                if m4:                  # from a row above a shared channel: Metal2, 3 pads, then Metal4 down
+                    sq('Via2', x, yp, 0.095)
+                    sq('Via3', x, yp, 0.095)
+                    for layer in ('Metal2', 'Metal3'):
+                        box(layer, x - DROP / 2, yp - 0.3, x + DROP / 2, yp + 0.3)   # 0.156 um2 (M2.d, M3.d)
+                    box('Metal4', x - DROP / 2, yt - 0.145, x + DROP / 2, yp + 0.145)
+                    sq('Via3', x, yt, 0.095)
+                    used.append((x, yt - 0.145, yp + 0.145))
+                else:
+                    box('Metal2', x - DROP / 2, min(yp, yt) - 0.145, x + DROP / 2, max(yp, yt) + 0.145)
+                    sq('Via2', x, yt, 0.095)
                 xs.append(x)
             tracks.setdefault(net, []).append([yt, min(xs), max(xs)])
     # One Metal4 column a net found in several channels, on a free x near its pins (nets that
     # reach the capacitor row, whose via stacks use Metal4, on the right of everything).
-    cols = []
+    cols = list(used)                   # Metal4 drops are in the way of columns too
     for net in sorted((n for n, t in tracks.items() if len(t) > 1), key=lambda n: -len(tracks[n])):
         ys = [t[0] for t in tracks[net]]
         lo, hi = min(ys) - 0.15, max(ys) + 0.15
@@ -302,16 +392,16 @@ def pair2(r):
     dummy()
     for c in 'ABBA':
         d, g = ('P2N', 'P1P') if c == 'A' else ('P2P', 'P1N')
-        r.mos('pmos', d, g, 'S2', P2_W / 2, P2_L, P2_NG // 2)
+        r.mos('pmos', d, g, 'S2', P2_W / 2, P2_L, P2_NG // 2, gate_left=False)
     dummy()
 
 
-def latch_p_and_tails(r):
+def latch_p(r):
     r.mos('pmos', 'LCKB', 'CLK', 'VDD', 1, 0.13)                # clock inverter
     r.mos('pmos', 'LT', 'LCKB', 'VDD', 1, 0.13)                 # latch tail
     for c in 'ABBA':                                            # latch pair
         d, g = ('LX', 'P2P') if c == 'A' else ('LY', 'P2N')
-        r.mos('pmos', d, g, 'LT', LP_W / 2, LP_L)
+        r.mos('pmos', d, g, 'LT', LP_W / 2, LP_L, gate_left=False)
     r.mos('pmos', 'LLN', 'LLP', 'LX', 0.5, 0.13)                # XM3
     r.mos('pmos', 'LLP', 'LLN', 'LY', 0.5, 0.13)                # XM4
     r.mos('pmos', 'LA1', 'LLN', 'VDD', 1, 0.13)                 # XA1
@@ -320,15 +410,9 @@ def latch_p_and_tails(r):
     r.mos('pmos', 'LQB', 'LQ', 'LB1', 1, 0.13)                  # XB2
     r.mos('pmos', 'OUTP', 'LQB', 'VDD', 1, 0.13)                # XOP
     r.mos('pmos', 'OUTN', 'LQ', 'VDD', 1, 0.13)                 # XOPN
-    # the preamps' tails after the latch, which then sits over its NMOS half
-    for half in (0, 1):                                         # preamp 1 tail, in halves (LU.a)
-        r.mos('pmos', 'S1', 'VBP', 'VDD', P1_NT / 2, TAIL_L, P1_NT // 2)
-    r.mos('pmos', 'S2', 'VBP', 'VDD', P2_NT, TAIL_L, P2_NT)     # preamp 2 tail
 
 
 def latch_n(r):
-    r.mos('nmos', 'P1P', 'PRST', 'P1N', SW_W, SW_L)              # preamp 1 output short
-    r.mos('nmos', 'P2P', 'PRST', 'P2N', SW_W, SW_L)              # preamp 2 output short
     r.mos('nmos', 'LCKB', 'CLK', 'VSS', 0.5, 0.13)
     for d, g in (('LLN', 'LLP'), ('LLP', 'LLN'), ('LX', 'LCKB'), ('LY', 'LCKB'), ('LLN', 'LCKB'), ('LLP', 'LCKB'),
                  ('LQ', 'LLN'), ('LQ', 'LQB'), ('LQB', 'LLP'), ('LQB', 'LQ'), ('OUTP', 'LQB'), ('OUTN', 'LQ')):
@@ -346,6 +430,13 @@ def trim_units(r, bits):
         nodes = ['VDD'] + [f'U{k}_{i}' for i in range(1, n)] + [f'M{k}']
         for i in range(n):
             r.mos('pmos', nodes[i + 1], 'VBP', nodes[i], TRIM_W, TRIM_L)
+
+
+def tails(r):
+    """The preamps' tails: units of the bias reference (1u/2u each)."""
+    for half in (0, 1):                                         # preamp 1 tail, in halves (LU.a)
+        r.mos('pmos', 'S1', 'VBP', 'VDD', P1_NT / 2, TAIL_L, P1_NT // 2)
+    r.mos('pmos', 'S2', 'VBP', 'VDD', P2_NT, TAIL_L, P2_NT)     # preamp 2 tail
 
 
 def trim_switch_p(r):
