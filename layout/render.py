@@ -25,5 +25,6 @@ while not it.at_end():
     it.next()
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 560, 1000)
+box = view.active_cellview().layout().top_cell().dbbox()
+view.save_image(png, 640, round(640 * box.height() / box.width()))
 print(png)
