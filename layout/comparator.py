@@ -81,13 +81,13 @@ class Row:
     def pin(self, net, x, y, down=False, m2=False):
         self.pins.append([net, x, y, down, m2, False])
 
-    def mos(self, kind, d, g, s, w, l, ng=1, dy=0.0, gate_left=True):
+    def mos(self, kind, d, g, s, w, l, ng=1, dy=0.0, gate_left=True, gate_gap=0.45):
         """One kit MOS: strips alternate S D S ...; gates tied by a poly bar on top, contacted
         beside the first strip (a source), so that no gate wire runs along its own drain's;
         the pairs in A B B A take it beside the last strip, which keeps both sides alike."""
         if self.since_tap + ng * (l + 0.4) + 1 > TAP_EVERY:       # no diffusion far from a tie (LU.a)
             self.tie(dy=dy)
-        x, y0 = self.x + (0.35 if kind == 'pmos' else 0) + (0.6 if gate_left else 0), self.y0 + dy
+        x, y0 = self.x + (0.35 if kind == 'pmos' else 0) + (gate_gap + 0.15 if gate_left else 0), self.y0 + dy
         c = pcell(kind, x, y0, w=f'{w}u', l=f'{l}u', ng=str(ng))
         act = shapes(c, (1, 0), x, y0)
         atop, aright = max(b.top for b in act), max(b.right for b in act)
@@ -97,7 +97,7 @@ class Row:
             box('Metal1', xc - 0.105, yv - 0.225, xc + 0.105, yv + 0.225)    # 0.09 um2 (M1.d)
             self.pin(d if i % 2 else s, xc, yv)
         ybar = atop + 0.27
-        xg = x - 0.45 if gate_left else aright + 0.45
+        xg = x - gate_gap if gate_left else aright + gate_gap
         fingers = shapes(c, (5, 0), x, y0)
         for f in fingers:
             box('GatPoly', f.left, f.top - 0.01, f.right, ybar)
@@ -181,13 +181,14 @@ def preamp_shorts(r):
     """The preamps' output shorts, beside the top ends of the resistors, with a ptap each side."""
     dy = P2_LR - 1.5
     r.tie(dy=dy)
-    r.mos('nmos', 'P1P', 'PRST', 'P1N', SW_W, SW_L, dy=dy)     # preamp 1 output short
-    r.mos('nmos', 'P2P', 'PRST', 'P2N', SW_W, SW_L, dy=dy)     # preamp 2 output short
+    # PRST's wire kept 1.5 um from the outputs' own, which it would load unequally
+    r.mos('nmos', 'P1P', 'PRST', 'P1N', SW_W, SW_L, dy=dy, gate_gap=1.5)     # preamp 1 output short
+    r.mos('nmos', 'P2P', 'PRST', 'P2N', SW_W, SW_L, dy=dy, gate_gap=1.5)     # preamp 2 output short
     r.tie(dy=dy)
 
 
 PORTS = 'INP INN CLK OUTP OUTN TRIM3 TRIM2 TRIM1 TRIM0 VBP VDD VSS'.split()
-QUIET = {'INP', 'INN', 'P1P', 'P1N', 'P2P', 'P2N'}     # a free track on each side of these
+QUIET = {'INP', 'INN', 'P1P', 'P1N', 'P2P', 'P2N', 'PRST', 'CLK', 'LCKB'}   # a free track on each side
 
 
 def offsets(pins, local):
