@@ -1,0 +1,42 @@
+# Comparator layout: wire loads slowed the latch and gave it an offset
+
+Seen, in three steps of the first drawn comparator (layout/comparator.py; extraction by
+`signoff extract signoff/comparator.toml comparator`, capacitance summed per net over the
+extracted netlist's capacitors):
+
+1. The first cut joined every net found in more than one channel on a Metal4 column at the
+   block's right edge. Preamp 1's outputs carried 187 fF (P1P) and 156 fF (P1N) of wiring, the
+   latch's nodes X 53 fF and LP 56 fF, against estimates of 2 fF and 0.5 to 1 fF in the schematic.
+2. With columns beside their pins the preamp outputs fell to 28 fF, but the trim bench on the
+   extracted netlist (`signoff sim signoff/eucsar.toml trim --corner tt`) failed 10 of 30 samples
+   ("all 7 decisions gave 0") and put the others' pre-trim offset at +0.44 to +3.57 mV; a later
+   cut failed 4 of 4 samples. A probe deck (a copy of the bench's search deck, +10 mV in, kept
+   outside the project) showed why: the extracted latch set its outputs 2.5 ns after the strobe,
+   the schematic's 0.9 ns; the bench reads them 2.5 ns after it, and an undecided latch reads
+   as 0. X and Y carried 12 to 15 fF, LP and LN 22 to 26 fF, most of it between the parallel
+   Metal2 and Metal4 drops of a device's gate and its own drain across a 14 to 20 um channel
+   (LP to LN 10.4 fF in the cross-coupled pairs).
+3. Once the latch was fast enough, the nominal switching point (no mismatch, `signoff sim
+   signoff/eucsar.toml trim --corner tt --samples 0`) was -1.44 mV against -0.07 mV on the
+   schematic. The probe deck without the extracted capacitors gave +0.16 mV at code 8; without
+   only those on the latch's inner nodes, +0.03 mV; without only those on P2P and P2N, -0.31 mV.
+   CLK coupled 3.96 fF into LN and 0.36 fF into LP, and PRST 1.87 fF into P2N, 0.09 fF into P2P.
+
+Cause: the wiring scheme (one Metal3 track a net in each channel, Metal2 and Metal4 drops from
+the pins) gives every pin a drop as long as the channel is tall, beside its neighbours' drops.
+Uneven neighbours load the latch's two sides unequally, and a clock edge kicks one side more.
+
+Fix: Metal4 columns next to their pins, two tracks apart; the preamps' pair rows beside the load
+resistors; each NMOS row and the PMOS row above it share one channel (the upper row's drops in
+Metal4), and a net of one channel alone shares a track with others whose pins lie apart, which
+halves the channels' height; gates contacted beside a source rather than their own drain (not in
+the A B B A pairs, whose sides stay alike with the gate beside the drain); a free track on each
+side of INP, INN, P1P, P1N, P2P, P2N, PRST, CLK and the latch's clock; PRST's contact 1.5 um from
+the outputs' shorts.
+
+After (same commands): preamp outputs 28.8 and 29.0 fF, P2P 26.3 and P2N 28.4 fF, X 13.9 and
+Y 13.1 fF, LP 20.6 and LN 16.0 fF; the latch decides 1.94 ns after the strobe for 2 mV in
+(schematic 0.73 ns); the nominal offset before trim is +0.25 mV (schematic -0.07 mV); the trim
+bench measures all 30 samples at tt, 0.031 to 0.281 mV after trim. Still open: the latch is
+2.7 times slower than on the schematic, and the offset before trim spreads 1.42 mV (sigma)
+against 0.95 mV (doc/layout.md).

@@ -1,0 +1,114 @@
+# EUCSAR comparator layout
+
+The comparator (cells/preamp.spice, cells/latch.spice, cells/comparator.spice: preamp 1,
+preamp 2, the latch with its 4-bit trim and the PRST delay) is drawn by one script,
+layout/comparator.py, with IHP's SG13G2 PCells placed one at a time through KLayout's
+Python module. `make layout` writes build/gds/comparator.gds and this page's picture
+(layout/render.py, KLayout's own image export with the kit's layer colours). The device
+sizes are named constants at the top of the script and match the netlists; a change of
+size there is one edit.
+
+![comparator layout](plots/comparator_layout.png)
+
+## Floor plan
+
+| place | what |
+|---|---|
+| bottom left | the 16 rppd load legs (0.5 x 38 um for preamp 1, 0.5 x 66 um for preamp 2), upright, and the two output shorts beside their top ends |
+| bottom right, beside the legs | preamp 1's pair (two rows), preamp 2's pair |
+| above, from the bottom | latch NMOS and PMOS rows; the trim array (two rows) with the preamps' tails; the trim's gate switches (NMOS, PMOS); the PRST delay (NMOS, PMOS); its two cap_cmim |
+
+Every device terminal rises on Metal2 into a channel above its row, where each net has a
+Metal3 track; an NMOS row and the PMOS row above it share one channel, the upper row's
+terminals coming down on Metal4. A net found in several channels has one Metal4 column near
+its pins. Ports are labelled on Metal3 in the top cell: INP INN CLK OUTP OUTN TRIM3..0 VBP VDD
+VSS. Substrate ties (ptap, VSS) stand in every row at most 18 um apart; each PMOS row's n-well
+is broken by a ptap at that pitch and goes on with an ntap (VDD, or the pair's common source
+for the preamp pairs, whose bulk is their source). The deck's LU.a (P+ in an n-well within
+20 um of its tie) passes.
+
+Size: 122.3 x 157.7 um, area 19,277 um2 (comparator.area_um2 from `signoff run
+signoff/comparator.toml`). The tall load legs set the height of the lower part.
+
+## Matching
+
+| pair | drawn as | pattern |
+|---|---|---|
+| preamp 1 input pair, XP1/XP2 56u/0.3u ng 8 each | each split in four parts of 14u/0.3u, 2 fingers | cross-quad: A B B A over B A A B; a 7u/0.3u dummy at both ends of each row, tied to the common source |
+| preamp 2 input pair, 8u/0.4u ng 2 each | two parts of 4u/0.4u each | A B B A, 4u/0.4u dummies at both ends |
+| latch input pair, XM1/XM2 2u/0.5u | two parts of 1u/0.5u each | A B B A |
+| preamp 1 loads, four 0.5u x 38u legs a side | 8 legs in one row | A B B A A B B A |
+| preamp 2 loads, four 0.5u x 66u legs a side | 8 legs in one row | A B B A A B B A |
+| trim units, 34 x 1u/2u | one array of two adjacent rows of 17 | each bit's two steering units first, then its series stack |
+
+LVS merges the parallel parts, so the extracted netlist holds the same devices as the
+schematic; in simulation each part has its own mismatch draw.
+
+## Checks
+
+All from `signoff run signoff/comparator.toml` (kind analog), which includes
+signoff/comparator.limits.toml, a copy of the locked limits:
+
+- drc: the kit's KLayout deck (sg13g2), zero errors. Density rules are not run (the cell is
+  no finished tile) and antenna rules are not run.
+- lvs: Magic extracts the flattened GDS and netgen matches it against the three netlists:
+  141 devices and 12 ports match, in the configuration's port order.
+- pex: Magic's capacitance extraction (no wire resistance), 1,003 fF of wiring in all
+  (comparator.wiring_fF). This extracted netlist is what the benches simulate.
+- faults: tests/faults/layout_crossed_quadrant.patch wires one quarter of XP2 (gate INN) to
+  P1N; lvs fails on it (`signoff run signoff/comparator.toml --only faults,lvs`).
+- spec, comp_noise_drawn (at most 600 uV): met on the extracted comparator at every corner,
+  but reported as "met on the schematic", because the bias cell (cells/bias.spice) has no
+  layout yet and is simulated from its schematic.
+
+While iterating, `signoff extract signoff/comparator.toml comparator` runs the match and
+writes build/extracted/comparator.spice in a few seconds.
+
+## Extracted against schematic
+
+The schematic figures are those of the project before this layout (the comparator's netlists
+with their estimated wire capacitors, since removed); the extracted ones simulate
+build/extracted/comparator.spice with the bias from its schematic.
+
+| figure | schematic | extracted | run |
+|---|---|---|---|
+| comparator noise, tt | 204.3 uV | 164.1 uV | `signoff sim signoff/eucsar.toml noise --corner tt` |
+| comparator noise, slow / fast | | 134.2 / 204.0 uV | `signoff run signoff/comparator.toml` |
+| preamp chain gain (noise bench) | 18.27 | 18.27 | as above, tt |
+| offset after trim, 30 samples at tt | 0.031 to 0.219 mV | 0.031 to 0.281 mV | `signoff sim signoff/eucsar.toml trim --corner tt` |
+| offset before trim at tt, mean and sigma of 30 | -0.15 mV, 0.95 mV | +0.33 mV, 1.42 mV | as above |
+| offset before trim at tt, range | -2.63 to +1.53 mV | -3.20 to +2.99 mV | as above |
+| trim step at tt, mean | 0.459 mV | 0.451 mV (0.420 to 0.478) | as above |
+| offset before trim at tt, nominal (no mismatch) | -0.07 mV | +0.25 mV | `signoff sim signoff/eucsar.toml trim --corner tt --samples 0` |
+| latch decision after the strobe, 2 mV in | 0.73 ns | 1.94 ns | probe deck (below) |
+| latch decision after the strobe, 20 mV in | 0.56 ns | 1.50 ns | probe deck |
+
+Wiring on the sensitive nodes (sum of the extracted capacitors on each net, to all others):
+INP 11.3 fF, INN 10.6 fF; P1P 28.8, P1N 29.0; P2P 26.3, P2N 28.4; latch X 13.9, Y 13.1,
+LP 20.6, LN 16.0; PRST 22.1; CLK 27.3. The schematic's estimates were 2 fF on each preamp
+output, 5 fF on PRST, 0.5 fF on X and Y and 1 fF on LP and LN.
+
+- Noise falls on the extracted netlist because the wiring on the preamps' outputs narrows the
+  band over which the chain's noise is integrated; the gain is unchanged.
+- The latch decides about 2.7 times slower, from the wiring on its inner nodes. The trim
+  bench reads the outputs 2.5 ns after the strobe: a 2 mV input decides with about 0.5 ns to
+  spare, and inputs of some tens of uV, the last steps of its bisection, may not have decided,
+  which reads as 0.
+- The offset before trim spreads 1.5 times wider than on the schematic, and its range nearly
+  reaches the trim's reach (about 3.4 mV); the cause is not found yet (see below).
+
+The probe deck is a copy of the trim bench's search deck (build/signoff/eucsar.sim.trim/...
+/search_tt.sp) with one transient a step of input, kept outside the project; both netlists at
+tt, nominal, code 8.
+
+## Not done
+
+- The comparator's other benches (convert, recovery, power, sampler and the slow and fast
+  trim corners) have not been run on the extracted netlist here.
+- The wider spread of the offset before trim on the extracted netlist is not explained.
+- The bias cell is not drawn, so comp_noise_drawn cannot be signed off on a layout alone.
+- The latch's inner wiring (X, Y, LP, LN) is still 10 to 20 times the schematic's estimate;
+  a latch drawn by hand with its cross-coupled pair abutted would carry much less.
+
+Failures met while drawing: doc/failures/comparator-layout-nbulay-notch.md and
+doc/failures/comparator-layout-wire-load.md.
