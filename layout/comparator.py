@@ -3,10 +3,11 @@
 Run with the KLayout Python ($PYTHON_EXE):  python layout/comparator.py build/gds/comparator.gds
 Schematic: cells/preamp.spice, cells/latch.spice, cells/comparator.spice.
 
-Floor plan: rows of devices, bottom to top. Every device terminal rises (resistor
-bottoms fall) on Metal2 into the channel beside its own row, where each net has one
-Metal3 track; a net found in more than one channel also has one Metal4 column in the
-spine at the right, which joins its tracks. Ports are labelled on their Metal3 tracks.
+Floor plan: rows of devices, bottom to top, each in a cell of its own. Every device
+terminal rises (resistor bottoms fall) on Metal2 into the channel above its row, where it
+meets its net's Metal3 track; a PMOS row over an NMOS row comes down on Metal4 into the
+same channel. A net found in more than one channel has one Metal4 column near its pins,
+which joins its tracks. Ports are labelled on their Metal3 tracks in the top cell.
 Matching: preamp 1's pair is a cross-quad (A B B A over B A A B, dummies at the row
 ends), preamp 2's and the latch's pairs are A B B A, each pair of load resistor strings
 is interleaved A B B A A B B A, the 34 trim units form one array.
@@ -35,7 +36,7 @@ CAP_W = 1.4                        # PRST delay cap_cmim, square
 # Grid (um): Metal2 drops and Metal3/Metal4 tracks are 0.26/0.3 wide on a 0.6 um pitch.
 TRACK, DROP, PITCH = 0.30, 0.26, 0.60
 GAP = 0.5                          # between devices in a row
-TAP_EVERY = 18.0                   # a substrate or well tie at least this often along a row (LU.a: 20 um)
+TAP_EVERY = 18.0                   # a tie at least this often along a row (LU.a: 20 um)
 
 ly = db.Layout()
 ly.dbu = 0.001
