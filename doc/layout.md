@@ -79,7 +79,10 @@ build/extracted/comparator.spice with the bias from its schematic.
 | offset before trim at tt, mean and sigma of 30 | -0.15 mV, 0.95 mV | +0.33 mV, 1.42 mV | as above |
 | offset before trim at tt, range | -2.63 to +1.53 mV | -3.20 to +2.99 mV | as above |
 | trim step at tt, mean | 0.459 mV | 0.451 mV (0.420 to 0.478) | as above |
+| offset after trim, 30 samples at fast (code held from tt) | worst 1.219 mV, 1 of 90 values over 1.2 mV (tt, slow, fast) | 0.469 to 3.844 mV, 22 of 30 over 1.2 mV | `signoff sim signoff/eucsar.toml trim --corner fast` |
+| offset before trim, fast less tt, per sample | | mean -1.35 mV, sigma 0.83 mV | as above |
 | offset before trim at tt, nominal (no mismatch) | -0.07 mV | +0.25 mV | `signoff sim signoff/eucsar.toml trim --corner tt --samples 0` |
+| offset before trim at fast, nominal | -0.07 mV | -0.82 mV | `... trim --corner fast --samples 0` |
 | latch decision after the strobe, 2 mV in | 0.73 ns | 1.94 ns | probe deck (below) |
 | latch decision after the strobe, 20 mV in | 0.56 ns | 1.50 ns | probe deck |
 
@@ -96,6 +99,13 @@ output, 5 fF on PRST, 0.5 fF on X and Y and 1 fF on LP and LN.
   which reads as 0.
 - The offset before trim spreads 1.5 times wider than on the schematic, and its range nearly
   reaches the trim's reach (about 3.4 mV); the cause is not found yet (see below).
+- The extracted comparator's offset moves with the corner: the nominal switching point goes
+  from +0.25 mV at tt to -0.82 mV at fast (the schematic's stays at -0.07 mV), and each
+  sample's by -1.35 mV on average. The code chosen at tt then leaves up to 3.8 mV at fast:
+  comp_offset_trimmed fails at fast on the extracted netlist (22 of 30 samples). The probe
+  decks at tt tie the offset to the unequal capacitance of the latch's inner nodes (X 13.9,
+  Y 13.1, LP 20.6, LN 16.0 fF) and of P2P and P2N (26.3, 28.4 fF), which a clock edge turns
+  into unequal kicks whose weight changes with the latch's speed.
 
 The probe deck is a copy of the trim bench's search deck (build/signoff/eucsar.sim.trim/...
 /search_tt.sp) with one transient a step of input, kept outside the project; both netlists at
@@ -103,12 +113,17 @@ tt, nominal, code 8.
 
 ## Not done
 
-- The comparator's other benches (convert, recovery, power, sampler and the slow and fast
-  trim corners) have not been run on the extracted netlist here.
+- The comparator's other benches (convert, recovery, power) have not been run on the
+  extracted netlist here.
 - The wider spread of the offset before trim on the extracted netlist is not explained.
 - The bias cell is not drawn, so comp_noise_drawn cannot be signed off on a layout alone.
-- The latch's inner wiring (X, Y, LP, LN) is still 10 to 20 times the schematic's estimate;
-  a latch drawn by hand with its cross-coupled pair abutted would carry much less.
+- The latch's inner wiring (X, Y, LP, LN) is still 10 to 20 times the schematic's estimate
+  and unequal between the two sides; a latch drawn by hand as a mirror image about its
+  middle, the cross-coupled pairs abutted, would carry much less and alike. A first try within
+  this script (mirror-image rows with a palindrome of tracks) made the nodes heavier (X 18 fF)
+  and the latch too slow for the trim bench, and was not kept.
+- The slow corner of the trim, and every other bench with the comparator, were not run on the
+  extracted netlist.
 
 Failures met while drawing: doc/failures/comparator-layout-nbulay-notch.md and
 doc/failures/comparator-layout-wire-load.md.

@@ -37,6 +37,13 @@ the outputs' shorts.
 After (same commands): preamp outputs 28.8 and 29.0 fF, P2P 26.3 and P2N 28.4 fF, X 13.9 and
 Y 13.1 fF, LP 20.6 and LN 16.0 fF; the latch decides 1.94 ns after the strobe for 2 mV in
 (schematic 0.73 ns); the nominal offset before trim is +0.25 mV (schematic -0.07 mV); the trim
-bench measures all 30 samples at tt, 0.031 to 0.281 mV after trim. Still open: the latch is
-2.7 times slower than on the schematic, and the offset before trim spreads 1.42 mV (sigma)
-against 0.95 mV (doc/layout.md).
+bench measures all 30 samples at tt, 0.031 to 0.281 mV after trim.
+
+Still open: the balance at tt is partly a cancellation of unequal loads. At fast the nominal
+offset is -0.82 mV (tt +0.25 mV; schematic -0.07 mV at both), and with the code chosen at tt
+22 of 30 samples end over 1.2 mV (`signoff sim signoff/eucsar.toml trim --corner fast`: 0.47 to
+3.84 mV). Mirror-image latch rows about a middle tie (A B A B pair) with a palindrome of
+twin tracks made X 18 fF and the latch too slow for the bench (all decisions 0 at tt); without
+the palindrome the nominal offset went past the search window the other way (all decisions 1).
+Both were dropped. The latch needs a hand-drawn core, mirror-symmetric, with its cross-coupled
+pairs and their drains abutted, outside the row-and-channel scheme.
