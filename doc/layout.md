@@ -22,7 +22,7 @@ Every device terminal rises on Metal2 into a channel above its row, where each n
 Metal3 track; an NMOS row and the PMOS row above it share one channel, the upper row's
 terminals coming down on Metal4. A net found in several channels has one Metal4 column near
 its pins. Ports are labelled on Metal3 in the top cell: INP INN CLK OUTP OUTN TRIM3..0 VBP VDD
-VSS. Substrate ties (ptap, VSS) stand in every row at most 18 um apart; each PMOS row's n-well
+VSS. Substrate ties (ptap, VSS) stand in every row of devices at most 18 um apart; each PMOS row's n-well
 is broken by a ptap at that pitch and goes on with an ntap (VDD, or the pair's common source
 for the preamp pairs, whose bulk is their source). The deck's LU.a (P+ in an n-well within
 20 um of its tie) passes.
@@ -66,9 +66,12 @@ writes build/extracted/comparator.spice in a few seconds.
 
 ## Extracted against schematic
 
-The schematic figures are those of the project before this layout (the comparator's netlists
-with their estimated wire capacitors, since removed); the extracted ones simulate
-build/extracted/comparator.spice with the bias from its schematic.
+The schematic figures come from the same commands with `--schematic` on a copy of the
+project before this layout (commit a85d466: the comparator's netlists with their estimated
+wire capacitors, since removed), except the trimmed offset at fast, which is the project's
+record (signoff/pending, schematic). The extracted ones simulate
+build/extracted/comparator.spice with the bias from its schematic. Only the tt and fast
+corners of the trim and tt of the noise bench ran in eucsar.toml.
 
 | figure | schematic | extracted | run |
 |---|---|---|---|
@@ -102,8 +105,8 @@ output, 5 fF on PRST, 0.5 fF on X and Y and 1 fF on LP and LN.
 - The extracted comparator's offset moves with the corner: the nominal switching point goes
   from +0.25 mV at tt to -0.82 mV at fast (the schematic's stays at -0.07 mV), and each
   sample's by -1.35 mV on average. The code chosen at tt then leaves up to 3.8 mV at fast:
-  comp_offset_trimmed fails at fast on the extracted netlist (22 of 30 samples). The probe
-  decks at tt tie the offset to the unequal capacitance of the latch's inner nodes (X 13.9,
+  comp_offset_trimmed fails at fast on the extracted netlist (22 of 30 samples). Probe decks
+  at tt on an earlier cut tied the offset to the unequal capacitance of the latch's inner nodes (X 13.9,
   Y 13.1, LP 20.6, LN 16.0 fF) and of P2P and P2N (26.3, 28.4 fF), which a clock edge turns
   into unequal kicks whose weight changes with the latch's speed.
 
