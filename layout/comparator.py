@@ -189,7 +189,7 @@ def preamp_shorts(r):
 
 
 PORTS = 'INP INN CLK OUTP OUTN TRIM3 TRIM2 TRIM1 TRIM0 VBP VDD VSS'.split()
-QUIET = {'INP', 'INN', 'P1P', 'P1N', 'P2P', 'P2N', 'PRST', 'CLK', 'LCKB'}   # a free track on each side
+QUIET = {'INP', 'INN', 'P1P', 'P1N', 'P2P', 'P2N', 'PRST', 'CLK', 'LCKB', 'LX', 'LY', 'LLP', 'LLN', 'LQ', 'LQB'}   # a free track on each side
 
 
 def offsets(pins, local):
