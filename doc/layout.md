@@ -27,7 +27,7 @@ is broken by a ptap at that pitch and goes on with an ntap (VDD, or the pair's c
 for the preamp pairs, whose bulk is their source). The deck's LU.a (P+ in an n-well within
 20 um of its tie) passes.
 
-Size: 122.3 x 157.7 um, area 19,277 um2 (comparator.area_um2 from `signoff run
+Size: 122.3 x 163.1 um, area 19,938 um2 (comparator.area_um2 from `signoff run
 signoff/comparator.toml`). The tall load legs set the height of the lower part.
 
 ## Matching
@@ -53,7 +53,7 @@ signoff/comparator.limits.toml, a copy of the locked limits:
   no finished tile) and antenna rules are not run.
 - lvs: Magic extracts the flattened GDS and netgen matches it against the three netlists:
   141 devices and 12 ports match, in the configuration's port order.
-- pex: Magic's capacitance extraction (no wire resistance), 1,003 fF of wiring in all
+- pex: Magic's capacitance extraction (no wire resistance), 1,002 fF of wiring in all
   (comparator.wiring_fF). This extracted netlist is what the benches simulate.
 - faults: tests/faults/layout_crossed_quadrant.patch wires one quarter of XP2 (gate INN) to
   P1N; lvs fails on it (`signoff run signoff/comparator.toml --only faults,lvs`).
@@ -75,40 +75,38 @@ corners of the trim and tt of the noise bench ran in eucsar.toml.
 
 | figure | schematic | extracted | run |
 |---|---|---|---|
-| comparator noise, tt | 204.3 uV | 164.1 uV | `signoff sim signoff/eucsar.toml noise --corner tt` |
-| comparator noise, slow / fast | | 134.2 / 204.0 uV | `signoff run signoff/comparator.toml` |
+| comparator noise, tt | 204.3 uV | 163.6 uV | `signoff sim signoff/eucsar.toml noise --corner tt` |
+| comparator noise, slow / fast | | 133.7 / 203.5 uV | `signoff run signoff/comparator.toml` |
 | preamp chain gain (noise bench) | 18.27 | 18.27 | as above, tt |
 | offset after trim, 30 samples at tt | 0.031 to 0.219 mV | 0.031 to 0.281 mV | `signoff sim signoff/eucsar.toml trim --corner tt` |
-| offset before trim at tt, mean and sigma of 30 | -0.15 mV, 0.95 mV | +0.33 mV, 1.42 mV | as above |
-| offset before trim at tt, range | -2.63 to +1.53 mV | -3.20 to +2.99 mV | as above |
-| trim step at tt, mean | 0.459 mV | 0.451 mV (0.420 to 0.478) | as above |
-| offset after trim, 30 samples at fast (code held from tt) | worst 1.219 mV, 1 of 90 values over 1.2 mV (tt, slow, fast) | 0.469 to 3.844 mV, 22 of 30 over 1.2 mV | `signoff sim signoff/eucsar.toml trim --corner fast` |
-| offset before trim, fast less tt, per sample | | mean -1.35 mV, sigma 0.83 mV | as above |
-| offset before trim at tt, nominal (no mismatch) | -0.07 mV | +0.25 mV | `signoff sim signoff/eucsar.toml trim --corner tt --samples 0` |
-| offset before trim at fast, nominal | -0.07 mV | -0.82 mV | `... trim --corner fast --samples 0` |
-| latch decision after the strobe, 2 mV in | 0.73 ns | 1.94 ns | probe deck (below) |
-| latch decision after the strobe, 20 mV in | 0.56 ns | 1.50 ns | probe deck |
+| offset before trim at tt, mean and sigma of 30 | -0.15 mV, 0.95 mV | +0.03 mV, 0.88 mV | as above |
+| offset before trim at tt, range | -2.63 to +1.53 mV | -2.12 to +2.44 mV | as above |
+| trim step at tt, mean | 0.459 mV | 0.440 mV (0.413 to 0.463) | as above |
+| offset after trim, 30 samples at fast (code held from tt) | worst 1.219 mV, 1 of 90 values over 1.2 mV (tt, slow, fast) | 0.031 to 1.156 mV, none over 1.2 mV, 3 over 1.0 mV | `signoff sim signoff/eucsar.toml trim --corner fast` |
+| offset before trim, fast less tt, per sample | | mean -0.33 mV, sigma 0.42 mV | as above |
+| offset before trim at tt, nominal (no mismatch) | -0.07 mV | +0.31 mV | `signoff sim signoff/eucsar.toml trim --corner tt --samples 0` |
+| offset before trim at fast, nominal | -0.07 mV | 0.00 mV | `... trim --corner fast --samples 0` |
+| latch decision after the strobe, 2 mV in | 0.73 ns | 1.83 ns | probe deck (below) |
+| latch decision after the strobe, 20 mV in | 0.56 ns | 1.39 ns | probe deck |
 
 Wiring on the sensitive nodes (sum of the extracted capacitors on each net, to all others):
-INP 11.3 fF, INN 10.6 fF; P1P 28.8, P1N 29.0; P2P 26.3, P2N 28.4; latch X 13.9, Y 13.1,
-LP 20.6, LN 16.0; PRST 22.1; CLK 27.3. The schematic's estimates were 2 fF on each preamp
+INP 11.3 fF, INN 10.6 fF; P1P 28.8, P1N 29.0; P2P 27.2, P2N 29.5; latch X 13.2, Y 12.3,
+LP 17.3, LN 15.5, Q 16.9, QB 14.9; PRST 22.4; CLK 28.1. The schematic's estimates were 2 fF on each preamp
 output, 5 fF on PRST, 0.5 fF on X and Y and 1 fF on LP and LN.
 
 - Noise falls on the extracted netlist because the wiring on the preamps' outputs narrows the
   band over which the chain's noise is integrated; the gain is unchanged.
-- The latch decides about 2.7 times slower, from the wiring on its inner nodes. The trim
-  bench reads the outputs 2.5 ns after the strobe: a 2 mV input decides with about 0.5 ns to
+- The latch decides about 2.5 times slower, from the wiring on its inner nodes. The trim
+  bench reads the outputs 2.5 ns after the strobe: a 2 mV input decides with about 0.6 ns to
   spare, and inputs of some tens of uV, the last steps of its bisection, may not have decided,
   which reads as 0.
-- The offset before trim spreads 1.5 times wider than on the schematic, and its range nearly
-  reaches the trim's reach (about 3.4 mV); the cause is not found yet (see below).
-- The extracted comparator's offset moves with the corner: the nominal switching point goes
-  from +0.25 mV at tt to -0.82 mV at fast (the schematic's stays at -0.07 mV), and each
-  sample's by -1.35 mV on average. The code chosen at tt then leaves up to 3.8 mV at fast:
-  comp_offset_trimmed fails at fast on the extracted netlist (22 of 30 samples). Probe decks
-  at tt on an earlier cut tied the offset to the unequal capacitance of the latch's inner nodes (X 13.9,
-  Y 13.1, LP 20.6, LN 16.0 fF) and of P2P and P2N (26.3, 28.4 fF), which a clock edge turns
-  into unequal kicks whose weight changes with the latch's speed.
+- The offset's drift from tt to fast is larger than the schematic's: the nominal switching
+  point moves by -0.31 mV (the schematic's does not move), each sample's by -0.33 mV on
+  average. The code chosen at tt leaves at most 1.156 mV at fast, under the 1.2 mV of
+  comp_offset_trimmed but with less room than at tt. An earlier cut, with the latch's inner
+  nodes packed on shared tracks, drifted by -1.35 mV and failed 22 of 30 samples at fast
+  (doc/failures/comparator-layout-wire-load.md): the trimmed offset rests on the balance of
+  the latch's two sides, X against Y and LP against LN, and of P2P against P2N.
 
 The probe deck is a copy of the trim bench's search deck (build/signoff/eucsar.sim.trim/...
 /search_tt.sp) with one transient a step of input, kept outside the project; both netlists at
@@ -116,17 +114,14 @@ tt, nominal, code 8.
 
 ## Not done
 
-- The comparator's other benches (convert, recovery, power) have not been run on the
-  extracted netlist here.
-- The wider spread of the offset before trim on the extracted netlist is not explained.
 - The bias cell is not drawn, so comp_noise_drawn cannot be signed off on a layout alone.
-- The latch's inner wiring (X, Y, LP, LN) is still 10 to 20 times the schematic's estimate
-  and unequal between the two sides; a latch drawn by hand as a mirror image about its
+- The latch's inner wiring (X, Y, LP, LN) is still 10 to 25 times the schematic's estimate
+  and 1 to 2 fF unequal between the two sides; a latch drawn by hand as a mirror image about its
   middle, the cross-coupled pairs abutted, would carry much less and alike. A first try within
   this script (mirror-image rows with a palindrome of tracks) made the nodes heavier (X 18 fF)
   and the latch too slow for the trim bench, and was not kept.
-- The slow corner of the trim, and every other bench with the comparator, were not run on the
-  extracted netlist.
+- No other bench with the comparator (convert, recovery, power) was run on the extracted
+  netlist.
 
 Failures met while drawing: doc/failures/comparator-layout-nbulay-notch.md and
 doc/failures/comparator-layout-wire-load.md.

@@ -39,11 +39,21 @@ Y 13.1 fF, LP 20.6 and LN 16.0 fF; the latch decides 1.94 ns after the strobe fo
 (schematic 0.73 ns); the nominal offset before trim is +0.25 mV (schematic -0.07 mV); the trim
 bench measures all 30 samples at tt, 0.031 to 0.281 mV after trim.
 
-Still open: the balance at tt is partly a cancellation of unequal loads. At fast the nominal
-offset is -0.82 mV (tt +0.25 mV; schematic -0.07 mV at both), and with the code chosen at tt
-22 of 30 samples end over 1.2 mV (`signoff sim signoff/eucsar.toml trim --corner fast`: 0.47 to
-3.84 mV). Mirror-image latch rows about a middle tie (A B A B pair) with a palindrome of
-twin tracks made X 18 fF and the latch too slow for the bench (all decisions 0 at tt); without
-the palindrome the nominal offset went past the search window the other way (all decisions 1).
-Both were dropped. The latch needs a hand-drawn core, mirror-symmetric, with its cross-coupled
-pairs and their drains abutted, outside the row-and-channel scheme.
+Then: the balance at tt was partly a cancellation of unequal loads. At fast the nominal
+offset was -0.82 mV (tt +0.25 mV; schematic -0.07 mV at both), each sample's had moved by
+-1.35 mV on average (sigma 0.83 mV), and with the code chosen at tt 22 of 30 samples ended over
+1.2 mV (`signoff sim signoff/eucsar.toml trim --corner fast`: 0.47 to 3.84 mV); at tt the
+offset before trim spread 1.42 mV (sigma) against the schematic's 0.95 mV. Mirror-image latch
+rows about a middle tie (A B A B pair) with a palindrome of twin tracks made X 18 fF and the
+latch too slow for the bench (all decisions 0 at tt); without the palindrome the nominal
+offset went past the search window the other way (all decisions 1). Both were dropped.
+
+Second fix: the latch's inner nodes (X, Y, LP, LN, Q, QB) no longer share tracks and get a free
+track on each side, like the preamps' nodes. Nominal offset +0.31 mV at tt, 0.00 mV at fast;
+tried and dropped: the same with LT and the outputs too (+0.50, -0.01 mV), the clock inverter
+moved to the rows' ends (-0.06, -0.75 mV).
+
+After (same commands): X 13.2 and Y 12.3 fF, LP 17.3 and LN 15.5 fF; decision 1.83 ns after the
+strobe for 2 mV in; offset before trim at tt -2.12 to +2.44 mV (sigma 0.88 mV); after trim
+0.031 to 0.281 mV at tt and 0.031 to 1.156 mV at fast (30 samples each, none over 1.2 mV);
+fast less tt, per sample, -0.33 mV on average (sigma 0.42 mV).
