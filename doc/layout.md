@@ -84,10 +84,12 @@ corners of the trim and tt of the noise bench ran in eucsar.toml.
 | trim step at tt, mean | 0.459 mV | 0.440 mV (0.413 to 0.463) | as above |
 | offset after trim, 30 samples at fast (code held from tt) | worst 1.219 mV, 1 of 90 values over 1.2 mV (tt, slow, fast) | 0.031 to 1.156 mV, none over 1.2 mV, 3 over 1.0 mV | `signoff sim signoff/eucsar.toml trim --corner fast` |
 | offset before trim, fast less tt, per sample | | mean -0.33 mV, sigma 0.42 mV | as above |
+| offset after trim, 30 samples at slow | worst 1.094 mV (the project's record) | not measured: 30 of 30 runs "all 7 decisions gave 0" | `signoff sim signoff/eucsar.toml trim --corner slow` |
 | offset before trim at tt, nominal (no mismatch) | -0.07 mV | +0.31 mV | `signoff sim signoff/eucsar.toml trim --corner tt --samples 0` |
 | offset before trim at fast, nominal | -0.07 mV | 0.00 mV | `... trim --corner fast --samples 0` |
 | latch decision after the strobe, 2 mV in | 0.73 ns | 1.83 ns | probe deck (below) |
 | latch decision after the strobe, 20 mV in | 0.56 ns | 1.39 ns | probe deck |
+| the same at slow (sample 1's draw), 2 mV / 20 mV in | 1.14 / 0.97 ns | 4.03 / 2.73 ns | probe deck, slow |
 
 Wiring on the sensitive nodes (sum of the extracted capacitors on each net, to all others):
 INP 11.3 fF, INN 10.6 fF; P1P 28.8, P1N 29.0; P2P 27.2, P2N 29.5; latch X 13.2, Y 12.3,
@@ -99,7 +101,12 @@ output, 5 fF on PRST, 0.5 fF on X and Y and 1 fF on LP and LN.
 - The latch decides about 2.5 times slower, from the wiring on its inner nodes. The trim
   bench reads the outputs 2.5 ns after the strobe: a 2 mV input decides with about 0.6 ns to
   spare, and inputs of some tens of uV, the last steps of its bisection, may not have decided,
-  which reads as 0.
+  which reads as 0. At slow the extracted latch takes 2.7 ns for 20 mV, so no decision of the
+  trim bench's slow runs is read as made: comp_offset_trimmed cannot be measured at slow on the
+  extracted netlist. The architecture's budget for the latch is 0.25 LSB resolved within
+  10 ns at slow (Architecture, block table, latch); the extracted latch takes about 4 ns for
+  2 mV, so it is the bench's 2.5 ns read (measure/offset.py, read_ns) that no longer holds,
+  and it is left as it is here.
 - The offset's drift from tt to fast is larger than the schematic's: the nominal switching
   point moves by -0.31 mV (the schematic's does not move), each sample's by -0.33 mV on
   average. The code chosen at tt leaves at most 1.156 mV at fast, under the 1.2 mV of
