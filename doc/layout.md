@@ -104,7 +104,7 @@ output, 5 fF on PRST, 0.5 fF on X and Y and 1 fF on LP and LN.
   which reads as 0. At slow the extracted latch takes 2.7 ns for 20 mV, so no decision of the
   trim bench's slow runs is read as made: comp_offset_trimmed cannot be measured at slow on the
   extracted netlist. The architecture's budget for the latch is 0.25 LSB resolved within
-  10 ns at slow (Architecture, block table, latch); the extracted latch takes about 4 ns for
+  10 ns at slow ("EUCSAR architecture", section "Blocks, ports, budgets", latch); the extracted latch takes about 4 ns for
   2 mV, so it is the bench's 2.5 ns read (measure/offset.py, read_ns) that no longer holds,
   and it is left as it is here.
 - The offset's drift from tt to fast is larger than the schematic's: the nominal switching
