@@ -106,7 +106,10 @@ output, 5 fF on PRST, 0.5 fF on X and Y and 1 fF on LP and LN.
   extracted netlist. The architecture's budget for the latch is 0.25 LSB resolved within
   10 ns at slow ("EUCSAR architecture", section "Blocks, ports, budgets", latch); the extracted latch takes about 4 ns for
   2 mV, so it is the bench's 2.5 ns read (measure/offset.py, read_ns) that no longer holds,
-  and it is left as it is here.
+  and it is left as it is here. A copy of the project outside it, with read_ns = 7.5 and
+  nothing else changed, gave 0.031 to 1.094 mV after trim at slow over the same 30 samples
+  (`signoff sim signoff/eucsar.toml trim --corner slow` in that copy); this is a diagnostic,
+  not the project's bench.
 - The offset's drift from tt to fast is larger than the schematic's: the nominal switching
   point moves by -0.31 mV (the schematic's does not move), each sample's by -0.33 mV on
   average. The code chosen at tt leaves at most 1.156 mV at fast, under the 1.2 mV of
