@@ -5,10 +5,14 @@ COSIM  := $(BUILD)/cosim/sequencer_cosim.so
 RTL    := rtl/sequencer_cosim.v rtl/sequencer.sv rtl/clock_gate.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# KLayout's Python (it has the klayout module) and the kit's KLayout folder, for the layout
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+GDS := $(BUILD)/gds/comparator.gds
 
-.PHONY: all cosim demo check test signoff crossings clean
+.PHONY: all cosim layout demo check test signoff crossings clean
 
-all: cosim cells/cdac_array.spice benches/recovery.sp
+all: cosim cells/cdac_array.spice benches/recovery.sp $(GDS)
 
 cosim: $(COSIM)
 
@@ -18,6 +22,14 @@ $(COSIM): $(RTL)
 	cd $(BUILD)/cosim && ngspice vlnggen -- -Wall $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 \
 		|| { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
+
+layout: $(GDS) doc/plots/comparator_layout.png
+
+$(GDS): layout/comparator.py
+	$(KLAYOUT_PYTHON) layout/comparator.py $@
+
+doc/plots/comparator_layout.png: $(GDS) layout/render.py
+	$(KLAYOUT_PYTHON) layout/render.py $(GDS) $@
 
 cells/cdac_array.spice: scripts/gen_cdac_array.py
 	$(PYTHON) scripts/gen_cdac_array.py > $@

@@ -145,9 +145,4 @@ XTB2_6 M VBP VDD VDD sg13_lv_pmos w=0.5u l=6u
 XTNX M M VSS VSS sg13_lv_nmos w=2u l=8u
 XTNY VBT M VSS VSS sg13_lv_nmos w=2u l=8u
 XTPD VBT VBT VDD VDD sg13_lv_pmos w=1u l=2u
-* wire loads: the latch's internal nodes
-CWX X VSS 0.5f
-CWY Y VSS 0.5f
-CWLP LP VSS 1f
-CWLN LN VSS 1f
 .ends

@@ -1,0 +1,498 @@
+"""EUCSAR comparator layout: places IHP SG13G2 PCells and wires them, writes one GDS.
+
+Run with the KLayout Python ($PYTHON_EXE):  python layout/comparator.py build/gds/comparator.gds
+Schematic: cells/preamp.spice, cells/latch.spice, cells/comparator.spice.
+
+Floor plan: rows of devices, bottom to top, each in a cell of its own. Every device
+terminal rises (resistor bottoms fall) on Metal2 into the channel above its row, where it
+meets its net's Metal3 track; a PMOS row over an NMOS row comes down on Metal4 into the
+same channel. A net found in more than one channel has one Metal4 column near its pins,
+which joins its tracks. Ports are labelled on their Metal3 tracks in the top cell.
+Matching: preamp 1's pair is a cross-quad (A B B A over B A A B, dummies at the row
+ends), preamp 2's and the latch's pairs are A B B A, each pair of load resistor strings
+is interleaved A B B A A B B A, the 34 trim units form one array.
+"""
+import os
+import sys
+
+KIT = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech', 'klayout')
+os.environ.setdefault('KLAYOUT_PATH', KIT)
+sys.path += [os.path.join(KIT, 'python'), os.path.join(KIT, 'python', 'pycell4klayout-api', 'source', 'python')]
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell library)
+
+# Device sizes (um), as in the netlists; a size change is one edit here.
+P1_W, P1_L, P1_NG = 56, 0.3, 8     # preamp 1 pair, each device (comparator.spice XPRE1)
+P1_NT, P1_LR = 8, 38               # preamp 1 tail units, rppd leg length
+P2_W, P2_L, P2_NG = 8, 0.4, 2      # preamp 2 pair (XPRE2)
+P2_NT, P2_LR = 5, 66               # preamp 2 tail units, rppd leg length
+R_W = 0.5                          # rppd leg width, four legs a load
+TAIL_L = 2                         # tail unit 1u/2u, ng = nt
+SW_W, SW_L = 1, 0.13               # preamp output short (NMOS)
+LP_W, LP_L = 2, 0.5                # latch input pair
+TRIM_W, TRIM_L = 1, 2              # trim unit (latch.spice XU*)
+CAP_W = 1.4                        # PRST delay cap_cmim, square
+
+# Grid (um): Metal2 drops and Metal3/Metal4 tracks are 0.26/0.3 wide on a 0.6 um pitch.
+TRACK, DROP, PITCH = 0.30, 0.26, 0.60
+GAP = 0.5                          # between devices in a row
+TAP_EVERY = 18.0                   # a tie at least this often along a row (LU.a: 20 um)
+
+ly = db.Layout()
+ly.dbu = 0.001
+top = ly.create_cell('comparator')
+L = {n: ly.layer(a, b) for n, (a, b) in dict(
+    Activ=(1, 0), GatPoly=(5, 0), Cont=(6, 0), Metal1=(8, 0), Via1=(19, 0), Metal2=(10, 0),
+    Via2=(29, 0), Metal3=(30, 0), Via3=(49, 0), Metal4=(50, 0), NWell=(31, 0), TopMetal1=(126, 0),
+    Metal3pin=(30, 2), Metal3txt=(30, 25)).items()}
+
+
+cur = top                               # the cell being drawn: a row's own cell, or the top
+
+
+def box(layer, x0, y0, x1, y1):
+    cur.shapes(L[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def sq(layer, x, y, h):
+    box(layer, x - h, y - h, x + h, y + h)
+
+
+def pcell(name, x, y, **params):
+    cell = ly.create_cell(name, 'SG13_dev', params)   # sizes as strings ('2u'), via counts as integers
+    cur.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+    return cell
+
+
+def shapes(cell, layer, x, y):
+    """Merged boxes of one layer of a PCell placed at (x, y), in um, left to right."""
+    reg = db.Region(cell.begin_shapes_rec(ly.layer(*layer))).merged()
+    return sorted((p.bbox().to_dtype(ly.dbu).moved(x, y) for p in reg.each()), key=lambda b: b.left)
+
+
+class Row:
+    """Devices side by side on y = y0; terminals go to the channel above (or below)."""
+
+    def __init__(self, well=None, tall=False):
+        self.tall = tall
+        self.well, self.x, self.pins, self.height, self.bottom, self.since_tap = well, 0.0, [], 0.0, -0.45, 0.0
+        self.wells = []                 # [x0, x1] of each stretch of the row's n-well
+        rows.append(self)
+
+    def pin(self, net, x, y, down=False, m2=False):
+        self.pins.append([net, x, y, down, m2, False])
+
+    def mos(self, kind, d, g, s, w, l, ng=1, dy=0.0, gate_left=True, gate_gap=0.45):
+        """One kit MOS: strips alternate S D S ...; gates tied by a poly bar on top, contacted
+        beside the first strip (a source), so that no gate wire runs along its own drain's;
+        the pairs in A B B A take it beside the last strip, which keeps both sides alike."""
+        if self.since_tap + ng * (l + 0.4) + 1 > TAP_EVERY:       # no diffusion far from a tie (LU.a)
+            self.tie(dy=dy)
+        x, y0 = self.x + (0.35 if kind == 'pmos' else 0) + (gate_gap + 0.15 if gate_left else 0), self.y0 + dy
+        c = pcell(kind, x, y0, w=f'{w}u', l=f'{l}u', ng=str(ng))
+        act = shapes(c, (1, 0), x, y0)
+        atop, aright = max(b.top for b in act), max(b.right for b in act)
+        for i, m in enumerate(shapes(c, (8, 0), x, y0)):
+            xc = m.center().x
+            yv = max(m.top - 0.2, m.center().y)
+            box('Metal1', xc - 0.105, yv - 0.225, xc + 0.105, yv + 0.225)    # 0.09 um2 (M1.d)
+            self.pin(d if i % 2 else s, xc, yv)
+        ybar = atop + 0.27
+        xg = x - gate_gap if gate_left else aright + gate_gap
+        fingers = shapes(c, (5, 0), x, y0)
+        for f in fingers:
+            box('GatPoly', f.left, f.top - 0.01, f.right, ybar)
+        box('GatPoly', min(xg - 0.15, fingers[0].left), ybar - 0.15, max(xg + 0.15, fingers[-1].right), ybar + 0.15)
+        sq('Cont', xg, ybar, 0.08)
+        box('Metal1', xg - 0.13, ybar - 0.18, xg + 0.13, ybar + 0.18)
+        self.pin(g, xg, ybar)
+        self.height = max(self.height, ybar + 0.2 - self.y0)
+        start, self.x = self.x, max(aright, xg + 0.15) + GAP + (0.35 if kind == 'pmos' else 0)
+        self.since_tap += self.x - start
+
+    def tap(self, kind, net, inset, dy=0.0):
+        c = pcell(kind, self.x + inset, self.y0 + dy, w='1u', l='0.78u')
+        m = shapes(c, (8, 0), self.x + inset, self.y0 + dy)[0]
+        self.pin(net, m.center().x, m.center().y)
+        self.height = max(self.height, dy + 1.0)
+        return m
+
+    def tie(self, last=False, dy=0.0):
+        """A ptap (VSS); in a PMOS row it breaks the well, which goes on with an ntap."""
+        if self.wells:
+            self.wells[-1][1] = self.x
+        m = self.tap('ptap1', 'VSS', 0.9 if self.wells else 0.3, dy)
+        self.x = m.right + (0.9 if self.well else GAP)
+        if self.well and not last:
+            self.wells.append([self.x, None])
+            # In a well over 3 um wide the deck grows nBuLay 1 um inside the well's edge; an
+            # ntap there sits wholly inside that, or its own nBuLay leaves a notch (NBL.a, NBL.b).
+            inset, dy = (1.4, 1.0) if self.tall else (0.3, 0.0)
+            m = self.tap('ntap1', self.well, inset, dy)
+            self.x = m.right + GAP
+        self.since_tap = 0
+
+    def res(self, a, b, length):
+        """One rppd leg, upright: a at its top end (up), b at its bottom end (down)."""
+        x = self.x + 0.3
+        c = pcell('rppd', x, self.y0, w=f'{R_W}u', l=f'{length}u', b='0')
+        heads = sorted(shapes(c, (8, 0), x, self.y0), key=lambda h: h.bottom)
+        self.pin(b, heads[0].center().x, heads[0].center().y, down=True)
+        self.pin(a, heads[-1].center().x, heads[-1].center().y)
+        self.height = max(self.height, length + 0.45)
+        self.bottom = -0.65
+        self.x = x + 1.2
+
+    def cap(self, plus, minus):
+        """cap_cmim: Metal5 bottom plate (minus) and TopMetal1 top plate (plus) down to Metal2."""
+        x = self.x + 1.0
+        pcell('cmim', x, self.y0, w=f'{CAP_W}u', l=f'{CAP_W}u')
+        yc = self.y0 + CAP_W / 2
+        pcell('via_stack', x - 0.35, yc, b_layer='Metal2', t_layer='Metal5', vn_columns=1, vn_rows=1)
+        self.pin(minus, x - 0.35, yc, m2=True)
+        xt = x + CAP_W + 2.2
+        pcell('via_stack', xt, yc, b_layer='Metal2', t_layer='TopMetal1', vn_columns=1, vn_rows=1,
+              vt1_columns=1, vt1_rows=1)
+        box('TopMetal1', x + 0.07, yc - 0.82, xt + 0.9, yc + 0.82)
+        for xs in (x - 0.35, xt):                     # Metal3 and Metal4 landing pads (M3.d, M4.d)
+            sq('Metal3', xs, yc, 0.21)
+            sq('Metal4', xs, yc, 0.21)
+        self.pin(plus, xt, yc, m2=True)
+        self.height = max(self.height, CAP_W + 0.8)
+        self.bottom = -0.8
+        self.x = xt + 1.8
+
+    def place(self, y0):
+        self.y0 = y0
+
+
+def preamp_loads(r, outp, outn, tag, length):
+    """Four rppd legs a side in series, interleaved A B B A A B B A; each string's
+    joints alternate between the top and bottom ends, as in a meander."""
+    legs = {}
+    for side, out in (('P', outp), ('N', outn)):
+        nodes = [out] + [f'{tag}R{side}{k}' for k in (1, 2, 3)] + ['VSS']
+        legs[side] = [(nodes[k], nodes[k + 1]) if k % 2 == 0 else (nodes[k + 1], nodes[k]) for k in range(4)]
+    for side in 'PNNPPNNP':
+        r.res(*legs[side].pop(0), length)
+    r.x += 1.0
+
+
+def preamp_shorts(r):
+    """The preamps' output shorts, beside the top ends of the resistors, with a ptap each side."""
+    dy = P2_LR - 1.5
+    r.tie(dy=dy)
+    # PRST's wire kept 1.5 um from the outputs' own, which it would load unequally
+    r.mos('nmos', 'P1P', 'PRST', 'P1N', SW_W, SW_L, dy=dy, gate_gap=1.5)     # preamp 1 output short
+    r.mos('nmos', 'P2P', 'PRST', 'P2N', SW_W, SW_L, dy=dy, gate_gap=1.5)     # preamp 2 output short
+    r.tie(dy=dy)
+
+
+PORTS = 'INP INN CLK OUTP OUTN TRIM3 TRIM2 TRIM1 TRIM0 VBP VDD VSS'.split()
+QUIET = {'INP', 'INN', 'P1P', 'P1N', 'P2P', 'P2N', 'PRST', 'CLK', 'LCKB', 'LX', 'LY', 'LLP', 'LLN', 'LQ', 'LQB'}   # a free track on each side
+
+
+def offsets(pins, local):
+    """Each net's track offset in a channel, and the channel's height. A net of this channel
+    alone may share a track with others whose pins lie apart (drops from above are Metal4,
+    from below Metal2, so no two drops can meet); every other net has a track of its own."""
+    span = {}
+    for net, x, *_ in pins:
+        lo, hi = span.get(net, (x, x))
+        span[net] = min(lo, x), max(hi, x)
+    rows = []
+    for net in span:                   # in the order of the pins
+        free = net in local and net not in QUIET
+        for t in rows:
+            if free and t[0] in local and t[0] not in QUIET and all(
+                    span[net][0] > span[m][1] + 0.9 or span[net][1] < span[m][0] - 0.9 for m in t):
+                t.append(net)
+                break
+        else:
+            rows.append([net])
+    at, y = {}, 0.0
+    for k, t in enumerate(rows):
+        if k:
+            y += 2 * PITCH if QUIET & set(t + rows[k - 1]) else PITCH
+        at.update({net: y for net in t})
+    return at, y + PITCH
+
+
+def build():
+    """Rows bottom to top, each in its own cell, with their channels; then tracks, columns, labels.
+    The preamps' pair rows stand beside the tall load resistors. A row marked 'over' sends its
+    terminals down, on Metal4, into the channel of the row below, which the two then share."""
+    global cur
+    makers = [
+        ('res', None, lambda r: (preamp_loads(r, 'P1P', 'P1N', 'A', P1_LR), preamp_loads(r, 'P2P', 'P2N', 'B', P2_LR),
+                                 preamp_shorts(r)), ''),
+        ('pmos', 'S1', lambda r: quad(r, 'ABBA'), 'beside'),     # preamp 1 pair, cross-quad, bulk S1
+        ('pmos', 'S1', lambda r: quad(r, 'BAAB'), 'beside'),
+        ('pmos', 'S2', pair2, 'beside'),                         # preamp 2 pair, bulk S2
+        ('nmos', None, latch_n, ''),
+        ('pmos', 'VDD', latch_p, 'over'),
+        ('pmos', 'VDD', lambda r: trim_units(r, (0,)), ''),      # the trim array: two rows
+        ('pmos', 'VDD', lambda r: trim_units(r, (1, 2, 3)), 'over'),
+        ('nmos', None, trim_switch_n, ''),
+        ('pmos', 'VDD', lambda r: (trim_switch_p(r), tails(r)), 'over'),
+        ('nmos', None, delay_n, ''),
+        ('pmos', 'VDD', delay_p, 'over'),
+        ('cap', None, lambda r: (r.cap('DA', 'VSS'), r.cap('DB', 'VSS')), ''),
+    ]
+    # each row in its own cell, at y = 0
+    for n, (kind, well, make, how) in enumerate(makers):
+        cur = ly.create_cell(f'row{n}')
+        r = Row(well, tall=well in ('S1', 'S2'))
+        r.cell, r.how = cur, how
+        r.place(0.0)
+        if how == 'beside':
+            r.x = rows[0].x + 1.0
+        if kind != 'cap':
+            r.tie()
+        make(r)
+        if kind != 'cap':
+            r.tie(last=True)
+        for x0, x1 in r.wells:
+            box('NWell', x0, -0.45, x1, r.height + 0.1)
+        if how == 'over':
+            for p in r.pins:
+                p[5] = True
+    cur = top
+    # channels: [row below or None, row above or None, sense]; which nets belong to one alone
+    chans = []
+    for r in rows:
+        if r.how == 'over':
+            chans[-1][1] = r
+            continue
+        if any(p[3] for p in r.pins):
+            chans.append([None, r, -1])
+        if any(not p[3] for p in r.pins):
+            chans.append([r, None, 1])
+    def members(c):
+        lower, upper, sense = c
+        if sense < 0:
+            return [p for p in upper.pins if p[3]]
+        return [p for p in lower.pins if not p[3]] + (upper.pins if upper else [])
+    seen = {}
+    for c in chans:
+        for net in {p[0] for p in members(c)}:
+            seen[net] = seen.get(net, 0) + 1
+    local = {net for net, k in seen.items() if k == 1}
+    # heights and places, bottom to top
+    y, side, placed = 0.0, None, []
+    for c in chans:
+        lower, upper, sense = c
+        at, height = offsets(members(c), local)
+        if sense < 0:                   # below the resistors
+            upper.y = 0.0
+            placed.append((upper.y + upper.bottom - 0.7, -1, members(c), at))
+            continue
+        if lower.how == 'beside':
+            lower.y = side
+        elif lower is not rows[0]:
+            lower.y = y
+        start = lower.y + lower.height + 0.7
+        placed.append((start, 1, None, at))
+        end = start + height + 1.2
+        if upper:
+            upper.y = end + 0.45
+            end = upper.y + upper.height + 2.0       # ntaps of the next row's: NBL.b 1.5 um
+        c.append(len(placed) - 1)
+        if lower is rows[0]:
+            side, y_res, y = 0.0, start - 0.5, end
+        elif lower.how == 'beside':
+            side = end
+            if side > y_res:
+                raise RuntimeError('the rows beside the resistors reach their channel')
+        else:
+            y = end
+    chans_abs = []
+    for c, (start, sense, pins, at) in zip(chans, placed):
+        if pins is None:
+            lower, upper = c[0], c[1]
+            pins = [p for p in lower.pins if not p[3]] + (upper.pins if upper else [])
+        absolute = []
+        for p in pins:
+            owner = next(r for r in rows if any(q is p for q in r.pins))
+            absolute.append([p[0], p[1], p[2] + owner.y] + p[3:])
+        chans_abs.append((start, sense, absolute, at))
+    for r in rows:
+        top.insert(db.DCellInstArray(r.cell.cell_index(), db.DTrans(0, r.y)))
+    cap_y = rows[-1].y - 1.0
+    width = max(r.x for r in rows)
+    return wire(chans_abs, width + 1.5, cap_y)
+
+
+rows = []
+
+
+def wire(chans, spine, cap_y):
+    """Metal2 drops from the pins to one Metal3 track a net in each channel; Metal4 columns."""
+    tracks, used = {}, []
+    for start, sense, pins, at in chans:
+        for net, dy in at.items():
+            yt = start + sense * dy
+            xs = []
+            for n, x, yp, down, m2, m4 in pins:
+                if n != net:
+                    continue
+                if not m2:
+                    sq('Via1', x, yp, 0.095)
+                if m4:                  # from a row above a shared channel: Metal2, 3 pads, then Metal4 down
+                    sq('Via2', x, yp, 0.095)
+                    sq('Via3', x, yp, 0.095)
+                    for layer in ('Metal2', 'Metal3'):
+                        box(layer, x - DROP / 2, yp - 0.3, x + DROP / 2, yp + 0.3)   # 0.156 um2 (M2.d, M3.d)
+                    box('Metal4', x - DROP / 2, yt - 0.145, x + DROP / 2, yp + 0.145)
+                    sq('Via3', x, yt, 0.095)
+                    used.append((x, yt - 0.145, yp + 0.145))
+                else:
+                    box('Metal2', x - DROP / 2, min(yp, yt) - 0.145, x + DROP / 2, max(yp, yt) + 0.145)
+                    sq('Via2', x, yt, 0.095)
+                xs.append(x)
+            tracks.setdefault(net, []).append([yt, min(xs), max(xs)])
+    # One Metal4 column a net found in several channels, on a free x near its pins (nets that
+    # reach the capacitor row, whose via stacks use Metal4, on the right of everything).
+    cols = list(used)                   # Metal4 drops are in the way of columns too
+    for net in sorted((n for n, t in tracks.items() if len(t) > 1), key=lambda n: -len(tracks[n])):
+        ys = [t[0] for t in tracks[net]]
+        lo, hi = min(ys) - 0.15, max(ys) + 0.15
+        xs = sorted(x for t in tracks[net] for x in t[1:])
+        want = round(xs[len(xs) // 2] / PITCH) if hi < cap_y else round(spine / PITCH)
+        for step in range(400):
+            xc = (want + (step + 1) // 2 * (1 if step % 2 else -1) if hi < cap_y else want + step) * PITCH
+            if xc > 0 and all(abs(xc - c) > 1.5 * PITCH or hi < c0 - 0.3 or lo > c1 + 0.3 for c, c0, c1 in cols):
+                break
+        cols.append((xc, lo, hi))
+        box('Metal4', xc - TRACK / 2, lo, xc + TRACK / 2, hi)
+        for t in tracks[net]:
+            sq('Via3', xc, t[0], 0.095)
+            t[1], t[2] = min(t[1], xc), max(t[2], xc)
+    for net, ts in tracks.items():
+        for yt, x0, x1 in ts:
+            box('Metal3', x0 - 0.15, yt - TRACK / 2, max(x1, x0 + 0.2) + 0.15, yt + TRACK / 2)  # M3.d
+        if net in PORTS:
+            yt, x0, x1 = ts[0]
+            box('Metal3pin', x0 - 0.15, yt - TRACK / 2, x1 + 0.15, yt + TRACK / 2)
+            top.shapes(L['Metal3pin']).insert(db.DText(net, db.DTrans(x0, yt)))
+    missing = set(PORTS) - set(tracks)
+    if missing:
+        raise RuntimeError(f'ports with no wire: {sorted(missing)}')
+
+
+def quad(r, pattern):
+    dummy = lambda: r.mos('pmos', 'S1', 'S1', 'S1', P1_W / P1_NG, P1_L, 1)
+    dummy()
+    for c in pattern:
+        d, g = ('P1N', 'INP') if c == 'A' else ('P1P', 'INN')
+        r.mos('pmos', d, g, 'S1', P1_W / 4, P1_L, P1_NG // 4)
+    dummy()
+
+
+def pair2(r):
+    dummy = lambda: r.mos('pmos', 'S2', 'S2', 'S2', P2_W / P2_NG, P2_L, 1)
+    dummy()
+    for c in 'ABBA':
+        d, g = ('P2N', 'P1P') if c == 'A' else ('P2P', 'P1N')
+        r.mos('pmos', d, g, 'S2', P2_W / 2, P2_L, P2_NG // 2, gate_left=False)
+    dummy()
+
+
+def latch_p(r):
+    r.mos('pmos', 'LCKB', 'CLK', 'VDD', 1, 0.13)                # clock inverter
+    r.mos('pmos', 'LT', 'LCKB', 'VDD', 1, 0.13)                 # latch tail
+    for c in 'ABBA':                                            # latch pair
+        d, g = ('LX', 'P2P') if c == 'A' else ('LY', 'P2N')
+        r.mos('pmos', d, g, 'LT', LP_W / 2, LP_L, gate_left=False)
+    r.mos('pmos', 'LLN', 'LLP', 'LX', 0.5, 0.13)                # XM3
+    r.mos('pmos', 'LLP', 'LLN', 'LY', 0.5, 0.13)                # XM4
+    r.mos('pmos', 'LA1', 'LLN', 'VDD', 1, 0.13)                 # XA1
+    r.mos('pmos', 'LQ', 'LQB', 'LA1', 1, 0.13)                  # XA2
+    r.mos('pmos', 'LB1', 'LLP', 'VDD', 1, 0.13)                 # XB1
+    r.mos('pmos', 'LQB', 'LQ', 'LB1', 1, 0.13)                  # XB2
+    r.mos('pmos', 'OUTP', 'LQB', 'VDD', 1, 0.13)                # XOP
+    r.mos('pmos', 'OUTN', 'LQ', 'VDD', 1, 0.13)                 # XOPN
+
+
+def latch_n(r):
+    r.mos('nmos', 'LCKB', 'CLK', 'VSS', 0.5, 0.13)
+    for d, g in (('LLN', 'LLP'), ('LLP', 'LLN'), ('LX', 'LCKB'), ('LY', 'LCKB'), ('LLN', 'LCKB'), ('LLP', 'LCKB'),
+                 ('LQ', 'LLN'), ('LQ', 'LQB'), ('LQB', 'LLP'), ('LQB', 'LQ'), ('OUTP', 'LQB'), ('OUTN', 'LQ')):
+        r.mos('nmos', d, g, 'VSS', 0.5, 0.13)
+
+
+def trim_units(r, bits):
+    """The 34 trim units, one array of two rows (bit 0; bits 1, 2, 3). Each bit's pair
+    that steers into the latch's inputs comes first, so those short wires stay short."""
+    for k in bits:
+        r.mos('pmos', 'P2P', f'G{k}P', f'M{k}', TRIM_W, TRIM_L)  # XUkP: drain on the latch's INP
+        r.mos('pmos', 'P2N', f'G{k}N', f'M{k}', TRIM_W, TRIM_L)  # XUkN
+    for k in bits:
+        n = 2 ** (4 - k) - 1                   # shared units always on, in series from VDD
+        nodes = ['VDD'] + [f'U{k}_{i}' for i in range(1, n)] + [f'M{k}']
+        for i in range(n):
+            r.mos('pmos', nodes[i + 1], 'VBP', nodes[i], TRIM_W, TRIM_L)
+
+
+def tails(r):
+    """The preamps' tails: units of the bias reference (1u/2u each)."""
+    for half in (0, 1):                                         # preamp 1 tail, in halves (LU.a)
+        r.mos('pmos', 'S1', 'VBP', 'VDD', P1_NT / 2, TAIL_L, P1_NT // 2)
+    r.mos('pmos', 'S2', 'VBP', 'VDD', P2_NT, TAIL_L, P2_NT)     # preamp 2 tail
+
+
+def trim_switch_p(r):
+    for k in (3, 2, 1, 0):
+        t, tb = f'TRIM{k}', f'TB{k}'
+        r.mos('pmos', f'G{k}P', t, 'VBP', 0.3, 0.13)            # XGkPP
+        r.mos('pmos', f'G{k}P', tb, 'VDD', 0.3, 0.13)           # XGkPU
+        r.mos('pmos', f'G{k}N', tb, 'VBP', 0.3, 0.13)           # XGkNP
+        r.mos('pmos', f'G{k}N', t, 'VDD', 0.3, 0.13)            # XGkNU
+        r.mos('pmos', tb, t, 'VDD', 0.5, 0.13)                  # XIkP
+
+
+def trim_switch_n(r):
+    for k in (3, 2, 1, 0):
+        t, tb = f'TRIM{k}', f'TB{k}'
+        r.mos('nmos', f'G{k}P', tb, 'VBP', 0.3, 0.13)           # XGkPN
+        r.mos('nmos', f'G{k}N', t, 'VBP', 0.3, 0.13)            # XGkNN
+        r.mos('nmos', tb, t, 'VSS', 0.5, 0.13)                  # XIkN
+
+
+def delay_p(r):
+    r.mos('pmos', 'DCKB', 'CLK', 'VDD', 1, 0.13)                # XIB1P
+    r.mos('pmos', 'DCKD', 'DCKB', 'VDD', 1, 0.13)               # XIB2P
+    r.mos('pmos', 'DAS', 'VBP', 'VDD', 1, 2)                    # XAS
+    r.mos('pmos', 'DA', 'DCKB', 'DAS', 0.5, 0.13)               # XAP
+    r.mos('pmos', 'DBS', 'VBP', 'VDD', 1, 2)                    # XBS
+    r.mos('pmos', 'DB', 'DCKD', 'DBS', 0.5, 0.13)               # XBP
+    r.mos('pmos', 'DAN', 'DA', 'VDD', 0.15, 1)                  # XAIP
+    r.mos('pmos', 'DBN', 'DB', 'VDD', 0.15, 1)                  # XBIP
+    r.mos('pmos', 'DQ', 'DAN', 'VDD', 0.5, 0.13)                # XQ1
+    r.mos('pmos', 'DQ', 'DQB', 'VDD', 0.5, 0.13)                # XQ2
+    r.mos('pmos', 'DQB', 'DBN', 'VDD', 0.5, 0.13)               # XQB1
+    r.mos('pmos', 'DQB', 'DQ', 'VDD', 0.5, 0.13)                # XQB2
+    r.mos('pmos', 'PRST', 'DQB', 'VDD', 1, 0.13)                # XDP
+
+
+def delay_n(r):
+    r.mos('nmos', 'DCKB', 'CLK', 'VSS', 0.5, 0.13)              # XIB1N
+    r.mos('nmos', 'DCKD', 'DCKB', 'VSS', 0.5, 0.13)             # XIB2N
+    r.mos('nmos', 'DA', 'DCKB', 'VSS', 0.5, 0.13)               # XAN
+    r.mos('nmos', 'DB', 'DCKD', 'VSS', 0.5, 0.13)               # XBN
+    r.mos('nmos', 'DAN', 'DA', 'VSS', 0.15, 1)                  # XAIN
+    r.mos('nmos', 'DBN', 'DB', 'VSS', 0.15, 1)                  # XBIN
+    r.mos('nmos', 'DQ', 'DAN', 'DQ1', 0.5, 0.13)                # XQ3
+    r.mos('nmos', 'DQ1', 'DQB', 'VSS', 0.5, 0.13)               # XQ4
+    r.mos('nmos', 'DQB', 'DBN', 'DQB1', 0.5, 0.13)              # XQB3
+    r.mos('nmos', 'DQB1', 'DQ', 'VSS', 0.5, 0.13)               # XQB4
+    r.mos('nmos', 'PRST', 'DQB', 'VSS', 0.5, 0.13)              # XDN
+
+
+if __name__ == '__main__':
+    out = sys.argv[1] if len(sys.argv) > 1 else 'build/gds/comparator.gds'
+    build()
+    os.makedirs(os.path.dirname(out) or '.', exist_ok=True)
+    ly.write(out)
+    b = top.dbbox()
+    print(f'{out}: {b.width():.1f} x {b.height():.1f} um')

@@ -1,0 +1,59 @@
+# Comparator layout: wire loads slowed the latch and gave it an offset
+
+Seen, in three steps of the first drawn comparator (layout/comparator.py; extraction by
+`signoff extract signoff/comparator.toml comparator`, capacitance summed per net over the
+extracted netlist's capacitors):
+
+1. The first cut joined every net found in more than one channel on a Metal4 column at the
+   block's right edge. Preamp 1's outputs carried 187 fF (P1P) and 156 fF (P1N) of wiring, the
+   latch's nodes X 53 fF and LP 56 fF, against estimates of 2 fF and 0.5 to 1 fF in the schematic.
+2. With columns beside their pins the preamp outputs fell to 28 fF, but the trim bench on the
+   extracted netlist (`signoff sim signoff/eucsar.toml trim --corner tt`) failed 10 of 30 samples
+   ("all 7 decisions gave 0") and put the others' pre-trim offset at +0.44 to +3.57 mV; a later
+   cut failed 4 of 4 samples. A probe deck (a copy of the bench's search deck, +10 mV in, kept
+   outside the project) showed why: the extracted latch set its outputs 2.5 ns after the strobe,
+   the schematic's 0.9 ns; the bench reads them 2.5 ns after it, and an undecided latch reads
+   as 0. X and Y carried 12 to 15 fF, LP and LN 22 to 26 fF, most of it between the parallel
+   Metal2 and Metal4 drops of a device's gate and its own drain across a 14 to 20 um channel
+   (LP to LN 10.4 fF in the cross-coupled pairs).
+3. Once the latch was fast enough, the nominal switching point (no mismatch, `signoff sim
+   signoff/eucsar.toml trim --corner tt --samples 0`) was -1.44 mV against -0.07 mV on the
+   schematic. The probe deck without the extracted capacitors gave +0.16 mV at code 8; without
+   only those on the latch's inner nodes, +0.03 mV; without only those on P2P and P2N, -0.31 mV.
+   CLK coupled 3.96 fF into LN and 0.36 fF into LP, and PRST 1.87 fF into P2N, 0.09 fF into P2P.
+
+Cause: the wiring scheme (one Metal3 track a net in each channel, Metal2 and Metal4 drops from
+the pins) gives every pin a drop as long as the channel is tall, beside its neighbours' drops.
+Uneven neighbours load the latch's two sides unequally, and a clock edge kicks one side more.
+
+Fix: Metal4 columns next to their pins, two tracks apart; the preamps' pair rows beside the load
+resistors; each NMOS row and the PMOS row above it share one channel (the upper row's drops in
+Metal4), and a net of one channel alone shares a track with others whose pins lie apart, which
+halves the channels' height; gates contacted beside a source rather than their own drain (not in
+the A B B A pairs, whose sides stay alike with the gate beside the drain); a free track on each
+side of INP, INN, P1P, P1N, P2P, P2N, PRST, CLK and the latch's clock; PRST's contact 1.5 um from
+the outputs' shorts.
+
+After (same commands): preamp outputs 28.8 and 29.0 fF, P2P 26.3 and P2N 28.4 fF, X 13.9 and
+Y 13.1 fF, LP 20.6 and LN 16.0 fF; the latch decides 1.94 ns after the strobe for 2 mV in
+(schematic 0.73 ns); the nominal offset before trim is +0.25 mV (schematic -0.07 mV); the trim
+bench measures all 30 samples at tt, 0.031 to 0.281 mV after trim.
+
+Then: the balance at tt was partly a cancellation of unequal loads. At fast the nominal
+offset was -0.82 mV (tt +0.25 mV; schematic -0.07 mV at both), each sample's had moved by
+-1.35 mV on average (sigma 0.83 mV), and with the code chosen at tt 22 of 30 samples ended over
+1.2 mV (`signoff sim signoff/eucsar.toml trim --corner fast`: 0.47 to 3.84 mV); at tt the
+offset before trim spread 1.42 mV (sigma) against the schematic's 0.95 mV. Mirror-image latch
+rows about a middle tie (A B A B pair) with a palindrome of twin tracks made X 18 fF and the
+latch too slow for the bench (all decisions 0 at tt); without the palindrome the nominal
+offset went past the search window the other way (all decisions 1). Both were dropped.
+
+Second fix: the latch's inner nodes (X, Y, LP, LN, Q, QB) no longer share tracks and get a free
+track on each side, like the preamps' nodes. Nominal offset +0.31 mV at tt, 0.00 mV at fast;
+tried and dropped: the same with LT and the outputs too (+0.50, -0.01 mV), the clock inverter
+moved to the rows' ends (-0.06, -0.75 mV).
+
+After (same commands): X 13.2 and Y 12.3 fF, LP 17.3 and LN 15.5 fF; decision 1.83 ns after the
+strobe for 2 mV in; offset before trim at tt -2.12 to +2.44 mV (sigma 0.88 mV); after trim
+0.031 to 0.281 mV at tt and 0.031 to 1.156 mV at fast (30 samples each, none over 1.2 mV);
+fast less tt, per sample, -0.33 mV on average (sigma 0.42 mV).
