@@ -1,6 +1,17 @@
 * EUCSAR comparator: preamp 1 -> preamp 2 -> latch, and the PRST delay
 .subckt comparator INP INN CLK OUTP OUTN TRIM3 TRIM2 TRIM1 TRIM0 VBP VDD VSS
 XPRE1 INP INN P1P P1N PRST VBP VDD VSS preamp wp=56u lp=0.3u ngp=8 nt=8 lr=38u
+* neutralisation of preamp 1's pair. Each input holds Cgd (about 20 fF) to the
+* opposite output, whose swing (+-0.16 V at tt while the sampled residue steers
+* the pair, 0 once PRST shorts the outputs) moved 2 fC on the floating top plate,
+* 1 LSB at the later decisions. A cap of the same size from each input to the
+* output on its own side makes an input's charge follow the output common mode,
+* which the resistor loads hold fixed. 3.7u x 3.7u (21 fF) splits the corner
+* spread of Cgd: -0.03, -0.10, +0.13 LSB left at tt, slow, fast (1.0, 0.7, 1.3
+* LSB without). PLUS, the side of low parasitic, on the output that sets the
+* bandwidth; the bottom plate's parasitic goes to the 3.3 pF top plate.
+XCNP P1P INP cap_cmim w=3.7u l=3.7u
+XCNN P1N INN cap_cmim w=3.7u l=3.7u
 * preamp 2: its offset is divided by preamp 1's gain, so a small pair keeps
 * preamp 1's load low; its 2.5 uA tail sets the trim step with the trim units
 XPRE2 P1P P1N P2P P2N PRST VBP VDD VSS preamp wp=8u lp=0.4u ngp=2 nt=5 lr=66u
