@@ -20,7 +20,7 @@ deck kept outside the repository.
 | CDAC | cells/cdac.spice, cells/cdac_array.spice, cells/dac_switch.spice | 512 cap_cmim units of 2.0 x 2.0 um a side, each its own instance, typed out by scripts/gen_cdac_array.py; one inverter switch a group, VREF/VSS, with a buffer sized by group |
 | preamp | cells/preamp.spice | PMOS pair with bulk to source, four rppd legs a load, an NMOS across the outputs for PRST |
 | latch | cells/latch.spice | PMOS-input StrongARM latch, NOR SR hold, trim as binary stacks of bias units steered into its input nodes by their gates |
-| comparator | cells/comparator.spice | preamp 1 (56u/0.3u pair, 4 uA) into preamp 2 (8u/0.4u pair, 2.5 uA) into the latch; PRST from a current-starved delay of CLK on both edges |
+| comparator | cells/comparator.spice | preamp 1 (56u/0.3u pair, 4 uA) into preamp 2 (8u/0.4u pair, 2.5 uA) into the latch; PRST from a current-starved delay of CLK on both edges; preamp 1's pair neutralised by a 3.7 x 3.7 um cap_cmim (21 fF) from each input to the output of its own name, so the top-plate charge no longer follows preamp 1's output swing (doc/failures/converter-top-plate-charge.md) |
 | bias | cells/bias.spice | weak-inversion beta multiplier, K = 8, R_B of rppd like the loads, cascoded NMOS, always-on weak start-up pull-up that is shut off once the core runs |
 | top | cells/eucsar.spice | the blocks wired, with estimated wire loads on the top plates |
 
@@ -32,7 +32,8 @@ at fast (.ac of each stage with its real load).
 
 | budget | first cut | reason |
 |---|---|---|
-| top-plate parasitic Cp <= 96 fF a side | about 109 fF at tt (small-signal probe of the top plate, array subtracted) | the comparator's input is about 95 fF while the preamps amplify (40 fF while PRST shorts their outputs) because of the Miller effect of preamp 1's wide pair; full scale shrinks to about 1.94 Vpp, still above the 1.888 Vpp test sine |
+| top-plate parasitic Cp <= 96 fF a side | 110 fF a side in the differential mode at tt, 111 fF while PRST shorts the preamps (probe deck: .ac at 1 MHz with the top plates held at 0.5 V through 1 Gohm, one array alone subtracted); 182 and 91 fF before the neutralisation | preamp 1's wide pair (gate overlap about 20 fF) plus its 21 fF neutralisation cap, the samplers and the wires; full scale about 1.93 Vpp, still above the 1.888 Vpp test sine (codes 7 to 1014 at fast) |
+| preamp 3 dB bandwidth >= 25 MHz at slow | preamp 1 20.0 MHz at slow, 22.0 MHz at tt (.ac of the comparator, PRST low, probe deck); 26.5 and 28.4 MHz before the neutralisation | the neutralisation caps add 21 fF to each output of preamp 1; the recovery row still reads 0 wrong decisions at slow (`signoff sim signoff/eucsar.toml recovery --corner slow`) |
 | preamp tail <= 4 uA | preamp 1 4 uA, preamp 2 2.5 uA | preamp 2's tail was cut to make room for the trim's 0.47 uA in the preamp budget |
 | preamp gain 4..6 | preamp 2 is 3.89 at fast | whole chain 17.0 at fast (noise bench), enough for the latch |
 | trim step drift <= 20 % | -24 % at slow, +28 % at fast (0.33..0.36 and 0.57..0.60 mV against 0.44..0.47 mV at tt; `signoff sim signoff/eucsar.toml trim --corner X --samples 3`) | the step is 2 x 31 nA/(A1 gm2), a ratio of mirrors from VBP that tracks the gain but still scales with n Ut |
