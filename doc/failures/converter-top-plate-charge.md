@@ -67,7 +67,10 @@ Convert after the fix (`signoff sim signoff/eucsar.toml convert --corner X`, sch
 
 At tt and slow the fit's residuals now lie within +-0.58 LSB, as a quantizer's do. Recovery at
 slow still reads 0 wrong decisions (`signoff sim signoff/eucsar.toml recovery --corner slow`);
-comp_noise reads 196, 162 and 238 uV at tt, slow and fast (`... noise --corner X`).
+comp_noise reads 196, 162 and 238 uV at tt, slow and fast (`... noise --corner X`). The power
+bench reads analog_uw 14.68 uW at tt (`signoff sim signoff/eucsar.toml power --corner tt`; 14.99
+before), and the trim bench on 3 samples at tt 0.34 mV at worst (`... trim --corner tt --samples 3`).
+Not run after the fix: trim over 30 samples at slow and fast, startup, oxide, and the crossings.
 
 ## Still open: third-order error at fast
 
