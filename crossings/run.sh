@@ -1,8 +1,11 @@
 #!/bin/sh
 # EUCSAR crossings and overload, run once outside CI: make crossings
 set -u
+# shellcheck disable=SC2086
 out=build/crossings
 jobs=${JOBS:-2}
+# FLAGS=--schematic runs the schematics even where a block has a layout
+flags=${FLAGS:-}
 mkdir -p "$out"
 rm -f "$out/summary.log"
 status=0
@@ -12,14 +15,13 @@ run() {
     bench=$2
     shift 2
     log="$out/$bench-$tag.log"
-    signoff sim crossings/crossings.toml "$bench" -j "$jobs" --out "$out/$bench-$tag" "$@" > "$log" 2>&1 || status=1
+    signoff sim crossings/crossings.toml "$bench" -j "$jobs" --out "$out/$bench-$tag" $flags "$@" > "$log" 2>&1 || status=1
     grep -v "^Not a sign-off" "$log" | sed "s/^/$tag: /" | tee -a "$out/summary.log"
 }
 
 for bench in startup noise recovery sampler oxide trim; do
     samples=""
     if [ "$bench" = trim ]; then samples="--samples 30"; fi
-    # shellcheck disable=SC2086
     {
         run ss-1.08V-85C "$bench" --corner slow --at temp=85 $samples
         run ff-1.08V-85C "$bench" --corner fast --at temp=85 --at vdd=1.08 $samples
