@@ -132,25 +132,25 @@ class Row:
             self.x = m.right + GAP
         self.since_tap = 0
 
-    def res(self, a, b, length):
+    def res(self, a, b, length, w=R_W):
         """One rppd leg, upright: a at its top end (up), b at its bottom end (down)."""
         x = self.x + 0.3
-        c = pcell('rppd', x, self.y0, w=f'{R_W}u', l=f'{length}u', b='0')
+        c = pcell('rppd', x, self.y0, w=f'{w}u', l=f'{length}u', b='0')
         heads = sorted(shapes(c, (8, 0), x, self.y0), key=lambda h: h.bottom)
         self.pin(b, heads[0].center().x, heads[0].center().y, down=True)
         self.pin(a, heads[-1].center().x, heads[-1].center().y)
         self.height = max(self.height, length + 0.45)
         self.bottom = -0.65
-        self.x = x + 1.2
+        self.x = x + w + 0.7
 
-    def cap(self, plus, minus):
+    def cap(self, plus, minus, side=CAP_W):
         """cap_cmim: Metal5 bottom plate (minus) and TopMetal1 top plate (plus) down to Metal2."""
         x = self.x + 1.0
-        pcell('cmim', x, self.y0, w=f'{CAP_W}u', l=f'{CAP_W}u')
-        yc = self.y0 + CAP_W / 2
+        pcell('cmim', x, self.y0, w=f'{side}u', l=f'{side}u')
+        yc = self.y0 + side / 2
         pcell('via_stack', x - 0.35, yc, b_layer='Metal2', t_layer='Metal5', vn_columns=1, vn_rows=1)
         self.pin(minus, x - 0.35, yc, m2=True)
-        xt = x + CAP_W + 2.2
+        xt = x + side + 2.2
         pcell('via_stack', xt, yc, b_layer='Metal2', t_layer='TopMetal1', vn_columns=1, vn_rows=1,
               vt1_columns=1, vt1_rows=1)
         box('TopMetal1', x + 0.07, yc - 0.82, xt + 0.9, yc + 0.82)
@@ -158,7 +158,7 @@ class Row:
             sq('Metal3', xs, yc, 0.21)
             sq('Metal4', xs, yc, 0.21)
         self.pin(plus, xt, yc, m2=True)
-        self.height = max(self.height, CAP_W + 0.8)
+        self.height = max(self.height, side + 0.8)
         self.bottom = -0.8
         self.x = xt + 1.8
 
@@ -218,12 +218,13 @@ def offsets(pins, local):
     return at, y + PITCH
 
 
-def build():
+def build(makers=None):
     """Rows bottom to top, each in its own cell, with their channels; then tracks, columns, labels.
     The preamps' pair rows stand beside the tall load resistors. A row marked 'over' sends its
-    terminals down, on Metal4, into the channel of the row below, which the two then share."""
+    terminals down, on Metal4, into the channel of the row below, which the two then share.
+    makers: the rows as (kind, well, drawing function, placement), the comparator's by default."""
     global cur
-    makers = [
+    makers = makers or [
         ('res', None, lambda r: (preamp_loads(r, 'P1P', 'P1N', 'A', P1_LR), preamp_loads(r, 'P2P', 'P2N', 'B', P2_LR),
                                  preamp_shorts(r)), ''),
         ('pmos', 'S1', lambda r: quad(r, 'ABBA'), 'beside'),     # preamp 1 pair, cross-quad, bulk S1
