@@ -71,6 +71,8 @@ XDACP topp vref vddc 0 pdn7 low pdn5 low low pdn2 pdn1 low low low pup6 low pup4
 XDACN topn vref vddc 0 low ndn6 low ndn4 ndn3 low low ndn0 ndnu nup7 low nup5 low low nup2 nup1 low cdac
 XCOMP topp topn low outp outn low low low low vbp vdd 0 comparator
 XBIAS vbp vdd 0 bias
+* wire load on VBP, about 150 um of Metal2 from the bias to the comparator
+CWIREVBP vbp 0 20f
 * wire loads, sampler to array and array to comparator
 CWIRETOPP topp 0 5f
 CWIRETOPN topn 0 5f

@@ -6,6 +6,8 @@ VDDSOURCE vddsource 0 {vdd}
 RVDDSOURCE vddsource vdd 1
 VBIASSOURCE vddbias 0 {vdd}
 XBIAS vbp vddbias 0 bias
+* wire load on VBP, about 150 um of Metal2 from the bias to the comparator
+CWIREVBP vbp 0 20f
 * input: 0.5 V common mode, 1 kohm a side standing in for the DAC's settling
 .param vd=0.5m
 VINP inps 0 pwl(0 {0.5+vd/2} 41.7n {0.5+vd/2} 43.7n {0.5-vd/2} 125n {0.5-vd/2} 127n {0.5+vd/2} 208.3n {0.5+vd/2} 210.3n {0.5-vd/2} 291.7n {0.5-vd/2} 293.7n {0.5+vd/2})

@@ -19,6 +19,8 @@ EUCSAR comparator input-referred noise and preamp 1 tail V_SD
 .option sparse
 VDDSOURCE vdd 0 {vdd}
 XBIAS vbp vdd 0 bias
+* wire load on VBP, about 150 um of Metal2 from the bias to the comparator
+CWIREVBP vbp 0 20f
 VCM cm 0 0.5
 VIN inps cm dc 0 ac 1
 RINP inps inp 1k

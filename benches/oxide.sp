@@ -37,6 +37,8 @@ XDACN topn vref vdd 0 low low low low low low low low low
 + low low low low low low low low cdac
 XCOMP topp topn low outp outn low low low low vbp vdd 0 comparator
 XBIAS vbp vdd 0 bias
+* wire load on VBP, about 150 um of Metal2 from the bias to the comparator
+CWIREVBP vbp 0 20f
 * wire loads, sampler to array and array to comparator
 CWIRETOPP topp 0 5f
 CWIRETOPN topn 0 5f

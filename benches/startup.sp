@@ -9,6 +9,8 @@ RSUP SUP VDD 5
 * ammeter in the bias cell's own supply
 VIB VDD VDDB 0
 XB VBP VDDB 0 bias
+* wire load on VBP, about 150 um of Metal2 from the bias to the comparator
+CWIREVBP VBP 0 20f
 
 * measured unit into an NMOS diode (trim-mirror stand-in)
 XU DU VBP VDD VDD sg13_lv_pmos w=1u l=2u

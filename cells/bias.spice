@@ -55,6 +55,5 @@ XSS VBP X VS VSS sg13_lv_nmos w=0.5u l=2u
 * XSP's channel draws charge out of X while a fast ramp rises; XCK (about 0.1 pF) lifts X
 * with the supply instead, so the core starts during a 1 us ramp and not after it
 XCK X VDD cap_cmim w=8u l=8u
-* wire load on VBP, about 150 um of Metal2 to the comparator
-CW VBP VSS 20f
+* VBP's wire to the comparator (about 20 fF) is the top's: cells/eucsar.spice and the benches
 .ends

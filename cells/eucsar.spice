@@ -17,7 +17,8 @@ XDACN TOPN VREF VDD VSS NDN7 NDN6 NDN5 NDN4 NDN3 NDN2 NDN1 NDN0 NDNU
 XCOMP TOPP TOPN CLKC OUTP OUTN TRIM3 TRIM2 TRIM1 TRIM0 VBP VDD VSS comparator
 XBIAS VBP VDD VSS bias
 
-* wire loads, sampler to array and array to comparator
+* wire loads, sampler to array, array to comparator, bias to comparator (about 150 um of Metal2)
 CWIRETOPP TOPP VSS 5f
 CWIRETOPN TOPN VSS 5f
+CWIREVBP VBP VSS 20f
 .ends

@@ -54,6 +54,7 @@ def _circuit(header, netlist, strobe_ns):
         f'.include "{netlist}"',
         "VDDSOURCE vdd 0 {vdd}",
         "XBIAS vbp vdd 0 bias",
+        "CWIREVBP vbp 0 20f",    # about 150 um of Metal2 from the bias to the comparator
         "VCM cm 0 0.5",
         "VDP inps cm dc 0",
         "VDN cm inns dc 0",
