@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # KLayout's Python (it has the klayout module) and the kit's KLayout folder, for the layout
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-GDS := $(BUILD)/gds/comparator.gds
+GDS := $(BUILD)/gds/comparator.gds $(BUILD)/gds/bias.gds
 
 .PHONY: all cosim layout demo check test signoff crossings clean
 
@@ -23,13 +23,17 @@ $(COSIM): $(RTL)
 		|| { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
 
-layout: $(GDS) doc/plots/comparator_layout.png
+layout: $(GDS) doc/plots/comparator_layout.png doc/plots/bias_layout.png
 
-$(GDS): layout/comparator.py
+$(BUILD)/gds/comparator.gds: layout/comparator.py
 	$(KLAYOUT_PYTHON) layout/comparator.py $@
 
-doc/plots/comparator_layout.png: $(GDS) layout/render.py
-	$(KLAYOUT_PYTHON) layout/render.py $(GDS) $@
+# the bias draws with the comparator's rows and wiring
+$(BUILD)/gds/bias.gds: layout/bias.py layout/comparator.py
+	$(KLAYOUT_PYTHON) layout/bias.py $@
+
+doc/plots/%_layout.png: $(BUILD)/gds/%.gds layout/render.py
+	$(KLAYOUT_PYTHON) layout/render.py $< $@
 
 cells/cdac_array.spice: scripts/gen_cdac_array.py
 	$(PYTHON) scripts/gen_cdac_array.py > $@

@@ -1,4 +1,4 @@
-"""Renders the comparator's GDS to a small PNG with the kit's layer colours.
+"""Renders a cell's GDS to a small PNG with the kit's layer colours.
 
 Run with the KLayout Python: python layout/render.py build/gds/comparator.gds doc/plots/comparator_layout.png
 """
