@@ -34,14 +34,7 @@ reset
 op
 let ibias = i(vm)
 let isupply_ua = 1e6*i(vib)
-let gm1 = 2*@n.xb.xn1a.nsg13_lv_nmos[gm]
-let gm2 = 16*@n.xb.xn2a.nsg13_lv_nmos[gm]
-let gms2 = 16*(@n.xb.xn2a.nsg13_lv_nmos[gm] + @n.xb.xn2a.nsg13_lv_nmos[gmb])
-let rb = v(xb.vs)/(16*@n.xb.xn2a.nsg13_lv_nmos[ids])
-let ratio = @n.xb.xp4.nsg13_lv_pmos[gm]/(@n.xb.xp3.nsg13_lv_pmos[gm] + @n.xb.xp3.nsg13_lv_pmos[gds])
-let loopg = ratio*gm2/(gm1*(1 + gms2*rb))
 echo "vbp_v = $&v(vbp)"
-echo "loop_gain = $&loopg"
 let ibias_ua = 1e6*ibias
 echo "ibias_ua = $&ibias_ua"
 echo "bias_supply_ua = $&isupply_ua"

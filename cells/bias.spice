@@ -1,7 +1,8 @@
 * EUCSAR bias: weak-inversion beta multiplier with start-up, gives VBP for 0.5 uA a unit
 * Core: I = Ut*ln(K)/R_B with K = 8; the bulk of XN2 is at VSS, so n drops out of I.
 * Loop gain at the operating point gm2/(gm1*(1 + gms2*R_B)) = 1/(1 + ln 8) = 0.32 in weak
-* inversion; the startup bench prints it from the .op: 0.34 at tt, slow and fast (schematic).
+* inversion; 0.34 at tt, slow and fast from the schematic's .op (device probes, which the
+* extracted netlist's renumbered devices do not have).
 * The kit's MOS subcircuit computes as/ad/ps/pd when they are not given.
 .subckt bias VBP VDD VSS
 * PMOS mirror, the reference unit itself
