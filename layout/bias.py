@@ -61,6 +61,7 @@ def cascodes(r):
             nmos('VC', 'VC', 'VN')                         # XC1
         else:
             nmos('VBP', 'VC', 'D2')                        # XC2a..d
+    r.since_tap = 0        # the seven lie between two ties 20 um apart, each within 10 um of one (LU.a)
     nmos('VSS', 'VSS', 'VSS')
     r.tie()
     nmos('X', 'VN', 'VSS')                                 # XSD
