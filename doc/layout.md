@@ -1,4 +1,4 @@
-# EUCSAR comparator layout
+# EUCSAR comparator and bias layouts
 
 The comparator (cells/preamp.spice, cells/latch.spice, cells/comparator.spice: preamp 1,
 preamp 2, the latch with its 4-bit trim and the PRST delay) is drawn by one script,
@@ -57,9 +57,8 @@ signoff/comparator.limits.toml, a copy of the locked limits:
   (comparator.wiring_fF). This extracted netlist is what the benches simulate.
 - faults: tests/faults/layout_crossed_quadrant.patch wires one quarter of XP2 (gate INN) to
   P1N; lvs fails on it (`signoff run signoff/comparator.toml --only faults,lvs`).
-- spec, comp_noise_drawn (at most 600 uV): met on the extracted comparator at every corner,
-  but reported as "met on the schematic", because the bias cell (cells/bias.spice) has no
-  layout yet and is simulated from its schematic.
+- spec, comp_noise_drawn (at most 600 uV): judged on the extracted comparator and the
+  extracted bias (section "Bias" below).
 
 While iterating, `signoff extract signoff/comparator.toml comparator` runs the match and
 writes build/extracted/comparator.spice in a few seconds.
@@ -122,9 +121,89 @@ The probe deck is a copy of the trim bench's search deck (build/signoff/eucsar.s
 /search_tt.sp) with one transient a step of input, kept outside the project; both netlists at
 tt, nominal, code 8.
 
+## Bias
+
+The bias (cells/bias.spice: the weak-inversion beta multiplier with K = 8, R_B in rppd, the
+cascoded NMOS, the start-up with its long PMOS and its MIM) is drawn by layout/bias.py with the
+same rows, channels and wiring as the comparator (it hands its list of rows to
+layout/comparator.py's build). `make layout` writes build/gds/bias.gds and
+doc/plots/bias_layout.png.
+
+![bias layout](plots/bias_layout.png)
+
+| place | what |
+|---|---|
+| bottom left | R_B: ten rppd legs of 1 x 46 um, upright, in series as a meander |
+| beside R_B, bottom row | M1 (XN1, 2 units) and M2 (XN2, 16 units) of 4u/1u |
+| beside R_B, second row | the cascodes XC1 and XC2 (4 units), then XSD and XSS |
+| beside R_B, third row | the PMOS mirror XP3, XP4 (1u/2u) |
+| above R_B | XSP (0.15u/100u) alone in its row |
+| top left | XCK, cap_cmim 8 x 8 um, top plate on X |
+
+Size: 111.5 x 67.9 um, area 7,566 um2 (bias.area_um2). XSP's 100 um channel sets the width;
+the space right of R_B above the NMOS rows (about 60 x 35 um) is empty.
+
+| devices | pattern |
+|---|---|
+| M1 : M2, K = 8 (A: M1's 2 units, B: M2's 16) | one row B B B B A B B B B B B B B A B B B B, a dummy (all on VSS) at each end; the ties stand after every fifth device, so the row is symmetric about its middle |
+| XC1 : XC2 (A: XC1, B: XC2's 4 units) | B B A B B, a dummy at each end |
+| XP3, XP4 (one unit each) | side by side, a dummy (on VDD) at each end |
+| R_B | one row of ten legs |
+
+Ties: a ptap (VSS) at most 18 um along every NMOS row; the PMOS rows' n-wells have an ntap
+(VDD) at each end. XSP's channel is P+ over 100 um, so three ntaps stand under it, at a sixth,
+a half and five sixths of its length (the first cut had one LU.a error there,
+doc/failures/bias-layout-long-channel-tie.md).
+
+Checks (`signoff run signoff/comparator.toml`, whose bias cell now has its layout and ports
+VBP VDD VSS, as in benches/blocks.toml for signoff/eucsar.toml):
+
+- drc: zero errors; lvs: 39 devices and 3 ports match, in the subcircuit's port order.
+- pex: 266 fF of wiring (bias.wiring_fF). By net, to all others: VN 42.4 fF, VS 41.9, D2 36.5,
+  X 34.1, VBP 12.8, VC 12.1 (`signoff extract signoff/comparator.toml bias`).
+- LVS refuses ideal elements, so the 20 fF estimate of VBP's wire to the comparator left
+  cells/bias.spice: it is CWIREVBP in cells/eucsar.spice and in each bench that joins the two
+  cells (benches/*.sp, the trim deck in measure/offset.py).
+- The startup bench no longer prints the loop gain: its device probes (@n.xb.xn1a...) do not
+  exist in the extracted netlist, whose devices are renumbered. The schematic's 0.34 stays in
+  the notes of cells/bias.spice.
+
+Start-up, extracted bias (and extracted comparator) against the schematic, from
+`signoff sim signoff/eucsar.toml startup --corner X` and the same with `--schematic` (both with
+the bench's 20 fF on VBP):
+
+| corner | t_start_us extracted | schematic | ibias_ua extracted | schematic | vbp_v extracted |
+|---|---|---|---|---|---|
+| tt | 0.593 | 0.436 | 0.511 | 0.512 | 0.721 |
+| slow | 0.788 | 0.575 | 0.358 | 0.358 | 0.558 |
+| fast | 0.331 | 0.336 | 0.670 | 0.680 | 0.893 |
+
+bias_startup (at most 2.0 us) is met at every corner. The 1 us ramp is the worse one; the
+extracted core starts 0.15 to 0.2 us later at tt and slow, from the wiring on VN, VS, D2 and X.
+
+Planted fault 2 (tests/faults/bias_startup_gate.patch, XSS's gate on VBP) now patches
+layout/bias.py as well as cells/bias.spice, and its entry in signoff/eucsar.toml rebuilds the
+layout (`build = "make layout"`). With the old patch, which changed the schematic alone, the
+benches simulated the unchanged extracted bias and bias_startup passed (0.595, 0.789, 0.332 us
+at tt, slow, fast: `signoff run signoff/eucsar.toml --only faults`, the faulted copy's run).
+With the new patch, in a copy of the project outside it (`make layout`, then
+`signoff sim signoff/eucsar.toml startup --corner X`), the extracted bias matches the patched
+schematic and bias_startup fails: 92.6, 94.8 and 90.4 us at tt, slow and fast, from the 1 ms
+ramp. The faults check itself was not run to its end: it first runs the whole clean
+specification (the convert bench among it), and was stopped.
+
+comp_noise_drawn: in this project as it stands the comparator's LVS fails (its netlists gained
+preamp 1's neutralisation capacitors and a new latch after its layout was drawn), so the
+extracted comparator has none of the schematic's net names, the noise bench's probe of
+xcomp.p2p finds a floating node and no corner gives a value. In a copy outside the project
+with the comparator's three netlists and the noise bench's latch replica of commit 8d90029
+(those its layout was drawn from), `signoff run signoff/comparator.toml --only lvs,pex,spec`
+matched both cells and judged the row on the two extracted netlists, with no "met on the
+schematic": 163.6, 133.7 and 203.5 uV at tt, slow and fast (at most 600). This is a
+diagnostic, not the project's run.
+
 ## Not done
 
-- The bias cell is not drawn, so comp_noise_drawn cannot be signed off on a layout alone.
 - The latch's inner wiring (X, Y, LP, LN) is still 10 to 25 times the schematic's estimate
   and 1 to 2 fF unequal between the two sides; a latch drawn by hand as a mirror image about its
   middle, the cross-coupled pairs abutted, would carry much less and alike. A first try within
@@ -132,6 +211,10 @@ tt, nominal, code 8.
   and the latch too slow for the trim bench, and was not kept.
 - No other bench with the comparator (convert, recovery, power) was run on the extracted
   netlist.
+- Bias: only the startup bench ran on its extracted netlist in signoff/eucsar.toml (three
+  corners); trim, noise, convert, recovery, power, sampler and oxide did not. The faults check of
+  signoff/eucsar.toml was not run to its end (see "Bias"). Its empty corner (about 60 x 35 um)
+  could take the MIM or the mirror rows if the area matters at the top.
 
-Failures met while drawing: doc/failures/comparator-layout-nbulay-notch.md and
-doc/failures/comparator-layout-wire-load.md.
+Failures met while drawing: doc/failures/comparator-layout-nbulay-notch.md,
+doc/failures/comparator-layout-wire-load.md and doc/failures/bias-layout-long-channel-tie.md.
