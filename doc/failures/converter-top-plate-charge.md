@@ -72,7 +72,7 @@ bench reads analog_uw 14.68 uW at tt (`signoff sim signoff/eucsar.toml power --c
 before), and the trim bench on 3 samples at tt 0.34 mV at worst (`... trim --corner tt --samples 3`).
 Not run after the fix: trim over 30 samples at slow and fast, startup, oxide, and the crossings.
 
-## Still open: third-order error at fast
+## Third-order error at fast (open)
 
 At fast the residuals of the fit follow a third harmonic of about 0.8 LSB (codes 7 and 1014 read
 0.8 and 0.7 LSB beyond the fit, codes 106 to 256 and 809 to 957 0.5 to 0.9 LSB inside it). Before
@@ -87,3 +87,74 @@ whose common source follows the lower input while the sampled vd steers it, so t
 the higher input sits up to about 0.6 V above its source at fast. The sampler bench at fast
 reads 75.9 dB SFDR (`signoff sim signoff/eucsar.toml sampler --corner fast`), so the samplers'
 part appears only with the DAC steps, when the top plates return from vd to mid-rail.
+
+### What the comparator's part is
+
+Probe deck (schematic, kept outside the repository): the comparator and its bias alone, CLK
+low (PRST low, preamp 1 amplifying as it does at the end of tracking), inputs at 0.5 V +-vd/2
+from ideal sources, an .ac at 1 MHz at each vd from -1 to +1 V in 25 mV steps. The imaginary
+input current gives dQ_P/dvd, the charge drawn by INP per volt of vd; integrated, its odd part
+fitted to q1 vd + q3 vd^3. The top plate floats from the sample to the last decision and goes
+from vd to about zero, so the residue carries +2 Q_odd(vd) / 3.35 pF, and 2 q3 / 3.35 pF is
+the comparator's share of the cubic c.
+
+| corner | dQ_P/dvd at vd = 0, +0.9, -0.9 V (fF) | q3 (fC at 1 V) | cubic on the residue (mV at 1 V) |
+|---|---|---|---|
+| tt | 48.9, 85.1, 28.5 | +3.35 | +2.00 |
+| slow | 42.9, 81.1, 23.5 | +2.61 | +1.56 |
+| fast | 55.3, 59.8, 84.2 | +7.67 | +4.58 |
+
+At fast that is 4.6 of the 5.6 mV the converter probe put on the comparator, with the same
+sign. The input's capacitance rises at large |vd| on both sides, and for two reasons, both in
+the pair's gate-to-well charge with the well at the common source S:
+- the device the sampled vd turns off (INP high) has its gate up to 0.6 V above its well and
+  accumulates: at tt and slow dQ_P/dvd doubles at +0.9 V;
+- the device it turns on (INP low) is in triode at fast. Operating points at fast, PRST low:
+  INP at 0.05, 0.15, 0.25 and 0.35 V (vd = -0.9 to -0.3) put S at 0.391, 0.412, 0.486 and
+  0.583 V while its drain P1N sits at 0.384 V (I_tail R_L): V_SD is 7, 29 and 103 mV, so
+  below INP of about 0.25 V S stops following INP and the whole channel charge sits between
+  INP and a fixed drain. The lower V_th at fast is why this corner is worst.
+Without the neutralisation caps the same probe reads +0.15 mV at fast: the Miller charge of the
+unneutralised pair is largest at balance and hid the rise; the neutralisation took that away,
+and what it left is this cubic.
+
+### Attempt 2: a cross-connected replica of preamp 1's pair (rejected in the probe)
+
+A replica of the pair with its gates crossed, its own 8-unit tail and its drains at VSS was
+meant to make each input's charge even in vd. It cannot: a differential pair is symmetric in
+its two gates, so crossing them gives each input one more device whose source follows the
+lower input, which is the mechanism itself. In the probe deck at fast the replica adds rather
+than cancels: dQ_P/dvd 96.1, 158.2 and 96.4 fF at 0, +0.9 and -0.9 V, q3 +13.5 fC, a cubic of
++8.1 mV against +4.6 mV without it (the replica's drains at VSS keep it out of triode, but its
+off device accumulates). It would also have added about 100 fF of input capacitance a side
+and 4 uA. Not put in the design, no convert run.
+
+### Attempt 3: the pair's n-well at VDD
+
+Both parts are charge between a gate and the pair's well. With the well at VDD instead of S the
+gate-to-well charge goes to a fixed node, where it depends on one input's voltage alone (its
+odd part in vd is small, the gate stays below the well, so no accumulation), and the body
+effect raises the pair's |V_th| by about 0.1 V, which lifts S and keeps the on device further
+from triode. No device is added: the pair's bulk becomes a port of cells/preamp.spice (NW, with the
+common source S beside it), which preamp 1 ties to VDD and preamp 2 to its own source (P2S);
+the comparator's layout would move preamp 1's pair well tie from S1 to VDD. Probe deck as
+above, preamp 1's well at VDD:
+
+| corner | dQ_P/dvd at vd = 0, +0.9, -0.9 V (fF) | q3 (fC at 1 V) | cubic on the residue (mV at 1 V) |
+|---|---|---|---|
+| tt | 47.7, 52.1, 35.5 | -0.92 | -0.55 |
+| slow | 42.3, 53.0, 36.0 | -0.12 | -0.07 |
+| fast | 53.5, 49.3, 42.0 | -1.48 | -0.88 |
+
+Tail headroom and noise (`signoff sim signoff/eucsar.toml noise --corner X --schematic`):
+tail_vsd 343, 161 and 527 mV at tt, slow and fast (402, 188 and 620 before; at least 100);
+comp_noise 186, 160 and 209 uV (191, 161 and 238 before); the chain's gain 19.1 at tt (18.3).
+
+Convert (`signoff sim signoff/eucsar.toml convert --corner X --schematic`):
+- both pairs' wells at VDD (commit 7ea55ca), fast: enob_fit 9.939 (9.228 before), codes 11
+  to 1010, fit offset -0.58 LSB.
+- the same, slow: ngspice found no operating point for segment 0 of the four (gmin and source
+  stepping and the transient operating point all failed at -40 C), so no figure. The same deck
+  with the old cells needs the transient operating point too but finds it; with preamp 2's
+  well back at its source a plain .op converges at once.
+- preamp 1's well alone at VDD (commit 832c7dd), slow: SLOW_RESULT
