@@ -1,6 +1,6 @@
 * EUCSAR comparator: preamp 1 -> preamp 2 -> latch, and the PRST delay
 .subckt comparator INP INN CLK OUTP OUTN TRIM3 TRIM2 TRIM1 TRIM0 VBP VDD VSS
-XPRE1 INP INN P1P P1N P1S VDD PRST VBP VDD VSS preamp wp=56u lp=0.3u ngp=8 nt=8 lr=38u
+XPRE1 INP INN P1P P1N PRST VBP VDD VSS preamp wp=56u lp=0.3u ngp=8 nt=8 lr=38u
 * neutralisation of preamp 1's pair. Each input holds Cgd (about 20 fF) to the
 * opposite output, whose swing (+-0.16 V at tt while the sampled residue steers
 * the pair, 0 once PRST shorts the outputs) moved 2 fC on the floating top plate,
@@ -14,7 +14,7 @@ XCNP P1P INP cap_cmim w=3.7u l=3.7u
 XCNN P1N INN cap_cmim w=3.7u l=3.7u
 * preamp 2: its offset is divided by preamp 1's gain, so a small pair keeps
 * preamp 1's load low; its 2.5 uA tail sets the trim step with the trim units
-XPRE2 P1P P1N P2P P2N P2S P2S PRST VBP VDD VSS preamp wp=8u lp=0.4u ngp=2 nt=5 lr=66u
+XPRE2 P1P P1N P2P P2N PRST VBP VDD VSS preamp wp=8u lp=0.4u ngp=2 nt=5 lr=66u
 XLATCH P2P P2N CLK OUTP OUTN TRIM3 TRIM2 TRIM1 TRIM0 VBP VDD VSS latch
 XDELAY CLK PRST VBP VDD VSS prst_delay
 * wires: drawn in layout/comparator.py and extracted, so no estimated loads here

@@ -157,4 +157,16 @@ Convert (`signoff sim signoff/eucsar.toml convert --corner X --schematic`):
   stepping and the transient operating point all failed at -40 C), so no figure. The same deck
   with the old cells needs the transient operating point too but finds it; with preamp 2's
   well back at its source a plain .op converges at once.
-- preamp 1's well alone at VDD (commit 832c7dd), slow: SLOW_RESULT
+- preamp 1's well alone at VDD (commit 832c7dd), slow: segment 0 now runs (8 codes), but
+  segment 2 finds no operating point in the same way, so again no figure.
+
+The well at VDD takes the comparator's part of the cubic away at every corner in the probe and
+lifts fast to 9.94 bit, but the slow convert can't be run with it: at -40 C the whole
+converter's operating point fails at t = 0 for one or another start phase. Why it fails was not
+found (the body effect raises preamp 1's |V_th| and S; the bias cell's and the sequencer's
+states at t = 0 were not looked at). Not run with the well at VDD: convert at tt, recovery at
+slow, trim, startup, power. So the design keeps the well at S (the change is reverted, the
+commits stay on the branch), and the third-order error at fast is still open: 9.228 bit at fast.
+Next: find which node the slow operating point can't settle (an .op of segment 2 with the
+old and new cells, comparing where Newton stalls), then run convert at tt and slow, recovery
+at slow and the trim at tt with preamp 1's well at VDD.
