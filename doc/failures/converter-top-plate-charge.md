@@ -146,7 +146,7 @@ above, preamp 1's well at VDD:
 | slow | 42.3, 53.0, 36.0 | -0.12 | -0.07 |
 | fast | 53.5, 49.3, 42.0 | -1.48 | -0.88 |
 
-Tail headroom and noise (`signoff sim signoff/eucsar.toml noise --corner X --schematic`):
+Tail headroom and noise, both wells at VDD (`signoff sim signoff/eucsar.toml noise --corner X --schematic`):
 tail_vsd 343, 161 and 527 mV at tt, slow and fast (402, 188 and 620 before; at least 100);
 comp_noise 186, 160 and 209 uV (191, 161 and 238 before); the chain's gain 19.1 at tt (18.3).
 
