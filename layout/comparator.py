@@ -30,8 +30,15 @@ R_W = 0.5                          # rppd leg width, four legs a load
 TAIL_L = 2                         # tail unit 1u/2u, ng = nt
 SW_W, SW_L = 1, 0.13               # preamp output short (NMOS)
 LP_W, LP_L = 2, 0.5                # latch input pair
+LT_W, LT_L = 1, 0.5                # latch tail XTL
 TRIM_W, TRIM_L = 1, 2              # trim unit (latch.spice XU*)
+TB_W, TB_L = 0.5, 6                # trim reference sub-units XTB1_*, XTB2_* (gate VBP)
+TN_W, TN_L = 2, 8                  # trim reference NMOS XTND, XTNM, XTNX, XTNY
+TPD_W, TPD_L = 1, 2                # trim reference output diode XTPD
+TR_L, TR_N = 200, 8                # trim reference rppd string XTR0..7, each 0.5u x TR_L
+TR_FOLD = (66.66, 66.68, 66.66)    # each leg drawn as these series segments (um, sum TR_L)
 CAP_W = 1.4                        # PRST delay cap_cmim, square
+CN_W = 3.7                         # preamp 1 neutralisation cap_cmim XCNP, XCNN, square
 
 # Grid (um): Metal2 drops and Metal3/Metal4 tracks are 0.26/0.3 wide on a 0.6 um pitch.
 TRACK, DROP, PITCH = 0.30, 0.26, 0.60
@@ -77,18 +84,23 @@ class Row:
         self.tall = tall
         self.well, self.x, self.pins, self.height, self.bottom, self.since_tap = well, 0.0, [], 0.0, -0.45, 0.0
         self.wells = []                 # [x0, x1] of each stretch of the row's n-well
+        self.dx, self.pads, self.levels = 0.0, [], None
         rows.append(self)
 
     def pin(self, net, x, y, down=False, m2=False):
         self.pins.append([net, x, y, down, m2, False])
 
-    def mos(self, kind, d, g, s, w, l, ng=1, dy=0.0, gate_left=True, gate_gap=0.45):
+    def mos(self, kind, d, g, s, w, l, ng=1, dy=0.0, gate_left=True, gate_gap=0.45, at=None):
         """One kit MOS: strips alternate S D S ...; gates tied by a poly bar on top, contacted
         beside the first strip (a source), so that no gate wire runs along its own drain's;
-        the pairs in A B B A take it beside the last strip, which keeps both sides alike."""
+        the pairs in A B B A take it beside the last strip, which keeps both sides alike.
+        at: the active's left edge, for a device placed as another's mirror image.
+        Returns the active's left and right edges."""
         if self.since_tap + ng * (l + 0.4) + 1 > TAP_EVERY:       # no diffusion far from a tie (LU.a)
             self.tie(dy=dy)
         x, y0 = self.x + (0.35 if kind == 'pmos' else 0) + (gate_gap + 0.15 if gate_left else 0), self.y0 + dy
+        if at is not None:
+            x = at                      # the kit's MOS PCell has its active's corner at its origin
         c = pcell(kind, x, y0, w=f'{w}u', l=f'{l}u', ng=str(ng))
         act = shapes(c, (1, 0), x, y0)
         atop, aright = max(b.top for b in act), max(b.right for b in act)
@@ -109,6 +121,7 @@ class Row:
         self.height = max(self.height, ybar + 0.2 - self.y0)
         start, self.x = self.x, max(aright, xg + 0.15) + GAP + (0.35 if kind == 'pmos' else 0)
         self.since_tap += self.x - start
+        return x, aright
 
     def tap(self, kind, net, inset, dy=0.0):
         c = pcell(kind, self.x + inset, self.y0 + dy, w='1u', l='0.78u')
@@ -143,22 +156,23 @@ class Row:
         self.bottom = -0.65
         self.x = x + 1.2
 
-    def cap(self, plus, minus):
+    def cap(self, plus, minus, size=CAP_W):
         """cap_cmim: Metal5 bottom plate (minus) and TopMetal1 top plate (plus) down to Metal2."""
         x = self.x + 1.0
-        pcell('cmim', x, self.y0, w=f'{CAP_W}u', l=f'{CAP_W}u')
-        yc = self.y0 + CAP_W / 2
+        pcell('cmim', x, self.y0, w=f'{size}u', l=f'{size}u')
+        yc = self.y0 + size / 2
         pcell('via_stack', x - 0.35, yc, b_layer='Metal2', t_layer='Metal5', vn_columns=1, vn_rows=1)
         self.pin(minus, x - 0.35, yc, m2=True)
-        xt = x + CAP_W + 2.2
+        xt = x + size + 2.2
         pcell('via_stack', xt, yc, b_layer='Metal2', t_layer='TopMetal1', vn_columns=1, vn_rows=1,
               vt1_columns=1, vt1_rows=1)
         box('TopMetal1', x + 0.07, yc - 0.82, xt + 0.9, yc + 0.82)
         for xs in (x - 0.35, xt):                     # Metal3 and Metal4 landing pads (M3.d, M4.d)
             sq('Metal3', xs, yc, 0.21)
             sq('Metal4', xs, yc, 0.21)
+            self.pads.append((xs, yc))                # columns keep clear of them
         self.pin(plus, xt, yc, m2=True)
-        self.height = max(self.height, CAP_W + 0.8)
+        self.height = max(self.height, size + 0.8)
         self.bottom = -0.8
         self.x = xt + 1.8
 
@@ -225,16 +239,20 @@ def build():
     global cur
     makers = [
         ('res', None, lambda r: (preamp_loads(r, 'P1P', 'P1N', 'A', P1_LR), preamp_loads(r, 'P2P', 'P2N', 'B', P2_LR),
-                                 preamp_shorts(r)), ''),
+                                 preamp_shorts(r), trim_string(r)), ''),
         ('pmos', 'S1', lambda r: quad(r, 'ABBA'), 'beside'),     # preamp 1 pair, cross-quad, bulk S1
         ('pmos', 'S1', lambda r: quad(r, 'BAAB'), 'beside'),
+        ('cap', None, lambda r: (r.cap('P1P', 'INP', CN_W), r.cap('P1N', 'INN', CN_W)), 'beside'),  # XCNP, XCNN
         ('pmos', 'S2', pair2, 'beside'),                         # preamp 2 pair, bulk S2
-        ('nmos', None, latch_n, ''),
-        ('pmos', 'VDD', latch_p, 'over'),
+        ('nmos', None, core_n, ''),                              # the latch core, mirrored
+        ('pmos', 'VDD', core_p, 'over'),
         ('pmos', 'VDD', lambda r: trim_units(r, (0,)), ''),      # the trim array: two rows
         ('pmos', 'VDD', lambda r: trim_units(r, (1, 2, 3)), 'over'),
         ('nmos', None, trim_switch_n, ''),
         ('pmos', 'VDD', lambda r: (trim_switch_p(r), tails(r)), 'over'),
+        ('nmos', None, ref_n, ''),                               # the trim reference
+        ('pmos', 'VDD', lambda r: ref_p(r, 'MDMDMDM'), 'over'),
+        ('pmos', 'VDD', lambda r: ref_p(r, 'DMDMDM'), ''),
         ('nmos', None, delay_n, ''),
         ('pmos', 'VDD', delay_p, 'over'),
         ('cap', None, lambda r: (r.cap('DA', 'VSS'), r.cap('DB', 'VSS')), ''),
@@ -258,6 +276,17 @@ def build():
             for p in r.pins:
                 p[5] = True
     cur = top
+    # the latch core's two rows share their axis, over the middle of preamp 2's pair
+    pair = next(r for r in rows if r.well == 'S2')
+    xs = sorted(p[1] for p in pair.pins if p[0] in ('P2P', 'P2N'))
+    core = [r for r in rows if hasattr(r, 'axis')]
+    axis = round((xs[0] + xs[-1]) / 2 / PITCH) * PITCH
+    for r in core:
+        r.dx = axis - r.axis
+    half = max(max(r.axis - 0, r.x - r.axis) for r in core)
+    half = (int(half / PITCH) + 2) * PITCH
+    # P2P and P2N reach the core on columns at equal distances from its axis, its clock beyond
+    hints = {'P2P': (axis - half, -1), 'P2N': (axis + half, 1), 'LCKB': (axis - half - 2 * PITCH, -1)}
     # channels: [row below or None, row above or None, sense]; which nets belong to one alone
     chans = []
     for r in rows:
@@ -282,7 +311,10 @@ def build():
     y, side, placed = 0.0, None, []
     for c in chans:
         lower, upper, sense = c
-        at, height = offsets(members(c), local)
+        if lower is not None and lower.levels:
+            at, height = levels(lower.levels, members(c))
+        else:
+            at, height = offsets(members(c), local)
         if sense < 0:                   # below the resistors
             upper.y = 0.0
             placed.append((upper.y + upper.bottom - 0.7, -1, members(c), at))
@@ -314,20 +346,35 @@ def build():
         absolute = []
         for p in pins:
             owner = next(r for r in rows if any(q is p for q in r.pins))
-            absolute.append([p[0], p[1], p[2] + owner.y] + p[3:])
+            absolute.append([p[0], p[1] + owner.dx, p[2] + owner.y] + p[3:])
         chans_abs.append((start, sense, absolute, at))
     for r in rows:
-        top.insert(db.DCellInstArray(r.cell.cell_index(), db.DTrans(0, r.y)))
+        top.insert(db.DCellInstArray(r.cell.cell_index(), db.DTrans(r.dx, r.y)))
     cap_y = rows[-1].y - 1.0
-    width = max(r.x for r in rows)
-    return wire(chans_abs, width + 1.5, cap_y)
+    width = max(r.x + r.dx for r in rows)
+    pads = [(x + r.dx, y + r.y) for r in rows for x, y in r.pads]
+    lo = min(r.y for r in core) - 1.0
+    keep = (axis - half + PITCH, axis + half - PITCH, lo, max(r.y + r.height for r in core) + 1.0)
+    core_nets = {p[0] for r in core for p in r.pins}
+    return wire(chans_abs, width + 1.5, cap_y, hints, pads, keep, core_nets)
+
+
+def levels(order, pins):
+    """A channel's tracks as given, bottom to top (None a free track), and its height."""
+    at = {net: k * PITCH for k, nets in enumerate(order) for net in nets or ()}
+    missing = {p[0] for p in pins} - set(at)
+    if missing:
+        raise RuntimeError(f'nets with no track in the core channel: {sorted(missing)}')
+    return at, len(order) * PITCH
 
 
 rows = []
 
 
-def wire(chans, spine, cap_y):
-    """Metal2 drops from the pins to one Metal3 track a net in each channel; Metal4 columns."""
+def wire(chans, spine, cap_y, hints, pads, keep, core_nets):
+    """Metal2 drops from the pins to one Metal3 track a net in each channel; Metal4 columns.
+    hints: a column's x and the side to look on; pads: Metal4 of the via stacks; keep: the
+    latch core's box, which columns of other nets keep out of."""
     tracks, used = {}, []
     for start, sense, pins, at in chans:
         for net, dy in at.items():
@@ -354,14 +401,23 @@ def wire(chans, spine, cap_y):
     # One Metal4 column a net found in several channels, on a free x near its pins (nets that
     # reach the capacitor row, whose via stacks use Metal4, on the right of everything).
     cols = list(used)                   # Metal4 drops are in the way of columns too
-    for net in sorted((n for n, t in tracks.items() if len(t) > 1), key=lambda n: -len(tracks[n])):
+    cols += [(x, y - 0.3, y + 0.3) for x, y in pads]
+    def free(net, xc, lo, hi):
+        if net not in core_nets and keep[0] - 0.9 < xc < keep[1] + 0.9 and lo < keep[3] and hi > keep[2]:
+            return False
+        return xc > 0 and all(abs(xc - c) > 1.5 * PITCH or hi < c0 - 0.3 or lo > c1 + 0.3 for c, c0, c1 in cols)
+    multi = [n for n, t in tracks.items() if len(t) > 1]
+    for net in sorted(multi, key=lambda n: (n not in hints, -len(tracks[n]))):
         ys = [t[0] for t in tracks[net]]
         lo, hi = min(ys) - 0.15, max(ys) + 0.15
         xs = sorted(x for t in tracks[net] for x in t[1:])
         want = round(xs[len(xs) // 2] / PITCH) if hi < cap_y else round(spine / PITCH)
         for step in range(400):
-            xc = (want + (step + 1) // 2 * (1 if step % 2 else -1) if hi < cap_y else want + step) * PITCH
-            if xc > 0 and all(abs(xc - c) > 1.5 * PITCH or hi < c0 - 0.3 or lo > c1 + 0.3 for c, c0, c1 in cols):
+            if net in hints:
+                xc = (round(hints[net][0] / PITCH) + hints[net][1] * step) * PITCH
+            else:
+                xc = (want + (step + 1) // 2 * (1 if step % 2 else -1) if hi < cap_y else want + step) * PITCH
+            if free(net, xc, lo, hi):
                 break
         cols.append((xc, lo, hi))
         box('Metal4', xc - TRACK / 2, lo, xc + TRACK / 2, hi)
@@ -398,27 +454,56 @@ def pair2(r):
     dummy()
 
 
-def latch_p(r):
-    r.mos('pmos', 'LCKB', 'CLK', 'VDD', 1, 0.13)                # clock inverter
-    r.mos('pmos', 'LT', 'LCKB', 'VDD', 1, 0.13)                 # latch tail
-    for c in 'ABBA':                                            # latch pair
-        d, g = ('LX', 'P2P') if c == 'A' else ('LY', 'P2N')
-        r.mos('pmos', d, g, 'LT', LP_W / 2, LP_L, gate_left=False)
-    r.mos('pmos', 'LLN', 'LLP', 'LX', 0.5, 0.13)                # XM3
-    r.mos('pmos', 'LLP', 'LLN', 'LY', 0.5, 0.13)                # XM4
-    r.mos('pmos', 'LA1', 'LLN', 'VDD', 1, 0.13)                 # XA1
-    r.mos('pmos', 'LQ', 'LQB', 'LA1', 1, 0.13)                  # XA2
-    r.mos('pmos', 'LB1', 'LLP', 'VDD', 1, 0.13)                 # XB1
-    r.mos('pmos', 'LQB', 'LQ', 'LB1', 1, 0.13)                  # XB2
-    r.mos('pmos', 'OUTP', 'LQB', 'VDD', 1, 0.13)                # XOP
-    r.mos('pmos', 'OUTN', 'LQ', 'VDD', 1, 0.13)                 # XOPN
+# The latch core: its two halves are mirror images about one axis, so X and Y, LP and LN carry
+# alike loads. Each half lists its devices from the row's end to the axis, as (left strip, gate,
+# right strip, w, l[, fingers]); the right half is drawn mirrored with the nets swapped.
+MIRROR = dict(LX='LY', LLN='LLP', LQ='LQB', LA1='LB1', OUTN='OUTP', P2P='P2N')
+MIRROR.update({b: a for a, b in MIRROR.items()})
+CORE_N = [('VSS', 'LQ', 'OUTN', 0.5, 0.13),                    # XONN
+          ('VSS', 'LQB', 'LQ', 0.5, 0.13),                     # XA4
+          ('VSS', 'LLN', 'LQ', 0.5, 0.13),                     # XA3
+          ('VSS', 'LCKB', 'LLN', 0.5, 0.13),                   # XR3
+          ('VSS', 'LCKB', 'LX', 0.5, 0.13),                    # XR1
+          ('VSS', 'LLP', 'LLN', 0.5, 0.13)]                    # XM5
+CORE_P = [('VDD', 'LQ', 'OUTN', 1, 0.13),                      # XOPN
+          ('LA1', 'LQB', 'LQ', 1, 0.13),                       # XA2
+          ('VDD', 'LLN', 'LA1', 1, 0.13),                      # XA1
+          ('LX', 'LLP', 'LLN', 0.5, 0.13),                     # XM3
+          ('LT', 'P2P', 'LX', LP_W, LP_L, 2)]                  # XM1, two fingers: LT X LT
+# gates are contacted beside a source, not beside their own drain
+# the core's channel, bottom (NMOS) to top (PMOS): X and Y share a track, LN and LP lie at
+# equal distances from it with a free track each side; None is a free track
+CORE_LEVELS = [['VSS'], ['LCKB'], ['OUTN', 'OUTP'], ['LQ'], ['LQB'], None, ['LLN'], None, ['LX', 'LY'], None,
+               ['LLP'], None, ['LA1', 'LB1', 'LT'], ['P2P', 'P2N'], ['VDD']]
 
 
-def latch_n(r):
-    r.mos('nmos', 'LCKB', 'CLK', 'VSS', 0.5, 0.13)
-    for d, g in (('LLN', 'LLP'), ('LLP', 'LLN'), ('LX', 'LCKB'), ('LY', 'LCKB'), ('LLN', 'LCKB'), ('LLP', 'LCKB'),
-                 ('LQ', 'LLN'), ('LQ', 'LQB'), ('LQB', 'LLP'), ('LQB', 'LQ'), ('OUTP', 'LQB'), ('OUTN', 'LQ')):
-        r.mos('nmos', d, g, 'VSS', 0.5, 0.13)
+def mirrored(r, kind, half, centre):
+    """Left half, the centre (a callable that draws it and returns its extent), the right half
+    as the left's mirror image about the centre's middle."""
+    r.since_tap = -1e9                  # ties only at the ends and the centre (LU.a: within 20 um)
+    twins = [(r.mos(kind, d[2], d[1], d[0], *d[3:]), d) for d in half]
+    c0, c1 = centre(r)
+    r.axis = (c0 + c1) / 2
+    for (x0, x1), (a, g, b, w, l, *ng) in reversed(twins):
+        a, g, b = (MIRROR.get(n, n) for n in (a, g, b))
+        if ng and ng[0] % 2 == 0:      # S D ... S: the mirror image keeps its source outside
+            a, b = b, a
+        r.mos(kind, a, g, b, w, l, *ng, gate_left=False, at=2 * r.axis - x1)
+
+
+def core_n(r):
+    def ptap(r):
+        m = r.tap('ptap1', 'VSS', 0.3)
+        r.x = m.right + GAP
+        return m.left, m.right
+    mirrored(r, 'nmos', CORE_N, ptap)
+    r.levels = CORE_LEVELS
+
+
+def core_p(r):
+    mirrored(r, 'pmos', CORE_P, lambda r: r.mos('pmos', 'LT', 'LCKB', 'VDD', LT_W, LT_L))   # XTL
+    m = r.tap('ntap1', 'VDD', 0.3)      # the well's tie at this end too
+    r.x = m.right + GAP
 
 
 def trim_units(r, bits):
@@ -431,7 +516,7 @@ def trim_units(r, bits):
         n = 2 ** (4 - k) - 1                   # shared units always on, in series from VDD
         nodes = ['VDD'] + [f'U{k}_{i}' for i in range(1, n)] + [f'M{k}']
         for i in range(n):
-            r.mos('pmos', nodes[i + 1], 'VBP', nodes[i], TRIM_W, TRIM_L)
+            r.mos('pmos', nodes[i + 1], 'VBT', nodes[i], TRIM_W, TRIM_L)
 
 
 def tails(r):
@@ -444,9 +529,9 @@ def tails(r):
 def trim_switch_p(r):
     for k in (3, 2, 1, 0):
         t, tb = f'TRIM{k}', f'TB{k}'
-        r.mos('pmos', f'G{k}P', t, 'VBP', 0.3, 0.13)            # XGkPP
+        r.mos('pmos', f'G{k}P', t, 'VBT', 0.3, 0.13)            # XGkPP
         r.mos('pmos', f'G{k}P', tb, 'VDD', 0.3, 0.13)           # XGkPU
-        r.mos('pmos', f'G{k}N', tb, 'VBP', 0.3, 0.13)           # XGkNP
+        r.mos('pmos', f'G{k}N', tb, 'VBT', 0.3, 0.13)           # XGkNP
         r.mos('pmos', f'G{k}N', t, 'VDD', 0.3, 0.13)            # XGkNU
         r.mos('pmos', tb, t, 'VDD', 0.5, 0.13)                  # XIkP
 
@@ -454,12 +539,43 @@ def trim_switch_p(r):
 def trim_switch_n(r):
     for k in (3, 2, 1, 0):
         t, tb = f'TRIM{k}', f'TB{k}'
-        r.mos('nmos', f'G{k}P', tb, 'VBP', 0.3, 0.13)           # XGkPN
-        r.mos('nmos', f'G{k}N', t, 'VBP', 0.3, 0.13)            # XGkNN
+        r.mos('nmos', f'G{k}P', tb, 'VBT', 0.3, 0.13)           # XGkPN
+        r.mos('nmos', f'G{k}N', t, 'VBT', 0.3, 0.13)            # XGkNN
         r.mos('nmos', tb, t, 'VSS', 0.5, 0.13)                  # XIkN
 
 
+def ref_n(r):
+    """The trim reference's NMOS: the diode and its copy side by side, then the copy's diode
+    and the output."""
+    r.mos('nmos', 'D', 'D', 'VSS', TN_W, TN_L)                  # XTND
+    r.mos('nmos', 'M', 'D', 'VSS', TN_W, TN_L)                  # XTNM
+    r.mos('nmos', 'M', 'M', 'VSS', TN_W, TN_L)                  # XTNX
+    r.mos('nmos', 'VBT', 'M', 'VSS', TN_W, TN_L)                # XTNY
+
+
+def ref_p(r, pattern):
+    """The reference's 13 sub-units from VBP, D's 6 and M's 7 interleaved over two rows
+    (M D M D M D M over D M D M D M), so both sets share a centre."""
+    for c in pattern:
+        r.mos('pmos', c, 'VBP', 'VDD', TB_W, TB_L)              # XTB1_* (D), XTB2_* (M)
+
+
+def trim_string(r):
+    """The reference's rppd string, XTR0..XTR7 from D to VSS, its legs side by side, each
+    drawn as len(TR_FOLD) upright segments in series; joints alternate top and bottom."""
+    nodes = ['D']
+    for k in range(1, TR_N + 1):
+        nodes += [f'TR{k}S{i}' for i in range(1, len(TR_FOLD))] + [f'TR{k}' if k < TR_N else 'VSS']
+    lengths = list(TR_FOLD) * TR_N
+    for k, length in enumerate(lengths):
+        a, b = (nodes[k], nodes[k + 1]) if k % 2 == 0 else (nodes[k + 1], nodes[k])
+        r.res(a, b, length)
+    r.x += 1.0
+
+
 def delay_p(r):
+    r.mos('pmos', 'VBT', 'VBT', 'VDD', TPD_W, TPD_L)            # the trim reference's XTPD
+    r.mos('pmos', 'LCKB', 'CLK', 'VDD', 1, 0.13)                # the latch's clock inverter XCKP
     r.mos('pmos', 'DCKB', 'CLK', 'VDD', 1, 0.13)                # XIB1P
     r.mos('pmos', 'DCKD', 'DCKB', 'VDD', 1, 0.13)               # XIB2P
     r.mos('pmos', 'DAS', 'VBP', 'VDD', 1, 2)                    # XAS
@@ -476,6 +592,7 @@ def delay_p(r):
 
 
 def delay_n(r):
+    r.mos('nmos', 'LCKB', 'CLK', 'VSS', 0.5, 0.13)              # the latch's clock inverter XCKN
     r.mos('nmos', 'DCKB', 'CLK', 'VSS', 0.5, 0.13)              # XIB1N
     r.mos('nmos', 'DCKD', 'DCKB', 'VSS', 0.5, 0.13)             # XIB2N
     r.mos('nmos', 'DA', 'DCKB', 'VSS', 0.5, 0.13)               # XAN
