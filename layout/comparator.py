@@ -84,7 +84,7 @@ class Row:
         self.tall = tall
         self.well, self.x, self.pins, self.height, self.bottom, self.since_tap = well, 0.0, [], 0.0, -0.45, 0.0
         self.wells = []                 # [x0, x1] of each stretch of the row's n-well
-        self.dx, self.pads, self.levels = 0.0, [], None
+        self.dx, self.pads, self.levels, self.low, self.fixed = 0.0, [], None, None, False
         rows.append(self)
 
     def pin(self, net, x, y, down=False, m2=False):
@@ -104,21 +104,27 @@ class Row:
         c = pcell(kind, x, y0, w=f'{w}u', l=f'{l}u', ng=str(ng))
         act = shapes(c, (1, 0), x, y0)
         atop, aright = max(b.top for b in act), max(b.right for b in act)
+        low = self.low or (lambda net: False)     # nets whose pins face down (the latch core)
         for i, m in enumerate(shapes(c, (8, 0), x, y0)):
-            xc = m.center().x
-            yv = max(m.top - 0.2, m.center().y)
+            xc, net = m.center().x, d if i % 2 else s
+            yv = min(m.bottom + 0.2, m.center().y) if low(net) else max(m.top - 0.2, m.center().y)
             box('Metal1', xc - 0.105, yv - 0.225, xc + 0.105, yv + 0.225)    # 0.09 um2 (M1.d)
-            self.pin(d if i % 2 else s, xc, yv)
-        ybar = atop + 0.27
+            self.pin(net, xc, yv)
+        abot = min(b.bottom for b in act)
+        ybar = abot - 0.27 if low(g) else atop + 0.27
         xg = x - gate_gap if gate_left else aright + gate_gap
         fingers = shapes(c, (5, 0), x, y0)
         for f in fingers:
-            box('GatPoly', f.left, f.top - 0.01, f.right, ybar)
+            if low(g):
+                box('GatPoly', f.left, ybar, f.right, f.bottom + 0.01)
+            else:
+                box('GatPoly', f.left, f.top - 0.01, f.right, ybar)
         box('GatPoly', min(xg - 0.15, fingers[0].left), ybar - 0.15, max(xg + 0.15, fingers[-1].right), ybar + 0.15)
         sq('Cont', xg, ybar, 0.08)
         box('Metal1', xg - 0.13, ybar - 0.18, xg + 0.13, ybar + 0.18)
         self.pin(g, xg, ybar)
-        self.height = max(self.height, ybar + 0.2 - self.y0)
+        self.height = max(self.height, atop + 0.47 - self.y0)
+        self.bottom = min(self.bottom, ybar - 0.2 - self.y0)
         start, self.x = self.x, max(aright, xg + 0.15) + GAP + (0.35 if kind == 'pmos' else 0)
         self.since_tap += self.x - start
         return x, aright
@@ -272,7 +278,13 @@ def build():
             r.tie(last=True)
         for x0, x1 in r.wells:
             box('NWell', x0, -0.45, x1, r.height + 0.1)
-        if how == 'over':
+        if r.low and kind == 'nmos':             # the core's rows: pins by the side they face
+            for p in r.pins:
+                p[3] = p[0] not in INNER
+        elif r.low:
+            for p in r.pins:
+                p[5] = p[0] in INNER
+        elif how == 'over':
             for p in r.pins:
                 p[5] = True
     cur = top
@@ -285,6 +297,10 @@ def build():
         r.dx = axis - r.axis
     half = max(max(r.axis - 0, r.x - r.axis) for r in core)
     half = (int(half / PITCH) + 2) * PITCH
+    for r in core:                      # the inner nodes' pins by the side of the axis they lie on
+        for p in r.pins:
+            if p[0] in {n for pair in CROSS for n in pair}:
+                p[0] += '@L' if p[1] + r.dx < axis else '@R'
     # P2P and P2N reach the core on columns at equal distances from its axis, its clock beyond
     hints = {'P2P': (axis - half, -1), 'P2N': (axis + half, 1), 'LCKB': (axis - half - 2 * PITCH, -1)}
     # channels: [row below or None, row above or None, sense]; which nets belong to one alone
@@ -292,6 +308,8 @@ def build():
     for r in rows:
         if r.how == 'over':
             chans[-1][1] = r
+            if any(not p[5] for p in r.pins):       # the core's PMOS row: a channel above it too
+                chans.append([r, None, 1])
             continue
         if any(p[3] for p in r.pins):
             chans.append([None, r, -1])
@@ -301,7 +319,7 @@ def build():
         lower, upper, sense = c
         if sense < 0:
             return [p for p in upper.pins if p[3]]
-        return [p for p in lower.pins if not p[3]] + (upper.pins if upper else [])
+        return [p for p in lower.pins if not p[3] and not p[5]] + ([p for p in upper.pins if p[5]] if upper else [])
     seen = {}
     for c in chans:
         for net in {p[0] for p in members(c)}:
@@ -315,19 +333,24 @@ def build():
             at, height = levels(lower.levels, members(c))
         else:
             at, height = offsets(members(c), local)
-        if sense < 0:                   # below the resistors
+        if sense < 0 and upper is rows[0]:     # below the resistors
             upper.y = 0.0
             placed.append((upper.y + upper.bottom - 0.7, -1, members(c), at))
             continue
+        if sense < 0:                   # below the latch core's NMOS row
+            start = y + 0.7 + height - PITCH
+            upper.y, upper.fixed = start + 0.7 - upper.bottom, True
+            placed.append((start, -1, members(c), at))
+            continue
         if lower.how == 'beside':
             lower.y = side
-        elif lower is not rows[0]:
+        elif lower is not rows[0] and not lower.fixed:
             lower.y = y
         start = lower.y + lower.height + 0.7
         placed.append((start, 1, None, at))
         end = start + height + 1.2
         if upper:
-            upper.y = end + 0.45
+            upper.y, upper.fixed = end + max(0.45, -upper.bottom), True
             end = upper.y + upper.height + 2.0       # ntaps of the next row's: NBL.b 1.5 um
         c.append(len(placed) - 1)
         if lower is rows[0]:
@@ -341,8 +364,7 @@ def build():
     chans_abs = []
     for c, (start, sense, pins, at) in zip(chans, placed):
         if pins is None:
-            lower, upper = c[0], c[1]
-            pins = [p for p in lower.pins if not p[3]] + (upper.pins if upper else [])
+            pins = members(c[:3])
         absolute = []
         for p in pins:
             owner = next(r for r in rows if any(q is p for q in r.pins))
@@ -356,7 +378,9 @@ def build():
     lo = min(r.y for r in core) - 1.0
     keep = (axis - half + PITCH, axis + half - PITCH, lo, max(r.y + r.height for r in core) + 1.0)
     core_nets = {p[0] for r in core for p in r.pins}
-    return wire(chans_abs, width + 1.5, cap_y, hints, pads, keep, core_nets)
+    start, _, _, at = next(ch for c, ch in zip(chans, placed) if c[0] is core[0] and c[2] > 0)
+    ends = crossings(axis, {net: start + dy for net, dy in at.items()})
+    return wire(chans_abs, width + 1.5, cap_y, hints, pads, keep, core_nets, ends)
 
 
 def levels(order, pins):
@@ -371,7 +395,7 @@ def levels(order, pins):
 rows = []
 
 
-def wire(chans, spine, cap_y, hints, pads, keep, core_nets):
+def wire(chans, spine, cap_y, hints, pads, keep, core_nets, ends):
     """Metal2 drops from the pins to one Metal3 track a net in each channel; Metal4 columns.
     hints: a column's x and the side to look on; pads: Metal4 of the via stacks; keep: the
     latch core's box, which columns of other nets keep out of."""
@@ -397,6 +421,8 @@ def wire(chans, spine, cap_y, hints, pads, keep, core_nets):
                     box('Metal2', x - DROP / 2, min(yp, yt) - 0.145, x + DROP / 2, max(yp, yt) + 0.145)
                     sq('Via2', x, yt, 0.095)
                 xs.append(x)
+            if net in ends:             # a track that ends at a crossing
+                xs.append(ends[net])
             tracks.setdefault(net, []).append([yt, min(xs), max(xs)])
     # One Metal4 column a net found in several channels, on a free x near its pins (nets that
     # reach the capacitor row, whose via stacks use Metal4, on the right of everything).
@@ -470,11 +496,33 @@ CORE_P = [('VDD', 'LQ', 'OUTN', 1, 0.13),                      # XOPN
           ('VDD', 'LLN', 'LA1', 1, 0.13),                      # XA1
           ('LX', 'LLP', 'LLN', 0.5, 0.13),                     # XM3
           ('LT', 'P2P', 'LX', LP_W, LP_L, 2)]                  # XM1, two fingers: LT X LT
-# gates are contacted beside a source, not beside their own drain
-# the core's channel, bottom (NMOS) to top (PMOS): X and Y share a track, LN and LP lie at
-# equal distances from it with a free track each side; None is a free track
-CORE_LEVELS = [['VSS'], ['LCKB'], ['OUTN', 'OUTP'], ['LQ'], ['LQB'], None, ['LLN'], None, ['LX', 'LY'], None,
-               ['LLP'], None, ['LA1', 'LB1', 'LT'], ['P2P', 'P2N'], ['VDD']]
+# Gates are contacted beside a source, not beside their own drain. The inner nodes and the SR
+# pair's (INNER) meet in the channel between the two rows; every other net leaves the core away
+# from it: the NMOS row's below, the PMOS row's above.
+INNER = {'LX', 'LY', 'LLN', 'LLP', 'LQ', 'LQB', 'OUTN', 'OUTP'}
+# That channel, bottom (NMOS) to top (PMOS). LN and LP, Q and QB change tracks at the axis, so
+# that each side's track stays on its own side's level (name@L left of the axis, name@R right):
+# left, LN on level a and LP on b, right, LP on a and LN on b; a free track between any two.
+CORE_LEVELS = [['LLN@L', 'LLP@R'], None, ['LLP@L', 'LLN@R'], None, ['LQ@L', 'LQB@R'], None, ['LQB@L', 'LQ@R'],
+               ['OUTN', 'OUTP'], ['LX', 'LY']]
+CROSS = [('LLN', 'LLP'), ('LQ', 'LQB')]     # the first climbs on Metal4 at the axis, the other on Metal2
+
+
+def crossings(axis, y):
+    """At the axis: the first net of each pair climbs from its left level to its right one on
+    Metal4; the second drops 0.6 um left of the axis on Metal2 and passes under on Metal2."""
+    ends = {}
+    for n1, n2 in CROSS:
+        ya, yb = y[n1 + '@L'], y[n1 + '@R']
+        ends.update({n1 + '@L': axis, n1 + '@R': axis, n2 + '@L': axis - 0.6, n2 + '@R': axis + 0.6})
+        for yv in (ya, yb):
+            sq('Via3', axis, yv, 0.095)
+        box('Metal4', axis - TRACK / 2, ya - 0.15, axis + TRACK / 2, yb + 0.15)
+        sq('Via2', axis - 0.6, yb, 0.095)
+        sq('Via2', axis + 0.6, ya, 0.095)
+        box('Metal2', axis - 0.6 - TRACK / 2, ya - 0.15, axis - 0.6 + TRACK / 2, yb + 0.15)
+        box('Metal2', axis - 0.6 - TRACK / 2, ya - 0.15, axis + 0.6 + TRACK / 2, ya + 0.15)
+    return ends
 
 
 def mirrored(r, kind, half, centre):
@@ -492,6 +540,8 @@ def mirrored(r, kind, half, centre):
 
 
 def core_n(r):
+    r.low = lambda net: net not in INNER
+
     def ptap(r):
         m = r.tap('ptap1', 'VSS', 0.3)
         r.x = m.right + GAP
@@ -501,6 +551,7 @@ def core_n(r):
 
 
 def core_p(r):
+    r.low = lambda net: net in INNER
     mirrored(r, 'pmos', CORE_P, lambda r: r.mos('pmos', 'LT', 'LCKB', 'VDD', LT_W, LT_L))   # XTL
     m = r.tap('ntap1', 'VDD', 0.3)      # the well's tie at this end too
     r.x = m.right + GAP
