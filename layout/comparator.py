@@ -302,7 +302,10 @@ def build():
             if p[0] in {n for pair in CROSS for n in pair}:
                 p[0] += '@L' if p[1] + r.dx < axis else '@R'
     # P2P and P2N reach the core on columns at equal distances from its axis, its clock beyond
-    hints = {'P2P': (axis - half, -1), 'P2N': (axis + half, 1), 'LCKB': (axis - half - 2 * PITCH, -1)}
+    # P2P and P2N reach the core on two columns side by side left of it, their tracks drawn alike
+    # long in every channel; the clock's two nets on the other side. Other columns keep 7.2 um away.
+    hints = {'P2P': (axis - half, -1), 'P2N': (axis - half - 2 * PITCH, -1), 'LCKB': (axis + half, 1),
+             'CLK': (axis + half + 2 * PITCH, 1)}
     # channels: [row below or None, row above or None, sense]; which nets belong to one alone
     chans = []
     for r in rows:
@@ -376,7 +379,7 @@ def build():
     width = max(r.x + r.dx for r in rows)
     pads = [(x + r.dx, y + r.y) for r in rows for x, y in r.pads]
     lo = min(r.y for r in core) - 1.0
-    keep = (axis - half + PITCH, axis + half - PITCH, lo, max(r.y + r.height for r in core) + 1.0)
+    keep = (axis - half - 12 * PITCH, axis + half + 12 * PITCH, lo, max(r.y + r.height for r in core) + 1.0)
     core_nets = {p[0] for r in core for p in r.pins}
     start, _, _, at = next(ch for c, ch in zip(chans, placed) if c[0] is core[0] and c[2] > 0)
     ends = crossings(axis, {net: start + dy for net, dy in at.items()})
@@ -429,7 +432,8 @@ def wire(chans, spine, cap_y, hints, pads, keep, core_nets, ends):
     cols = list(used)                   # Metal4 drops are in the way of columns too
     cols += [(x, y - 0.3, y + 0.3) for x, y in pads]
     def free(net, xc, lo, hi):
-        if net not in core_nets and keep[0] - 0.9 < xc < keep[1] + 0.9 and lo < keep[3] and hi > keep[2]:
+        inside = keep[0] - 0.9 < xc < keep[1] + 0.9 and lo < keep[3] and hi > keep[2]
+        if inside and (net not in hints or keep[0] + 12 * PITCH < xc < keep[1] - 12 * PITCH):
             return False
         return xc > 0 and all(abs(xc - c) > 1.5 * PITCH or hi < c0 - 0.3 or lo > c1 + 0.3 for c, c0, c1 in cols)
     multi = [n for n, t in tracks.items() if len(t) > 1]
@@ -439,8 +443,10 @@ def wire(chans, spine, cap_y, hints, pads, keep, core_nets, ends):
         xs = sorted(x for t in tracks[net] for x in t[1:])
         want = round(xs[len(xs) // 2] / PITCH) if hi < cap_y else round(spine / PITCH)
         for step in range(400):
-            if net in hints:
+            if net in hints and step < 12:
                 xc = (round(hints[net][0] / PITCH) + hints[net][1] * step) * PITCH
+            elif net in hints:
+                xc = (round(hints[net][0] / PITCH) + hints[net][1] * (step + 1) // 2 * (1 if step % 2 else -1)) * PITCH
             else:
                 xc = (want + (step + 1) // 2 * (1 if step % 2 else -1) if hi < cap_y else want + step) * PITCH
             if free(net, xc, lo, hi):
@@ -450,6 +456,11 @@ def wire(chans, spine, cap_y, hints, pads, keep, core_nets, ends):
         for t in tracks[net]:
             sq('Via3', xc, t[0], 0.095)
             t[1], t[2] = min(t[1], xc), max(t[2], xc)
+    for a, b in [('P2P', 'P2N')]:     # the preamp 2 outputs' tracks alike long, channel by channel
+        if [t[0] - u[0] for t, u in zip(tracks[a], tracks[b])] and len(tracks[a]) == len(tracks[b]):
+            for t, u in zip(tracks[a], tracks[b]):
+                t[1] = u[1] = min(t[1], u[1])
+                t[2] = u[2] = max(t[2], u[2])
     for net, ts in tracks.items():
         for yt, x0, x1 in ts:
             box('Metal3', x0 - 0.15, yt - TRACK / 2, max(x1, x0 + 0.2) + 0.15, yt + TRACK / 2)  # M3.d
@@ -487,24 +498,26 @@ MIRROR = dict(LX='LY', LLN='LLP', LQ='LQB', LA1='LB1', OUTN='OUTP', P2P='P2N')
 MIRROR.update({b: a for a, b in MIRROR.items()})
 CORE_N = [('VSS', 'LQ', 'OUTN', 0.5, 0.13),                    # XONN
           ('VSS', 'LQB', 'LQ', 0.5, 0.13),                     # XA4
+          ('VSS', 'LCKB', 'LX', 0.5, 0.13),                    # XR1
           ('VSS', 'LLN', 'LQ', 0.5, 0.13),                     # XA3
           ('VSS', 'LCKB', 'LLN', 0.5, 0.13),                   # XR3
-          ('VSS', 'LCKB', 'LX', 0.5, 0.13),                    # XR1
           ('VSS', 'LLP', 'LLN', 0.5, 0.13)]                    # XM5
 CORE_P = [('VDD', 'LQ', 'OUTN', 1, 0.13),                      # XOPN
           ('LA1', 'LQB', 'LQ', 1, 0.13),                       # XA2
+          ('LT', 'P2P', 'LX', LP_W, LP_L, 2),                  # XM1, two fingers: LT X LT
           ('VDD', 'LLN', 'LA1', 1, 0.13),                      # XA1
-          ('LX', 'LLP', 'LLN', 0.5, 0.13),                     # XM3
-          ('LT', 'P2P', 'LX', LP_W, LP_L, 2)]                  # XM1, two fingers: LT X LT
+          ('LX', 'LLP', 'LLN', 0.5, 0.13)]                     # XM3
+# LN's and LP's devices stand next to the axis, so their tracks are short.
 # Gates are contacted beside a source, not beside their own drain. The inner nodes and the SR
 # pair's (INNER) meet in the channel between the two rows; every other net leaves the core away
 # from it: the NMOS row's below, the PMOS row's above.
 INNER = {'LX', 'LY', 'LLN', 'LLP', 'LQ', 'LQB', 'OUTN', 'OUTP'}
 # That channel, bottom (NMOS) to top (PMOS). LN and LP, Q and QB change tracks at the axis, so
 # that each side's track stays on its own side's level (name@L left of the axis, name@R right):
-# left, LN on level a and LP on b, right, LP on a and LN on b; a free track between any two.
-CORE_LEVELS = [['LLN@L', 'LLP@R'], None, ['LLP@L', 'LLN@R'], None, ['LQ@L', 'LQB@R'], None, ['LQB@L', 'LQ@R'],
-               ['OUTN', 'OUTP'], ['LX', 'LY']]
+# left, LN on level a and LP on b, right, LP on a and LN on b. LN and LP, which carry most of
+# the pins from below, lowest, a free track between them.
+CORE_LEVELS = [['LLN@L', 'LLP@R'], None, ['LLP@L', 'LLN@R'], ['LQ@L', 'LQB@R'], ['LQB@L', 'LQ@R'], ['OUTN', 'OUTP'],
+               ['LX', 'LY']]
 CROSS = [('LLN', 'LLP'), ('LQ', 'LQB')]     # the first climbs on Metal4 at the axis, the other on Metal2
 
 
@@ -542,17 +555,23 @@ def mirrored(r, kind, half, centre):
 def core_n(r):
     r.low = lambda net: net not in INNER
 
-    def ptap(r):
-        m = r.tap('ptap1', 'VSS', 0.3)
-        r.x = m.right + GAP
-        return m.left, m.right
-    mirrored(r, 'nmos', CORE_N, ptap)
+    mirrored(r, 'nmos', CORE_N, lambda r: r.mos('nmos', 'LCKB', 'CLK', 'VSS', 0.5, 0.13))    # XCKN
     r.levels = CORE_LEVELS
+
+
+# the channel above the core's PMOS row: the clock's nets next to the row, P2P and P2N farthest
+# from them, beyond the supplies and the tail
+CORE_TOP = [['CLK'], ['LCKB'], ['VDD'], ['LT'], ['LA1', 'LB1'], ['VSS'], None, ['P2N'], None, ['P2P']]
 
 
 def core_p(r):
     r.low = lambda net: net in INNER
-    mirrored(r, 'pmos', CORE_P, lambda r: r.mos('pmos', 'LT', 'LCKB', 'VDD', LT_W, LT_L))   # XTL
+    r.levels = CORE_TOP
+    def centre(r):
+        x0, _ = r.mos('pmos', 'LT', 'LCKB', 'VDD', LT_W, LT_L)                # XTL
+        _, x1 = r.mos('pmos', 'LCKB', 'CLK', 'VDD', 1, 0.13)                  # XCKP
+        return x0, x1
+    mirrored(r, 'pmos', CORE_P, centre)
     m = r.tap('ntap1', 'VDD', 0.3)      # the well's tie at this end too
     r.x = m.right + GAP
 
@@ -626,7 +645,6 @@ def trim_string(r):
 
 def delay_p(r):
     r.mos('pmos', 'VBT', 'VBT', 'VDD', TPD_W, TPD_L)            # the trim reference's XTPD
-    r.mos('pmos', 'LCKB', 'CLK', 'VDD', 1, 0.13)                # the latch's clock inverter XCKP
     r.mos('pmos', 'DCKB', 'CLK', 'VDD', 1, 0.13)                # XIB1P
     r.mos('pmos', 'DCKD', 'DCKB', 'VDD', 1, 0.13)               # XIB2P
     r.mos('pmos', 'DAS', 'VBP', 'VDD', 1, 2)                    # XAS
@@ -643,7 +661,6 @@ def delay_p(r):
 
 
 def delay_n(r):
-    r.mos('nmos', 'LCKB', 'CLK', 'VSS', 0.5, 0.13)              # the latch's clock inverter XCKN
     r.mos('nmos', 'DCKB', 'CLK', 'VSS', 0.5, 0.13)              # XIB1N
     r.mos('nmos', 'DCKD', 'DCKB', 'VSS', 0.5, 0.13)             # XIB2N
     r.mos('nmos', 'DA', 'DCKB', 'VSS', 0.5, 0.13)               # XAN
