@@ -95,7 +95,7 @@ def nodesets(text):
     return lines
 
 
-def deck(header, netlist, searches, steps, nodesets=(), strobe_ns=0.3, read_ns=2.5):
+def deck(header, netlist, searches, steps, nodesets=(), strobe_ns=0.3, read_ns=5.0):
     """An ngspice deck that bisects the switching point at each search, in order.
 
     A search is (code, lo, hi): a window in volts of vd = INP - INN; or (code, "after", lo, hi):
@@ -124,7 +124,7 @@ def deck(header, netlist, searches, steps, nodesets=(), strobe_ns=0.3, read_ns=2
         lines += [f"alter vcode dc = {code}", f"repeat {steps}",
                   "let vd = ($lo + $hi) / 2", "let half = vd / 2", 'set vds = "$&vd"', 'set halfs = "$&half"',
                   "alter vdp dc = $halfs", "alter vdn dc = $halfs",
-                  f"tran 50p {stop:g}n",
+                  f"tran 100p {stop:g}n",
                   f"meas tran vop find v(outp) at={stop - 0.05:g}n",
                   f"meas tran von find v(outn) at={stop - 0.05:g}n",
                   "if vop > von", f'echo "decision {code} $vds 1"', "set hi = $vds",

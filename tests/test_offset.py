@@ -123,3 +123,13 @@ def test_nodesets_leave_out_the_sr_pair_in_both_namings():
     lines = offset.nodesets(text)
     assert not any("xlatch.q)" in l or "xlatch_qb" in l or "xlatch_g0p" in l for l in lines)
     assert ".nodeset v(xcomp.xlatch_x)=3.000000e-01" in lines
+
+
+def test_deck_reads_the_outputs_read_ns_after_the_strobe(tmp_path):
+    cells = write(tmp_path, "* extracted\n.subckt comparator INP INN\nX0 xlatch_q xlatch_qb VSS VSS sg13_lv_nmos\n.ends\n")
+    text = offset.deck("h.spice", cells, [(8, -4e-3, 4e-3)], 3)
+    assert "tran 100p 5.3n" in text and "at=5.25n" in text        # default: 5 ns after a 0.3 ns strobe
+    text = offset.deck("h.spice", cells, [(8, -4e-3, 4e-3)], 3, strobe_ns=0.5, read_ns=2.5)
+    assert "tran 100p 3n" in text and "at=2.95n" in text and "5.3n" not in text
+    with pytest.raises(ValueError):
+        offset.deck("h.spice", cells, [(8, 4e-3, -4e-3)], 3)
