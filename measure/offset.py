@@ -102,7 +102,9 @@ def deck(header, netlist, searches, steps, nodesets=(), strobe_ns=0.3, read_ns=5
     the window from the previous search's point plus lo to it plus hi. Each
     decision is one strobe from the operating point (preamps settled, CLK low, PRST low), read
     from the SR outputs read_ns after the strobe; the log gets "decision CODE VD OUT" lines
-    (OUT 1 = OUTP high)."""
+    (OUT 1 = OUTP high). The drawn latch decides a 2 mV input about 2.4 ns after the strobe at
+    slow, and the last steps of a bisection (tens of uV) about 1.2 ns later: 5 ns leaves margin
+    within the architecture's 10 ns. A 100 ps step holds a search near 12 s."""
     if steps < 1 or not searches:
         raise ValueError("need at least one search and one step")
     lines = _circuit(header, netlist, strobe_ns) + [*nodesets, ".control", "save v(outp) v(outn)"]
