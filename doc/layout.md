@@ -14,9 +14,9 @@ size there is one edit.
 
 | place | what |
 |---|---|
-| bottom left | the 16 rppd load legs (0.5 x 38 um for preamp 1, 0.5 x 66 um for preamp 2), upright, and the two output shorts beside their top ends |
-| bottom right, beside the legs | preamp 1's pair (two rows), preamp 2's pair |
-| above, from the bottom | latch NMOS and PMOS rows; the trim array (two rows) with the preamps' tails; the trim's gate switches (NMOS, PMOS); the PRST delay (NMOS, PMOS); its two cap_cmim |
+| bottom left | the 16 rppd load legs (0.5 x 38 um for preamp 1, 0.5 x 66 um for preamp 2), upright, the two output shorts beside their top ends, then the trim reference's rppd string (XTR0..XTR7, 0.5 x 200 um each, every leg drawn as three upright segments of 66.66, 66.68 and 66.66 um in series, the 8 legs side by side) |
+| bottom right, beside the legs | preamp 1's pair (two rows), its two neutralisation caps (XCNP, XCNN, 3.7 x 3.7 um), preamp 2's pair |
+| above, from the bottom | the latch core (below); the trim array (two rows); the trim's gate switches (NMOS, PMOS) with the preamps' tails; the trim reference (NMOS row, then two rows of its PMOS sub-units); the PRST delay (NMOS, PMOS); its two cap_cmim |
 
 Every device terminal rises on Metal2 into a channel above its row, where each net has a
 Metal3 track; an NMOS row and the PMOS row above it share one channel, the upper row's
@@ -27,8 +27,26 @@ is broken by a ptap at that pitch and goes on with an ntap (VDD, or the pair's c
 for the preamp pairs, whose bulk is their source). The deck's LU.a (P+ in an n-well within
 20 um of its tie) passes.
 
-Size: 122.3 x 163.1 um, area 19,938 um2 (comparator.area_um2 from `signoff run
-signoff/comparator.toml`). The tall load legs set the height of the lower part.
+### The latch core
+
+The StrongARM latch, its SR pair, its output inverters and its clock inverter stand in two rows
+of their own (NMOS below, PMOS above), each row the mirror image of itself about one axis with
+the nets swapped (X and Y, LN and LP, Q and QB, A1 and B1, OUTN and OUTP, P2P and P2N). The
+clock inverter (XCKN, and XTL with XCKP in the PMOS row) stands on the axis. Only the nodes
+that join the two rows (X, Y, LN, LP, Q, QB, OUTN, OUTP) meet in the channel between them; their
+pins and gate contacts face it, every other pin faces away: the NMOS row's sources and its
+clock gates into a channel below it, the PMOS row's sources, the tail node, A1 and B1, the
+clock's gates and preamp 2's outputs into a channel above it. LN, LP, Q and QB change tracks at
+the axis (one net of each pair climbs on Metal4, the other passes under on Metal2), so that
+each side's LN or LP lies on the same level as the other side's twin, and X and Y share one
+track. The devices on LN and LP stand next to the axis; each gate is contacted beside a source.
+P2P and P2N come up on two columns side by side left of the core, and their tracks are drawn
+alike long in every channel; the clock's two nets come on columns right of it; no other column
+passes within 7.2 um of the core.
+
+Size: 125.9 x 182.2 um, area 22,940 um2 (comparator.area_um2 from `signoff run
+signoff/comparator.toml`). The tall load legs and the 200 um string set the height of the
+lower part.
 
 ## Matching
 
@@ -36,13 +54,20 @@ signoff/comparator.toml`). The tall load legs set the height of the lower part.
 |---|---|---|
 | preamp 1 input pair, XP1/XP2 56u/0.3u ng 8 each | each split in four parts of 14u/0.3u, 2 fingers | cross-quad: A B B A over B A A B; a 7u/0.3u dummy at both ends of each row, tied to the common source |
 | preamp 2 input pair, 8u/0.4u ng 2 each | two parts of 4u/0.4u each | A B B A, 4u/0.4u dummies at both ends |
-| latch input pair, XM1/XM2 2u/0.5u | two parts of 1u/0.5u each | A B B A |
+| latch input pair, XM1/XM2 2u/0.5u | one device of two 1u fingers each (tail, X or Y, tail) | A B, mirror images either side of the tail, 20 um apart centre to centre |
+| latch cross-coupled pairs, reset switches, SR pair, output inverters | one device each | mirror images about the latch's axis |
 | preamp 1 loads, four 0.5u x 38u legs a side | 8 legs in one row | A B B A A B B A |
 | preamp 2 loads, four 0.5u x 66u legs a side | 8 legs in one row | A B B A A B B A |
 | trim units, 34 x 1u/2u | one array of two adjacent rows of 17 | each bit's two steering units first, then its series stack |
+| trim reference sub-units, 13 x 0.5u/6u (6 into D, 7 into M) | two rows | M D M D M D M over D M D M D M, so both sets share a centre |
+| trim reference NMOS, XTND/XTNM and XTNX/XTNY 2u/8u | one row | each mirror pair side by side |
 
-LVS merges the parallel parts, so the extracted netlist holds the same devices as the
-schematic; in simulation each part has its own mismatch draw.
+The latch's input pair gave up its A B B A for mirror-image halves: in A B B A the X parts
+stand at both ends and the Y parts in the middle, so X and Y cannot carry alike wires. Its
+offset is divided by the preamps' gain (about 18) and the trim takes out what stays fixed.
+
+LVS merges the parallel parts and the series segments, so the extracted netlist holds the
+same devices as the schematic; in simulation each part has its own mismatch draw.
 
 ## Checks
 
@@ -52,9 +77,10 @@ signoff/comparator.limits.toml, a copy of the locked limits:
 - drc: the kit's KLayout deck (sg13g2), zero errors. Density rules are not run (the cell is
   no finished tile) and antenna rules are not run.
 - lvs: Magic extracts the flattened GDS and netgen matches it against the three netlists:
-  141 devices and 12 ports match, in the configuration's port order.
-- pex: Magic's capacitance extraction (no wire resistance), 1,002 fF of wiring in all
-  (comparator.wiring_fF). This extracted netlist is what the benches simulate.
+  169 devices and 12 ports match, in the configuration's port order.
+- pex: Magic's capacitance extraction (no wire resistance), 1,366 fF of wiring in all
+  (comparator.wiring_fF), of which 161 fF on the trim reference VBT and 83 fF on its node D.
+  This extracted netlist is what the benches simulate.
 - faults: tests/faults/layout_crossed_quadrant.patch wires one quarter of XP2 (gate INN) to
   P1N; lvs fails on it (`signoff run signoff/comparator.toml --only faults,lvs`).
 - spec, comp_noise_drawn (at most 600 uV): met on the extracted comparator at every corner,

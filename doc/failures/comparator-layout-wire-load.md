@@ -57,3 +57,44 @@ After (same commands): X 13.2 and Y 12.3 fF, LP 17.3 and LN 15.5 fF; decision 1.
 strobe for 2 mV in; offset before trim at tt -2.12 to +2.44 mV (sigma 0.88 mV); after trim
 0.031 to 0.281 mV at tt and 0.031 to 1.156 mV at fast (30 samples each, none over 1.2 mV);
 fast less tt, per sample, -0.33 mV on average (sigma 0.42 mV).
+
+Then, once the trim reference (VBT) and the 1u/0.5u tail were drawn: the trim bench at slow
+on the extracted netlist (`signoff sim signoff/eucsar.toml trim --corner slow --samples 0`)
+still gave "all 7 decisions gave 0". A probe deck (a copy of the bench's slow deck with one
+transient a step of input, nominal, code 8, kept outside the project) put the latch's LP - LN
+at 0.5 V 2.44 ns after the start for 20 mV in (strobe at 0.3 to 0.5 ns), against 1.19 ns on the
+schematic. The same deck with the extracted capacitors dropped: all of them 1.03 ns; only
+those on X, Y, LN and LP 1.38 ns; only LN's and LP's 1.43 ns; only the 2.0 fF between LN and
+LP 2.08 ns; only the latch clock's (27.8 fF) 2.11 ns.
+
+Cause, third: the latch's cross-coupled devices are 0.5 um wide, so at slow each fF on LN or
+LP costs about 0.1 ns of regeneration, and a capacitor between them counts twice. In a
+shared channel with one track a net, every pin of LN and LP had a drop as tall as the channel
+(15 tracks), beside the drops of the SR pair and the clock.
+
+Third fix (layout/comparator.py, the latch core): the core's two rows are mirror images about
+one axis; only the nodes that join the rows use the channel between them (6 tracks), every
+other pin faces away from it (the NMOS sources and clock gates into a channel below, the PMOS
+sources, tail and preamp 2's outputs into one above); LN and LP, Q and QB change tracks at the
+axis, so each side's loads are the other's mirror image; LN's and LP's devices stand next to the
+axis; the clock inverter stands on the axis (the latch clock fell from 27.8 to 15 fF). Read in
+order, with the same probe at 20 mV: LN 13.1 fF and 3.11 ns for 2 mV in the first mirrored cut
+with all nets in one channel; 9.9 fF with the inner channel; 8.4 fF, X = Y and LN = LP within
+0.01 fF, with the change of tracks; 7.4 fF and 2.25 ns with LN and LP lowest.
+
+Tried and dropped: X and Y's track between LN's and LP's (LN - LP 1.3 fF but LN - X 2.2 fF:
+2.44 ns); Q and QB below LN and LP (2.27 ns). Moving the clock inverter into the core first
+made the latch decide +2 mV the wrong way: in the channel above the PMOS row the latch clock's
+track ran beside P2P's (1.5 fF) and CLK's beside P2N's (1.4 fF), and P2N's column, pushed to
+the right edge of the core, drew a 96 um track beside PRST's (4.1 fF; P2N 38 fF, P2P 30 fF).
+Now the clock's tracks lie next to the PMOS row and preamp 2's outputs farthest from them, P2P
+and P2N rise on two columns side by side with their tracks drawn alike long in every channel,
+and no other column passes within 7.2 um of the core.
+
+After (`signoff extract signoff/comparator.toml comparator`, capacitance summed per net): X 3.05
+and Y 3.06 fF, LN 6.93 and LP 6.96 fF, Q 11.46 and QB 11.48 fF, P2P 34.1 and P2N 35.8 fF; probe
+at slow: LP - LN at 0.5 V 2.11 ns after the start for 20 mV, 2.77 ns for +2 mV and 2.60 ns for
+-2 mV (schematic 1.19, 1.47, 1.43 ns). The last steps of the trim bench's bisection (tens of uV)
+take about 1.2 ns more, so the bench's read moved from 2.5 to 5 ns after the strobe
+(measure/offset.py), within the architecture's 10 ns at slow; see doc/layout.md for the trim
+bench's figures.
