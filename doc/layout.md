@@ -92,72 +92,61 @@ writes build/extracted/comparator.spice in a few seconds.
 
 ## Extracted against schematic
 
-The schematic figures come from the same commands with `--schematic` on a copy of the
-project before this layout (commit a85d466: the comparator's netlists with their estimated
-wire capacitors, since removed), except the trimmed offset at fast, which is the project's
-record (signoff/pending, schematic). The extracted ones simulate
-build/extracted/comparator.spice with the bias from its schematic. Only the tt and fast
-corners of the trim and tt of the noise bench ran in eucsar.toml.
+The extracted figures simulate build/extracted/comparator.spice (this layout) with the bias
+from its schematic, each bench at one corner, with the trim bench reading the comparator 5 ns
+after the strobe (measure/offset.py; it read at 2.5 ns before, see below). The schematic
+figures are the project's record for the same netlists (doc/design.md and
+doc/failures/trim-over-corners.md, attempt 3, read at 2.5 ns), except the probe deck's.
 
 | figure | schematic | extracted | run |
 |---|---|---|---|
-| comparator noise, tt | 204.3 uV | 163.6 uV | `signoff sim signoff/eucsar.toml noise --corner tt` |
-| comparator noise, slow / fast | | 133.7 / 203.5 uV | `signoff run signoff/comparator.toml` |
-| preamp chain gain (noise bench) | 18.27 | 18.27 | as above, tt |
-| offset after trim, 30 samples at tt | 0.031 to 0.219 mV | 0.031 to 0.281 mV | `signoff sim signoff/eucsar.toml trim --corner tt` |
-| offset before trim at tt, mean and sigma of 30 | -0.15 mV, 0.95 mV | +0.03 mV, 0.88 mV | as above |
-| offset before trim at tt, range | -2.63 to +1.53 mV | -2.12 to +2.44 mV | as above |
-| trim step at tt, mean | 0.459 mV | 0.440 mV (0.413 to 0.463) | as above |
-| offset after trim, 30 samples at fast (code held from tt) | worst 1.219 mV, 1 of 90 values over 1.2 mV (tt, slow, fast) | 0.031 to 1.156 mV, none over 1.2 mV, 3 over 1.0 mV | `signoff sim signoff/eucsar.toml trim --corner fast` |
-| offset before trim, fast less tt, per sample | | mean -0.33 mV, sigma 0.42 mV | as above |
-| offset after trim, 30 samples at slow | worst 1.094 mV (the project's record) | not measured: 30 of 30 runs "all 7 decisions gave 0" | `signoff sim signoff/eucsar.toml trim --corner slow` |
-| offset before trim at tt, nominal (no mismatch) | -0.07 mV | +0.31 mV | `signoff sim signoff/eucsar.toml trim --corner tt --samples 0` |
-| offset before trim at fast, nominal | -0.07 mV | 0.00 mV | `... trim --corner fast --samples 0` |
-| latch decision after the strobe, 2 mV in | 0.73 ns | 1.83 ns | probe deck (below) |
-| latch decision after the strobe, 20 mV in | 0.56 ns | 1.39 ns | probe deck |
-| the same at slow (sample 1's draw), 2 mV / 20 mV in | 1.14 / 0.97 ns | 4.03 / 2.73 ns | probe deck, slow |
+| comparator noise, tt | 195 uV | 141.4 uV | `signoff sim signoff/eucsar.toml noise --corner tt` |
+| preamp chain gain (noise bench), tt | | 18.29 | as above |
+| offset after trim, 30 samples at tt | worst 0.22 mV | 0.031 to 0.219 mV | `signoff sim signoff/eucsar.toml trim --corner tt -j 2` |
+| offset before trim at tt, range; mean and sigma of 30 | -2.49 to +1.54 mV | -2.86 to +1.98 mV; -0.08 mV, 1.37 mV | as above |
+| trim step at tt, 30 samples | 0.368 to 0.449 mV | 0.370 to 0.445 mV (mean 0.408) | as above |
+| offset after trim, 30 samples at slow (code held from tt) | worst 0.78 mV | 0.031 to 0.719 mV, all 30 measured | `signoff sim signoff/eucsar.toml trim --corner slow -j 2` |
+| trim step at slow | 0.339 to 0.443 mV | 0.332 to 0.427 mV | as above |
+| offset before trim, slow less tt, per sample | rms 0.29 mV | mean +0.20 mV, rms 0.33 mV | as above |
+FASTROWS
+| recovery at slow, wrong decisions | 0 | RECOVERY | `signoff sim signoff/eucsar.toml recovery --corner slow -j 2` |
+| LP - LN at 0.5 V after the start, slow, nominal, code 8, 20 mV / +2 mV / -2 mV in | 1.19 / 1.47 / 1.43 ns | 2.11 / 2.77 / 2.60 ns | probe deck (below), slow |
+PROBETT
 
 Wiring on the sensitive nodes (sum of the extracted capacitors on each net, to all others):
-INP 11.3 fF, INN 10.6 fF; P1P 28.8, P1N 29.0; P2P 27.2, P2N 29.5; latch X 13.2, Y 12.3,
-LP 17.3, LN 15.5, Q 16.9, QB 14.9; PRST 22.4; CLK 28.1. The schematic's estimates were 2 fF on each preamp
-output, 5 fF on PRST, 0.5 fF on X and Y and 1 fF on LP and LN.
+INP 15.1 fF, INN 14.4 fF; P1P 35.1, P1N 33.0 (each with its neutralisation cap's plate wiring);
+P2P 34.1, P2N 35.8; latch X 3.05, Y 3.06, LN 6.93, LP 6.96, Q 11.46, QB 11.48; the latch's
+clock 15.3; PRST 32.5; CLK 26.1. The last layout had X 13.2, Y 12.3, LP 17.3, LN 15.5 fF; the
+schematic's estimates were 0.5 fF on X and Y and 1 fF on LP and LN.
 
+- The latch's inner nodes now carry 3 to 7 fF, each equal to its twin within 0.04 fF, but
+  still slow the latch: at slow it takes about 2.4 ns from the strobe to decide 2 mV (the
+  schematic 1.1 ns), and about 1.2 ns more for the tens of uV of the bisection's last steps.
+  With the read at 2.5 ns the trim bench read every slow decision as 0 (`signoff sim
+  signoff/eucsar.toml trim --corner slow --samples 0`: "all 7 decisions gave 0"). The
+  architecture's budget for the latch is 0.25 LSB resolved within 10 ns at slow ("EUCSAR
+  architecture", section "Blocks, ports, budgets", latch), so the bench now reads 5 ns after
+  the strobe, with a 100 ps step so that a search stays near 12 s (10.2 s before; 16.2 s at
+  5 ns with the 50 ps step; the same 14 decisions at tt with either step).
+- The pre-trim spread at tt is wider than the schematic's: the latch's cross-coupled pairs'
+  mismatch counts more while its loads slow the regeneration, as in the earlier cuts.
 - Noise falls on the extracted netlist because the wiring on the preamps' outputs narrows the
-  band over which the chain's noise is integrated; the gain is unchanged.
-- The latch decides about 2.5 times slower, from the wiring on its inner nodes. The trim
-  bench reads the outputs 2.5 ns after the strobe: a 2 mV input decides with about 0.6 ns to
-  spare, and inputs of some tens of uV, the last steps of its bisection, may not have decided,
-  which reads as 0. At slow the extracted latch takes 2.7 ns for 20 mV, so no decision of the
-  trim bench's slow runs is read as made: comp_offset_trimmed cannot be measured at slow on the
-  extracted netlist. The architecture's budget for the latch is 0.25 LSB resolved within
-  10 ns at slow ("EUCSAR architecture", section "Blocks, ports, budgets", latch); the extracted latch takes about 4 ns for
-  2 mV, so it is the bench's 2.5 ns read (measure/offset.py, read_ns) that no longer holds,
-  and it is left as it is here. A copy of the project outside it, with read_ns = 7.5 and
-  nothing else changed, gave 0.031 to 1.094 mV after trim at slow over the same 30 samples
-  (`signoff sim signoff/eucsar.toml trim --corner slow` in that copy); this is a diagnostic,
-  not the project's bench.
-- The offset's drift from tt to fast is larger than the schematic's: the nominal switching
-  point moves by -0.31 mV (the schematic's does not move), each sample's by -0.33 mV on
-  average. The code chosen at tt leaves at most 1.156 mV at fast, under the 1.2 mV of
-  comp_offset_trimmed but with less room than at tt. An earlier cut, with the latch's inner
-  nodes packed on shared tracks, drifted by -1.35 mV and failed 22 of 30 samples at fast
-  (doc/failures/comparator-layout-wire-load.md): the trimmed offset rests on the balance of
-  the latch's two sides, X against Y and LP against LN, and of P2P against P2N.
+  band over which the chain's noise is integrated.
 
-The probe deck is a copy of the trim bench's search deck (build/signoff/eucsar.sim.trim/...
-/search_tt.sp) with one transient a step of input, kept outside the project; both netlists at
-tt, nominal, code 8.
+The probe deck is a copy of the trim bench's slow deck (build/signoff/eucsar.sim.trim/...
+/corner.sp, nominal, code 8) with one transient a step of input, kept outside the project;
+the schematic's comes from the same bench with `--schematic`.
 
 ## Not done
 
 - The bias cell is not drawn, so comp_noise_drawn cannot be signed off on a layout alone.
-- The latch's inner wiring (X, Y, LP, LN) is still 10 to 25 times the schematic's estimate
-  and 1 to 2 fF unequal between the two sides; a latch drawn by hand as a mirror image about its
-  middle, the cross-coupled pairs abutted, would carry much less and alike. A first try within
-  this script (mirror-image rows with a palindrome of tracks) made the nodes heavier (X 18 fF)
-  and the latch too slow for the trim bench, and was not kept.
-- No other bench with the comparator (convert, recovery, power) was run on the extracted
-  netlist.
+- The latch's inner nodes carry 3 to 7 fF of wiring, not the 0.5 to 1 fF of the schematic's
+  estimate: at slow the drawn latch needs about twice the schematic's time, which the trim bench's
+  later read covers. Shorter still would take the core's wiring in Metal1 and Metal2 beside the
+  devices, without the channel's drops.
+- The latch's input pair is A B (mirror images), no longer A B B A.
+- No other bench with the comparator (convert, power) was run on the extracted netlist;
+  `signoff run signoff/comparator.toml` ran only its drc, lvs, pex and faults groups.
 
 Failures met while drawing: doc/failures/comparator-layout-nbulay-notch.md and
 doc/failures/comparator-layout-wire-load.md.
