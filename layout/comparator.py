@@ -427,8 +427,9 @@ def wire(chans, spine, cap_y, hints, pads, keep, core_nets, ends):
             if net in ends:             # a track that ends at a crossing
                 xs.append(ends[net])
             tracks.setdefault(net, []).append([yt, min(xs), max(xs)])
-    # One Metal4 column a net found in several channels, on a free x near its pins (nets that
-    # reach the capacitor row, whose via stacks use Metal4, on the right of everything).
+    # One Metal4 column a net found in several channels, on a free x near its pins, clear of the
+    # capacitors' via stacks (the supplies that reach the top row on the right of everything):
+    # the PRST delay's capacitor nodes, charged by 0.5 uA, carry 60 fF more on a track to the edge.
     cols = list(used)                   # Metal4 drops are in the way of columns too
     cols += [(x, y - 0.3, y + 0.3) for x, y in pads]
     def free(net, xc, lo, hi):
@@ -441,14 +442,15 @@ def wire(chans, spine, cap_y, hints, pads, keep, core_nets, ends):
         ys = [t[0] for t in tracks[net]]
         lo, hi = min(ys) - 0.15, max(ys) + 0.15
         xs = sorted(x for t in tracks[net] for x in t[1:])
-        want = round(xs[len(xs) // 2] / PITCH) if hi < cap_y else round(spine / PITCH)
+        far = hi >= cap_y and net in ('VDD', 'VSS')     # the supplies to the top on the right edge
+        want = round(spine / PITCH) if far else round(xs[len(xs) // 2] / PITCH)
         for step in range(400):
             if net in hints and step < 12:
                 xc = (round(hints[net][0] / PITCH) + hints[net][1] * step) * PITCH
             elif net in hints:
                 xc = (round(hints[net][0] / PITCH) + hints[net][1] * (step + 1) // 2 * (1 if step % 2 else -1)) * PITCH
             else:
-                xc = (want + (step + 1) // 2 * (1 if step % 2 else -1) if hi < cap_y else want + step) * PITCH
+                xc = (want + step if far else want + (step + 1) // 2 * (1 if step % 2 else -1)) * PITCH
             if free(net, xc, lo, hi):
                 break
         cols.append((xc, lo, hi))
