@@ -209,7 +209,7 @@ def preamp_shorts(r):
 
 
 PORTS = 'INP INN CLK OUTP OUTN TRIM3 TRIM2 TRIM1 TRIM0 VBP VDD VSS'.split()
-QUIET = {'INP', 'INN', 'P1P', 'P1N', 'P2P', 'P2N', 'PRST', 'CLK', 'LCKB', 'LX', 'LY', 'LLP', 'LLN', 'LQ', 'LQB'}   # a free track on each side
+QUIET = {'INP', 'INN', 'P1P', 'P1N', 'P2P', 'P2N', 'PRST', 'CLK', 'LCKB', 'LX', 'LY', 'LLP', 'LLN', 'LQ', 'LQB', 'DA', 'DB'}   # a free track on each side
 
 
 def offsets(pins, local):
@@ -646,29 +646,31 @@ def trim_string(r):
 
 
 def delay_p(r):
-    r.mos('pmos', 'VBT', 'VBT', 'VDD', TPD_W, TPD_L)            # the trim reference's XTPD
-    r.mos('pmos', 'DCKB', 'CLK', 'VDD', 1, 0.13)                # XIB1P
-    r.mos('pmos', 'DCKD', 'DCKB', 'VDD', 1, 0.13)               # XIB2P
+    """The PRST delay's PMOS, A's and B's devices first, beside their capacitors above: the
+    nodes A and B are charged by 0.5 uA, so their wiring sets the delay."""
     r.mos('pmos', 'DAS', 'VBP', 'VDD', 1, 2)                    # XAS
     r.mos('pmos', 'DA', 'DCKB', 'DAS', 0.5, 0.13)               # XAP
+    r.mos('pmos', 'DAN', 'DA', 'VDD', 0.15, 1)                  # XAIP
     r.mos('pmos', 'DBS', 'VBP', 'VDD', 1, 2)                    # XBS
     r.mos('pmos', 'DB', 'DCKD', 'DBS', 0.5, 0.13)               # XBP
-    r.mos('pmos', 'DAN', 'DA', 'VDD', 0.15, 1)                  # XAIP
     r.mos('pmos', 'DBN', 'DB', 'VDD', 0.15, 1)                  # XBIP
+    r.mos('pmos', 'DCKB', 'CLK', 'VDD', 1, 0.13)                # XIB1P
+    r.mos('pmos', 'DCKD', 'DCKB', 'VDD', 1, 0.13)               # XIB2P
     r.mos('pmos', 'DQ', 'DAN', 'VDD', 0.5, 0.13)                # XQ1
     r.mos('pmos', 'DQ', 'DQB', 'VDD', 0.5, 0.13)                # XQ2
     r.mos('pmos', 'DQB', 'DBN', 'VDD', 0.5, 0.13)               # XQB1
     r.mos('pmos', 'DQB', 'DQ', 'VDD', 0.5, 0.13)                # XQB2
     r.mos('pmos', 'PRST', 'DQB', 'VDD', 1, 0.13)                # XDP
+    r.mos('pmos', 'VBT', 'VBT', 'VDD', TPD_W, TPD_L)            # the trim reference's XTPD
 
 
 def delay_n(r):
+    r.mos('nmos', 'DA', 'DCKB', 'VSS', 0.5, 0.13)               # XAN
+    r.mos('nmos', 'DAN', 'DA', 'VSS', 0.15, 1)                  # XAIN
+    r.mos('nmos', 'DB', 'DCKD', 'VSS', 0.5, 0.13)               # XBN
+    r.mos('nmos', 'DBN', 'DB', 'VSS', 0.15, 1)                  # XBIN
     r.mos('nmos', 'DCKB', 'CLK', 'VSS', 0.5, 0.13)              # XIB1N
     r.mos('nmos', 'DCKD', 'DCKB', 'VSS', 0.5, 0.13)             # XIB2N
-    r.mos('nmos', 'DA', 'DCKB', 'VSS', 0.5, 0.13)               # XAN
-    r.mos('nmos', 'DB', 'DCKD', 'VSS', 0.5, 0.13)               # XBN
-    r.mos('nmos', 'DAN', 'DA', 'VSS', 0.15, 1)                  # XAIN
-    r.mos('nmos', 'DBN', 'DB', 'VSS', 0.15, 1)                  # XBIN
     r.mos('nmos', 'DQ', 'DAN', 'DQ1', 0.5, 0.13)                # XQ3
     r.mos('nmos', 'DQ1', 'DQB', 'VSS', 0.5, 0.13)               # XQ4
     r.mos('nmos', 'DQB', 'DBN', 'DQB1', 0.5, 0.13)              # XQB3
