@@ -44,7 +44,7 @@ P2P and P2N come up on two columns side by side left of the core, and their trac
 alike long in every channel; the clock's two nets come on columns right of it; no other column
 passes within 7.2 um of the core.
 
-Size: 125.9 x 182.2 um, area 22,940 um2 (comparator.area_um2 from `signoff run
+Size: 125.9 x 185.8 um, area 23,394 um2 (comparator.area_um2 from `signoff run
 signoff/comparator.toml`). The tall load legs and the 200 um string set the height of the
 lower part.
 
@@ -78,7 +78,7 @@ signoff/comparator.limits.toml, a copy of the locked limits:
   no finished tile) and antenna rules are not run.
 - lvs: Magic extracts the flattened GDS and netgen matches it against the three netlists:
   169 devices and 12 ports match, in the configuration's port order.
-- pex: Magic's capacitance extraction (no wire resistance), 1,366 fF of wiring in all
+- pex: Magic's capacitance extraction (no wire resistance), about 1,300 fF of wiring in all
   (comparator.wiring_fF), of which 161 fF on the trim reference VBT and 83 fF on its node D.
   This extracted netlist is what the benches simulate.
 - faults: tests/faults/layout_crossed_quadrant.patch wires one quarter of XP2 (gate INN) to
@@ -92,8 +92,10 @@ writes build/extracted/comparator.spice in a few seconds.
 
 ## Extracted against schematic
 
-The extracted figures simulate build/extracted/comparator.spice (this layout) with the bias
-from its schematic, each bench at one corner, with the trim bench reading the comparator 5 ns
+The extracted figures simulate build/extracted/comparator.spice with the bias from its
+schematic, each bench at one corner; the trim and noise runs were made at commit bb72f7f,
+before the PRST delay was redrawn (the preamps' and the latch's nets extract the same to
+0.01 fF after it), the recovery run after it; with the trim bench reading the comparator 5 ns
 after the strobe (measure/offset.py; it read at 2.5 ns before, see below). The schematic
 figures are the project's record for the same netlists (doc/design.md and
 doc/failures/trim-over-corners.md, attempt 3, read at 2.5 ns), except the probe deck's.
@@ -108,10 +110,11 @@ doc/failures/trim-over-corners.md, attempt 3, read at 2.5 ns), except the probe 
 | offset after trim, 30 samples at slow (code held from tt) | worst 0.78 mV | 0.031 to 0.719 mV, all 30 measured | `signoff sim signoff/eucsar.toml trim --corner slow -j 2` |
 | trim step at slow | 0.339 to 0.443 mV | 0.332 to 0.427 mV | as above |
 | offset before trim, slow less tt, per sample | rms 0.29 mV | mean +0.20 mV, rms 0.33 mV | as above |
-FASTROWS
-| recovery at slow, wrong decisions | 0 | RECOVERY | `signoff sim signoff/eucsar.toml recovery --corner slow -j 2` |
+| offset after trim, 30 samples at fast (code held from tt) | worst 0.72 mV | 0.031 to 0.594 mV, none over 1.0 mV | `signoff sim signoff/eucsar.toml trim --corner fast -j 2` |
+| trim step at fast | 0.394 to 0.458 mV | 0.394 to 0.452 mV | as above |
+| offset before trim, fast less tt, per sample | rms 0.28 mV | mean -0.08 mV, rms 0.22 mV | as above |
+| recovery at slow, wrong decisions (at most 0) | 0 | 10 of 40: every -0.25 LSB decision after a +1 V swing reads 1 (20 of 40, both signs, before the PRST delay was redrawn) | `signoff sim signoff/eucsar.toml recovery --corner slow -j 2` |
 | LP - LN at 0.5 V after the start, slow, nominal, code 8, 20 mV / +2 mV / -2 mV in | 1.19 / 1.47 / 1.43 ns | 2.11 / 2.77 / 2.60 ns | probe deck (below), slow |
-PROBETT
 
 Wiring on the sensitive nodes (sum of the extracted capacitors on each net, to all others):
 INP 15.1 fF, INN 14.4 fF; P1P 35.1, P1N 33.0 (each with its neutralisation cap's plate wiring);
@@ -145,6 +148,12 @@ the schematic's comes from the same bench with `--schematic`.
   later read covers. Shorter still would take the core's wiring in Metal1 and Metal2 beside the
   devices, without the channel's drops.
 - The latch's input pair is A B (mirror images), no longer A B B A.
+- Recovery at slow fails on the extracted netlist: 10 of 40 wrong decisions, all of them the
+  -0.25 LSB residue after a +1 V swing read as 1, at trim code 8. The PRST delay's capacitor
+  nodes A and B first carried 67 and 55 fF of wiring (a track to the right edge) against about
+  3 fF of cap_cmim each, which stretched the delay and gave 20 wrong decisions of both signs;
+  they carry 11 and 12.5 fF now. Not yet found: whether the rest is the delay, still longer than
+  the schematic's, or the comparator's offset in that bench. The delay was not measured.
 - No other bench with the comparator (convert, power) was run on the extracted netlist;
   `signoff run signoff/comparator.toml` ran only its drc, lvs, pex and faults groups.
 
