@@ -78,7 +78,7 @@ signoff/comparator.limits.toml, a copy of the locked limits:
   no finished tile) and antenna rules are not run.
 - lvs: Magic extracts the flattened GDS and netgen matches it against the three netlists:
   169 devices and 12 ports match, in the configuration's port order.
-- pex: Magic's capacitance extraction (no wire resistance), about 1,300 fF of wiring in all
+- pex: Magic's capacitance extraction (no wire resistance), 1,319 fF of wiring in all
   (comparator.wiring_fF), of which 161 fF on the trim reference VBT and 83 fF on its node D.
   This extracted netlist is what the benches simulate.
 - faults: tests/faults/layout_crossed_quadrant.patch wires one quarter of XP2 (gate INN) to

@@ -98,3 +98,11 @@ at slow: LP - LN at 0.5 V 2.11 ns after the start for 20 mV, 2.77 ns for +2 mV a
 take about 1.2 ns more, so the bench's read moved from 2.5 to 5 ns after the strobe
 (measure/offset.py), within the architecture's 10 ns at slow; see doc/layout.md for the trim
 bench's figures.
+
+Then, at slow on the extracted netlist, the recovery bench (`signoff sim signoff/eucsar.toml
+recovery --corner slow -j 2`) gave 20 of 40 wrong decisions (schematic 0): every -0.25 LSB
+decision followed the +-1 V decision before it. The PRST delay's capacitor nodes A and B carried
+67 and 55 fF of wiring, a track from the delay's row to a column at the right edge, against
+about 3 fF of cap_cmim each, charged by 0.5 uA. Fix: their columns beside their pins, A's and B's
+devices first in their rows under the capacitors, a free track beside A and B: 11 and 12.5 fF.
+After: 10 of 40 wrong, only the -0.25 LSB decisions after +1 V (read as 1). Still open.
