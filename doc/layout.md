@@ -152,8 +152,12 @@ the schematic's comes from the same bench with `--schematic`.
   -0.25 LSB residue after a +1 V swing read as 1, at trim code 8. The PRST delay's capacitor
   nodes A and B first carried 67 and 55 fF of wiring (a track to the right edge) against about
   3 fF of cap_cmim each, which stretched the delay and gave 20 wrong decisions of both signs;
-  they carry 11 and 12.5 fF now. Not yet found: whether the rest is the delay, still longer than
-  the schematic's, or the comparator's offset in that bench. The delay was not measured.
+  they carry 11 and 12.5 fF now, and PRST still rises 31 ns and falls 34 ns after the clock at
+  slow (the schematic's 10.6 ns; a probe deck, the trim bench's slow deck with a 190 ns
+  transient, nominal; before the fix PRST did not rise within 190 ns). At 12 MHz the preamps'
+  outputs are then let go only 7.7 ns before the next strobe, too short at slow for the small
+  residue, and the comparator's own offset decides. Nodes of a few fF there want the delay drawn
+  by hand, its capacitor beside its devices.
 - No other bench with the comparator (convert, power) was run on the extracted netlist;
   `signoff run signoff/comparator.toml` ran only its drc, lvs, pex and faults groups.
 

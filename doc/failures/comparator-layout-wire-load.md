@@ -105,4 +105,7 @@ decision followed the +-1 V decision before it. The PRST delay's capacitor nodes
 67 and 55 fF of wiring, a track from the delay's row to a column at the right edge, against
 about 3 fF of cap_cmim each, charged by 0.5 uA. Fix: their columns beside their pins, A's and B's
 devices first in their rows under the capacitors, a free track beside A and B: 11 and 12.5 fF.
-After: 10 of 40 wrong, only the -0.25 LSB decisions after +1 V (read as 1). Still open.
+After: 10 of 40 wrong, only the -0.25 LSB decisions after +1 V (read as 1). A probe deck (the
+trim bench's slow deck with a 190 ns transient, nominal) puts PRST's rise 31 ns and its fall 34
+ns after the clock's (schematic 10.6 ns; before the fix PRST did not rise within 190 ns), so
+the preamps' outputs are let go 7.7 ns before the next strobe. Still open.
