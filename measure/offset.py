@@ -96,14 +96,16 @@ def nodesets(text):
     return lines
 
 
-def deck(header, netlist, searches, steps, nodesets=(), strobe_ns=0.3, read_ns=2.5):
+def deck(header, netlist, searches, steps, nodesets=(), strobe_ns=0.3, read_ns=5.0):
     """An ngspice deck that bisects the switching point at each search, in order.
 
     A search is (code, lo, hi): a window in volts of vd = INP - INN; or (code, "after", lo, hi):
     the window from the previous search's point plus lo to it plus hi. Each
     decision is one strobe from the operating point (preamps settled, CLK low, PRST low), read
     from the SR outputs read_ns after the strobe; the log gets "decision CODE VD OUT" lines
-    (OUT 1 = OUTP high)."""
+    (OUT 1 = OUTP high). The drawn latch decides a 2 mV input about 2.4 ns after the strobe at
+    slow, and the last steps of a bisection (tens of uV) about 1.2 ns later: 5 ns leaves margin
+    within the architecture's 10 ns. A 100 ps step holds a search near 12 s."""
     if steps < 1 or not searches:
         raise ValueError("need at least one search and one step")
     lines = _circuit(header, netlist, strobe_ns) + [*nodesets, ".control", "save v(outp) v(outn)"]
@@ -125,7 +127,7 @@ def deck(header, netlist, searches, steps, nodesets=(), strobe_ns=0.3, read_ns=2
         lines += [f"alter vcode dc = {code}", f"repeat {steps}",
                   "let vd = ($lo + $hi) / 2", "let half = vd / 2", 'set vds = "$&vd"', 'set halfs = "$&half"',
                   "alter vdp dc = $halfs", "alter vdn dc = $halfs",
-                  f"tran 50p {stop:g}n",
+                  f"tran 100p {stop:g}n",
                   f"meas tran vop find v(outp) at={stop - 0.05:g}n",
                   f"meas tran von find v(outn) at={stop - 0.05:g}n",
                   "if vop > von", f'echo "decision {code} $vds 1"', "set hi = $vds",
