@@ -12,6 +12,7 @@ Matching: preamp 1's pair is a cross-quad (A B B A over B A A B, dummies at the 
 ends), preamp 2's and the latch's pairs are A B B A, each pair of load resistor strings
 is interleaved A B B A A B B A, the 34 trim units form one array.
 """
+import math
 import os
 import sys
 
@@ -289,24 +290,25 @@ def build(makers=None):
             for p in r.pins:
                 p[5] = True
     cur = top
-    # the latch core's two rows share their axis, over the middle of preamp 2's pair
-    pair = next(r for r in rows if r.well == 'S2')
-    xs = sorted(p[1] for p in pair.pins if p[0] in ('P2P', 'P2N'))
     core = [r for r in rows if hasattr(r, 'axis')]
-    axis = round((xs[0] + xs[-1]) / 2 / PITCH) * PITCH
-    for r in core:
-        r.dx = axis - r.axis
-    half = max(max(r.axis - 0, r.x - r.axis) for r in core)
-    half = (int(half / PITCH) + 2) * PITCH
-    for r in core:                      # the inner nodes' pins by the side of the axis they lie on
-        for p in r.pins:
-            if p[0] in {n for pair in CROSS for n in pair}:
-                p[0] += '@L' if p[1] + r.dx < axis else '@R'
-    # P2P and P2N reach the core on columns at equal distances from its axis, its clock beyond
-    # P2P and P2N reach the core on two columns side by side left of it, their tracks drawn alike
-    # long in every channel; the clock's two nets on the other side. Other columns keep 7.2 um away.
-    hints = {'P2P': (axis - half, -1), 'P2N': (axis - half - 2 * PITCH, -1), 'LCKB': (axis + half, 1),
-             'CLK': (axis + half + 2 * PITCH, 1)}
+    hints = {}
+    if core:                            # the comparator's latch core (the bias has none)
+        # the latch core's two rows share their axis, over the middle of preamp 2's pair
+        pair = next(r for r in rows if r.well == 'S2')
+        xs = sorted(p[1] for p in pair.pins if p[0] in ('P2P', 'P2N'))
+        axis = round((xs[0] + xs[-1]) / 2 / PITCH) * PITCH
+        for r in core:
+            r.dx = axis - r.axis
+        half = max(max(r.axis - 0, r.x - r.axis) for r in core)
+        half = (int(half / PITCH) + 2) * PITCH
+        for r in core:                      # the inner nodes' pins by the side of the axis they lie on
+            for p in r.pins:
+                if p[0] in {n for pair in CROSS for n in pair}:
+                    p[0] += '@L' if p[1] + r.dx < axis else '@R'
+        # P2P and P2N reach the core on two columns side by side left of it, their tracks drawn alike
+        # long in every channel; the clock's two nets on the other side. Other columns keep 7.2 um away.
+        hints = {'P2P': (axis - half, -1), 'P2N': (axis - half - 2 * PITCH, -1), 'LCKB': (axis + half, 1),
+                 'CLK': (axis + half + 2 * PITCH, 1)}
     # channels: [row below or None, row above or None, sense]; which nets belong to one alone
     chans = []
     for r in rows:
@@ -379,11 +381,13 @@ def build(makers=None):
     cap_y = rows[-1].y - 1.0
     width = max(r.x + r.dx for r in rows)
     pads = [(x + r.dx, y + r.y) for r in rows for x, y in r.pads]
-    lo = min(r.y for r in core) - 1.0
-    keep = (axis - half - 12 * PITCH, axis + half + 12 * PITCH, lo, max(r.y + r.height for r in core) + 1.0)
-    core_nets = {p[0] for r in core for p in r.pins}
-    start, _, _, at = next(ch for c, ch in zip(chans, placed) if c[0] is core[0] and c[2] > 0)
-    ends = crossings(axis, {net: start + dy for net, dy in at.items()})
+    keep, core_nets, ends = (math.inf, -math.inf, 0.0, 0.0), set(), {}
+    if core:
+        lo = min(r.y for r in core) - 1.0
+        keep = (axis - half - 12 * PITCH, axis + half + 12 * PITCH, lo, max(r.y + r.height for r in core) + 1.0)
+        core_nets = {p[0] for r in core for p in r.pins}
+        start, _, _, at = next(ch for c, ch in zip(chans, placed) if c[0] is core[0] and c[2] > 0)
+        ends = crossings(axis, {net: start + dy for net, dy in at.items()})
     return wire(chans_abs, width + 1.5, cap_y, hints, pads, keep, core_nets, ends)
 
 
@@ -459,7 +463,7 @@ def wire(chans, spine, cap_y, hints, pads, keep, core_nets, ends):
         for t in tracks[net]:
             sq('Via3', xc, t[0], 0.095)
             t[1], t[2] = min(t[1], xc), max(t[2], xc)
-    for a, b in [('P2P', 'P2N')]:     # the preamp 2 outputs' tracks alike long, channel by channel
+    for a, b in [pair for pair in [('P2P', 'P2N')] if set(pair) <= set(tracks)]:     # preamp 2's outputs alike long
         if [t[0] - u[0] for t, u in zip(tracks[a], tracks[b])] and len(tracks[a]) == len(tracks[b]):
             for t, u in zip(tracks[a], tracks[b]):
                 t[1] = u[1] = min(t[1], u[1])
