@@ -42,7 +42,7 @@ VRY ry 0 0.3
 HOUT lout 0 poly(2) vrx vry 0 1k -1k
 .control
 op
-let tail_vsd_mv = (v(vdd) - v(xcomp.xpre1.s)) * 1000
+let tail_vsd_mv = (v(vdd) - v(xcomp.p1s)) * 1000
 echo "tail_vsd_mv = $&tail_vsd_mv"
 let tint = 5e-15 * 0.4 / abs(i(vrx))
 set band = "$&tint"

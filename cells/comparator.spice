@@ -1,6 +1,6 @@
 * EUCSAR comparator: preamp 1 -> preamp 2 -> latch, and the PRST delay
 .subckt comparator INP INN CLK OUTP OUTN TRIM3 TRIM2 TRIM1 TRIM0 VBP VDD VSS
-XPRE1 INP INN P1P P1N PRST VBP VDD VSS preamp wp=56u lp=0.3u ngp=8 nt=8 lr=38u
+XPRE1 INP INN P1P P1N P1S VDD PRST VBP VDD VSS preamp wp=56u lp=0.3u ngp=8 nt=8 lr=38u
 * neutralisation of preamp 1's pair. Each input holds Cgd (about 20 fF) to the
 * opposite output, whose swing (+-0.16 V at tt while the sampled residue steers
 * the pair, 0 once PRST shorts the outputs) moved 2 fC on the floating top plate,
@@ -14,27 +14,30 @@ XCNP P1P INP cap_cmim w=3.7u l=3.7u
 XCNN P1N INN cap_cmim w=3.7u l=3.7u
 * preamp 2: its offset is divided by preamp 1's gain, so a small pair keeps
 * preamp 1's load low; its 2.5 uA tail sets the trim step with the trim units
-XPRE2 P1P P1N P2P P2N PRST VBP VDD VSS preamp wp=8u lp=0.4u ngp=2 nt=5 lr=66u
+XPRE2 P1P P1N P2P P2N P2S P2S PRST VBP VDD VSS preamp wp=8u lp=0.4u ngp=2 nt=5 lr=66u
 XLATCH P2P P2N CLK OUTP OUTN TRIM3 TRIM2 TRIM1 TRIM0 VBP VDD VSS latch
 XDELAY CLK PRST VBP VDD VSS prst_delay
 * wires: drawn in layout/comparator.py and extracted, so no estimated loads here
 .ends
 
-* PRST = CLK delayed on both edges (6.6 ns tt, 10.6 ns slow, 4.9 ns fast). A
-* charges from one reference unit (0.5 uA, PTAT) after CLK rises and sets the SR
-* pair; B does the same after CLK falls and resets it. Nothing draws current at rest.
+* PRST = CLK delayed on both edges. A charges from three reference units (1.5 uA,
+* PTAT) after CLK rises and sets the SR pair; B does the same after CLK falls and
+* resets it. Nothing draws current at rest. The drawn nodes A and B carry about
+* 12 fF of wiring besides their 3 fF caps, so three units (one gave 31 ns at slow
+* on the extracted netlist) bring the delay back near 10 ns at slow; on the
+* schematic alone the delay is about a third of that.
 .subckt prst_delay CLK PRST VBP VDD VSS
 XIB1P CKB CLK VDD VDD sg13_lv_pmos w=1u l=0.13u
 XIB1N CKB CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XIB2P CKD CKB VDD VDD sg13_lv_pmos w=1u l=0.13u
 XIB2N CKD CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * A: slow rise after CLK rises
-XAS AS VBP VDD VDD sg13_lv_pmos w=1u l=2u
+XAS AS VBP VDD VDD sg13_lv_pmos w=3u l=2u ng=3
 XAP A CKB AS VDD sg13_lv_pmos w=0.5u l=0.13u
 XAN A CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XCA A VSS cap_cmim w=1.4u l=1.4u
 * B: slow rise after CLK falls
-XBS BS VBP VDD VDD sg13_lv_pmos w=1u l=2u
+XBS BS VBP VDD VDD sg13_lv_pmos w=3u l=2u ng=3
 XBP B CKD BS VDD sg13_lv_pmos w=0.5u l=0.13u
 XBN B CKD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XCB B VSS cap_cmim w=1.4u l=1.4u

@@ -248,8 +248,8 @@ def build(makers=None):
     makers = makers or [
         ('res', None, lambda r: (preamp_loads(r, 'P1P', 'P1N', 'A', P1_LR), preamp_loads(r, 'P2P', 'P2N', 'B', P2_LR),
                                  preamp_shorts(r), trim_string(r)), ''),
-        ('pmos', 'S1', lambda r: quad(r, 'ABBA'), 'beside'),     # preamp 1 pair, cross-quad, bulk S1
-        ('pmos', 'S1', lambda r: quad(r, 'BAAB'), 'beside'),
+        ('pmos', 'NW1', lambda r: quad(r, 'ABBA'), 'beside'),    # preamp 1 pair, cross-quad, well at VDD
+        ('pmos', 'NW1', lambda r: quad(r, 'BAAB'), 'beside'),
         ('cap', None, lambda r: (r.cap('P1P', 'INP', CN_W), r.cap('P1N', 'INN', CN_W)), 'beside'),  # XCNP, XCNN
         ('pmos', 'S2', pair2, 'beside'),                         # preamp 2 pair, bulk S2
         ('nmos', None, core_n, ''),                              # the latch core, mirrored
@@ -268,7 +268,7 @@ def build(makers=None):
     # each row in its own cell, at y = 0
     for n, (kind, well, make, how) in enumerate(makers):
         cur = ly.create_cell(f'row{n}')
-        r = Row(well, tall=well in ('S1', 'S2'))
+        r = Row('VDD' if well == 'NW1' else well, tall=well in ('NW1', 'S2'))
         r.cell, r.how = cur, how
         r.place(0.0)
         if how == 'beside':
@@ -653,10 +653,10 @@ def trim_string(r):
 def delay_p(r):
     """The PRST delay's PMOS, A's and B's devices first, beside their capacitors above: the
     nodes A and B are charged by 0.5 uA, so their wiring sets the delay."""
-    r.mos('pmos', 'DAS', 'VBP', 'VDD', 1, 2)                    # XAS
+    r.mos('pmos', 'DAS', 'VBP', 'VDD', 3, 2, 3)                 # XAS, three units
     r.mos('pmos', 'DA', 'DCKB', 'DAS', 0.5, 0.13)               # XAP
     r.mos('pmos', 'DAN', 'DA', 'VDD', 0.15, 1)                  # XAIP
-    r.mos('pmos', 'DBS', 'VBP', 'VDD', 1, 2)                    # XBS
+    r.mos('pmos', 'DBS', 'VBP', 'VDD', 3, 2, 3)                 # XBS, three units
     r.mos('pmos', 'DB', 'DCKD', 'DBS', 0.5, 0.13)               # XBP
     r.mos('pmos', 'DBN', 'DB', 'VDD', 0.15, 1)                  # XBIP
     r.mos('pmos', 'DCKB', 'CLK', 'VDD', 1, 0.13)                # XIB1P

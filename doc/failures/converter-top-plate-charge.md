@@ -170,3 +170,22 @@ commits stay on the branch), and the third-order error at fast is still open: 9.
 Next: find which node the slow operating point can't settle (an .op of segment 2 with the
 old and new cells, comparing where Newton stalls), then run convert at tt and slow, recovery
 at slow and the trim at tt with preamp 1's well at VDD.
+
+### Attempt 3 kept
+
+The slow operating point that stopped attempt 3 was the simulator's iteration limits, not the
+circuit: with `itl1=500 itl6=200` in the configuration's simulator options (the whole
+converter needed them at one start phase with the old cells too) every segment converges.
+Preamp 1's well at VDD, preamp 2's at its source (cells/preamp.spice, the well a port of the
+cell), schematic, `signoff sim signoff/eucsar.toml convert --corner X --schematic`:
+
+| corner | enob_fit | codes |
+|---|---|---|
+| tt | 9.825 | 13 to 1010 |
+| slow | 10.182 | 14 to 1007 |
+| fast | 9.939 (both wells at VDD, attempt 3's first cut) | 11 to 1010 |
+
+With it `signoff sim signoff/eucsar.toml noise --corner X` on the drawn comparator reads
+tail_vsd 343 and 161 mV and noise 139 and 118 uV at tt and slow. The layout ties preamp 1's
+pair rows' n-well to VDD. The CI run of this state gives the figures on the drawn comparator
+at every corner (doc/design_review.rst).
