@@ -1,0 +1,187 @@
+EUCSAR design review
+====================
+
+The plan was reviewed before any circuit was drawn (R1 to R9), the first landing was reviewed
+on its schematics and its CI run (R10 to R14), and the plan for the second and third steps was
+reviewed before the work began (R15 to R18). Each finding below has its failing case, how much
+it matters, what the design does about it, and the run or test that shows where it stands.
+Unless a line says otherwise, figures come from schematic simulations with the kit's models,
+run with ``signoff sim signoff/eucsar.toml BENCH --corner X`` from the project root.
+
+Severity: *high* breaks a row of the specification or hides a fault; *medium* costs margin,
+time or an honest figure; *low* is a matter of record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - Slow corner, input 0.5 V - 1 mV: after step 1 both preamps sit saturated and need about
+       63 ns to cross, against a 41.7 ns bit window.
+     - high
+     - PRST shorts each preamp's outputs from about 8 ns after the strobe until the DAC has
+       settled (6.6 ns at tt, 10.6 ns at slow).
+     - ``recovery`` bench at slow (own row recovery_wrong_decisions, 0): 0 wrong decisions on
+       the schematic, also after the neutralisation caps and the trim reference were added; 10
+       of 40 on the drawn comparator, still open (signoff/pending).
+   * - R2
+     - A trim held from tt drifts past 1.2 mV at the other corners.
+     - high
+     - Pre-trim spread cut (preamp 1 pair 16.8 um2 a device) and a step that holds over the
+       corners (R11).
+     - ``trim`` bench, 30 samples at tt, slow and fast (comp_offset_trimmed). See R11.
+   * - R3
+     - Top-plate parasitic of 100 to 200 fF shrinks full scale below the 1.888 Vpp test sine.
+     - medium
+     - Test level -0.5 dBFS; Cp kept near 110 fF a side (96 fF budget, recorded as a departure
+       in the design notes).
+     - ``convert`` prints code_min and code_max: 11..1010 at tt, 13..1008 at slow, 7..1014 at
+       fast after the neutralisation (schematic).
+   * - R4
+     - CI time does not add up: about 280 CPU-min with the model's benches.
+     - medium
+     - Short benches, an 8-conversion power bench, trim within 10 s a run, convert split in
+       segments (R14).
+     - Bench times from the CI log, below.
+   * - R5
+     - A free-running sequencer can eat the stretch power budget (26 uW for 60 flops).
+     - medium
+     - Clock gates (sg13g2_lgcp_1 in the flow) on the decision and DAC registers.
+     - ``power`` bench's sequencer_uw from the routed report: not built yet (third step;
+       signoff/pending).
+   * - R6
+     - A 1 us supply ramp starts a beta multiplier even with its start-up miswired, so planted
+       fault 2 would pass.
+     - high
+     - The startup bench ramps over 1 us and 1 ms and prints the worse.
+     - ``startup`` at every corner (bias_startup); planted fault 2 fails it on the 1 ms ramp.
+   * - R7
+     - ss, 1.08 V, -40 C: preamp 1's PMOS tail keeps 10 to 70 mV.
+     - high
+     - Pair in deep weak inversion. Its n-well went from the common source to VDD (R10), which
+       costs about 0.1 V of the tail's headroom.
+     - ``noise`` prints tail_vsd_mv (own row tail_vsd, at least 100 mV): 343 / 161 mV at tt /
+       slow on the drawn comparator with the well at VDD (402 / 188 / 620 mV at tt / slow / fast
+       with the well at the source).
+   * - R8
+     - A 32-sample record at 15/32 MHz repeats its levels and hides code errors.
+     - medium
+     - 31 conversions at 15/31 MHz, start phase off the multiples of pi/31.
+     - tests/test_sine.py and tests/test_sequencer_order.py.
+   * - R9
+     - The model can't agree within 2 LSB without the sampler's aperture delay.
+     - high
+     - The sampler bench fits and prints aperture_ns.
+     - ``sampler``: -1.66 ns at slow; the model that uses it comes in the third step.
+   * - R10
+     - tt, no mismatch, no noise: enob_fit 9.28 against 9.87 for an ideal quantizer; the MSB step
+       on the top plates changed by 2 LSB with the sampled residue.
+     - high
+     - Preamp 1's gate-drain overlap moved 2 fC on the floating top plate when PRST shorted the
+       amplified outputs. Each input now has a 21 fF cap_cmim to the output of its own name
+       That left a third-order error of about 0.8 LSB at fast (9.228 bit): the gate charge of
+       the pair, whose well sat at its common source, bent with the residue. Preamp 1's well is
+       now at VDD (doc/failures/converter-top-plate-charge.md, three attempts).
+     - ``convert`` at tt, slow, fast on the schematic: 9.825 / 10.182 / 9.939 (fast with both
+       wells at VDD). On the drawn comparator and bias in the CI run of commit 057c608: 9.807 at
+       slow and 9.786 at fast; tt gave no value (one segment found no operating point, signoff/pending).
+   * - R11
+     - 30 samples: the pre-trim offset moved between corners by 0.30 / 0.43 mV rms, the step
+       drifted -24 / +28 %, worst 1.219 mV at fast.
+     - high
+     - The L mismatch of preamp 1's pair and the latch's cross-coupled pairs move with the
+       corner. The latch tail went to 1u/0.5u, and the trim units take their gate from VBT,
+       about a quarter PTAT plus V_D/R, so the step holds within 10 %
+       (doc/failures/trim-over-corners.md).
+     - ``trim`` at tt, slow, fast, 30 samples: worst 0.22 / 0.78 / 0.72 mV on the schematic,
+       step drift -9.4..-1.0 % and +1.1..+6.8 %. Extracted figures in doc/layout.md.
+   * - R12
+     - Slow: 1.187 V across a sampler device against VDD + 0.1 V; at tt the top-plate switch's
+       gate stood 1.325 V above the lagging top plate on a full-scale tracking edge.
+     - high
+     - The bottom-plate switch XMI is weak so the gate rises no faster than the top plate
+       follows; XMB is wider and BH has 14 fF (doc/failures/bootstrap-oxide-edge.md).
+     - ``oxide`` bench (own row oxide_over_vdd, at most 100 mV): 72.7 / 83.5 / 79.2 mV at
+       tt / slow / fast, and in the crossings.
+   * - R13
+     - The first conversion after reset converted the start state (code 511): reset was low
+       from time zero, so the gated flops saw no edge.
+     - medium
+     - The benches pulse reset. The counter idles 14, 15, 0 after reset, so the first
+       conversion tracks for at least 2.5 cycles and is kept with its valid (design notes).
+     - The convert and power benches keep the first conversion after reset; the overload run
+       reads the same code (644) on the first conversion as on later ones. The logic bench and
+       reset test come in the third step.
+   * - R14
+     - convert took 16 to 20 min a corner and the whole CI 21.6 min on 8 cores.
+     - medium
+     - convert runs as four segments side by side, one ngspice thread each, each starting with
+       a reset; no warm-up conversion is simulated.
+     - Bench times from the CI log, below.
+   * - R15
+     - The model can't agree within 2 LSB with the cdac cell's 3 fF of top-plate parasitic
+       against about 109 fF, and with TRK 2 ns late from default bridge delays.
+     - high
+     - Answered in the third step.
+     - model_agreement (signoff/pending).
+   * - R16
+     - CI's CPU does not close with the model: 140 to 190 CPU-min.
+     - medium
+     - Answered in the third step; the CPU of this step's CI is recorded below.
+     - Bench times from the CI log, below.
+   * - R17
+     - A flat trim step by a reference loop brings a stability row that the lock lacks; without
+       a loop, (VREF - VGS)/R drifts -20 / +19 %.
+     - medium
+     - No feedback amplifier. VBT is set by like devices subtracted in open loop (a PTAT share
+       plus a diode voltage over rppd), so no stability needs showing.
+     - ``trim`` at three corners and in the crossings.
+   * - R18
+     - The sampler's oxide stress was printed by no bench.
+     - medium
+     - A bench of its own with an own row.
+     - ``oxide`` at every corner and in the crossings.
+
+Rules the project does not script
+---------------------------------
+
+The specification asks for a script for the kit's rules LU.b and the wide-line spacings. It is
+not written. Both rules are in the kit's KLayout deck, which signoff's drc runs on the drawn
+comparator, and the project writes no check that signoff makes.
+
+Bench times
+-----------
+
+From the CI run of commit 057c608 (`.ci/run` on a fresh clone with an empty HOME, 8 cores, one
+ngspice thread a run, all benches side by side), which ended SIGNOFF FAIL on the convert bench's
+tt operating point and SIGNOFF PASS for signoff/comparator.toml. The whole run took 41.3 min of
+wall time and 250 CPU-min (user time of `time make check`), against 25 min and 100 CPU-min: not
+met (signoff/pending, ``ci.time``). Per-bench CPU was not measured (a PATH wrapper around ngspice
+recorded nothing, because signoff does not run ngspice through PATH); each bench's wall span comes
+from its run folders (scripts/bench_times.py, printed at the end of the CI log).
+
+=============================  ==========================
+bench                          wall minutes, first start
+                               to last end
+=============================  ==========================
+convert (3 corners x 4)        27.6
+trim (90 runs)                 26.0
+sampler (slow)                 14.4
+power (tt)                     13.1
+recovery (slow)                4.6
+oxide (3 corners)              1.7
+startup (3 corners)            1.0
+noise (3 corners)              0.6
+fault bias_startup_gate        0.5
+comparator noise (3 corners)   0.1
+fault layout_crossed_quadrant  0.1
+=============================  ==========================
+
+The previous run (commit 0a8fb0c, before the 1 Tohm shunt) took 23.7 min and 152 CPU-min. The
+drawn comparator and bias make every deck that holds them slower, and the trim bench now reads
+5 ns after the strobe.

@@ -22,33 +22,33 @@ capacitor or a half reference.
 
 ## Results
 
-All figures come from one CI run of `signoff run signoff/eucsar.toml` (2026-12-24, the
-run recorded in doc/review.md) on the schematics of the transistor cells with the kit's models.
-No figure comes from an extracted layout or from the model yet, because neither exists.
+Figures from the CI run of commit 057c608 (`.ci/run` on a fresh clone, 2026-12-25), on the
+drawn and extracted comparator and bias with the sampler and CDAC as schematics, unless a line
+says otherwise. doc/design_review.rst, doc/layout.md, doc/crossings.md and the failure notes in
+doc/failures/ give the runs behind them.
 
 | row (the specification's limit) | figure | tt | slow | fast | state |
 |---|---|---|---|---|---|
-| function_tt, function_corners (ENOB >= 9.0 bit, whole converter, 31-sample sine fit) | enob_fit | 9.28 | 9.46 | 9.40 | met (schematic) |
-| code range, neither 0 nor 1023 | code_min .. code_max | 14 .. 1010 | 17 .. 1007 | 11 .. 1013 | met (schematic) |
-| sampler_sfdr (>= 70 dB at slow) | sfdr_db | | 96.5 | | met (schematic) |
-| aperture delay (printed) | aperture_ns | | -1.68 | | (schematic) |
-| comp_offset_trimmed (<= 1.2 mV, 30 samples) | offset_mv, worst | 0.22 | 1.09 | 1.22 | not met at fast, 1 of 90 (schematic) |
-| pre-trim offset (printed) | offset_pretrim_mv, range | -2.61 .. 1.49 | -2.25 .. 1.92 | -2.94 .. 1.46 | (schematic) |
-| comp_noise (<= 600 uV rms, estimate from .noise) | noise_uv | 204 | 170 | 246 | met (schematic, estimate) |
-| preamp 1 tail V_SD (own row, >= 100 mV) | tail_vsd_mv | 402 | 188 | 620 | met (schematic) |
-| bias_startup (<= 2 us, worse of 1 us and 1 ms ramps) | t_start_us | 0.42 | 0.74 | 0.07 | met (schematic) |
-| overload recovery (own row, 0 wrong at slow) | wrong_decisions | | 0 | | met (schematic) |
-| power (<= 60 uW at tt, analog plus routed sequencer) | analog_uw | 15.0 | | | analog only; the sequencer's routed figure is not built |
-| model_agreement, enob_model, logic and flow rows | | | | | not built (signoff/pending) |
+| function_tt, function_corners (ENOB >= 9.0 bit, 31-sample sine fit) | enob_fit | no value (segment 2 found no operating point); 9.825 on the schematic | 9.807 | 9.786 | open at tt (signoff/pending) |
+| sampler_sfdr (>= 70 dB at slow) | sfdr_db | | 108.1 | | met |
+| oxide_over_vdd (own row, <= 100 mV) | oxide_over_vdd_mv | 72.3 | 83.3 | 79.2 | met |
+| comp_offset_trimmed (<= 1.2 mV, 30 samples) | offset_mv, worst | | | | met in CI; 0.22 / 0.72 / 0.59 mV from the layout's runs (doc/layout.md) |
+| comp_noise_drawn (signoff/comparator.toml, <= 600 uV) | noise_uv | | | | met, SIGNOFF PASS for the comparator (DRC, LVS, fault 3 caught) |
+| recovery_wrong_decisions (own row, 0 at slow) | count | | 10 | | open (signoff/pending) |
+| power (<= 60 uW, analog plus routed sequencer) | analog_uw | printed | | | the sequencer's routed figure is not built |
+| model, logic and flow rows | | | | | not built (signoff/pending) |
 
-On this state of the project `signoff run` ends SIGNOFF OPEN: everything that fails is on the
-list in signoff/pending, which gives each open row with its best figure.
+CI ended SIGNOFF FAIL for signoff/eucsar.toml because the tt convert run gave no value; that row
+is now on the list in signoff/pending with its reason, which also lists CI's time (41.3 min and
+250 CPU-min against 25 and 100) and the crossings not yet run on the current design.
 
 ## Commands
 
 | command | does |
 |---|---|
 | `make` | builds the sequencer for ngspice (`ngspice vlnggen`) and the generated netlists |
+| `make layout` | draws the comparator and bias with KLayout's Python ($PYTHON_EXE) into build/gds and renders doc/plots |
+| `make crossings` | the short benches at the crossings and the overload run, once, outside CI (doc/crossings.md) |
 | `make demo` | converts the test sine at typical, prints the codes and ENOB, writes doc/plots/convert_tt.png |
 | `make check` | the test command: unit tests, then `signoff run` whole on each configuration in signoff/ |
 
@@ -57,7 +57,7 @@ CI runs `.ci/run`, which installs what the checks use and then calls `make check
 ## Tools
 
 The project needs ngspice 45 with XSPICE and OSDI, Verilator (through `ngspice vlnggen`),
-Icarus Verilog, Python 3 with NumPy, pytest and Matplotlib, GNU make and g++, the IHP SG13G2
+Icarus Verilog, Python 3 with NumPy, pytest and Matplotlib, KLayout's Python module (as $PYTHON_EXE), GNU make and g++, the IHP SG13G2
 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the project's sign-off command. The last line
 of `signoff run` is its verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is on the list in signoff/pending.

@@ -18,7 +18,7 @@ deck kept outside the repository.
 |---|---|---|
 | sampler | cells/bootstrap.spice | two NMOS switches in series (24u and 8u, L 0.13u) whose gate is driven to VIN + VDD by a 26 x 26 um cap_cmim; in hold the middle node is lifted to about VDD - Vt so the top-plate device leaks only near 0 V |
 | CDAC | cells/cdac.spice, cells/cdac_array.spice, cells/dac_switch.spice | 512 cap_cmim units of 2.0 x 2.0 um a side, each its own instance, typed out by scripts/gen_cdac_array.py; one inverter switch a group, VREF/VSS, with a buffer sized by group |
-| preamp | cells/preamp.spice | PMOS pair with bulk to source, four rppd legs a load, an NMOS across the outputs for PRST |
+| preamp | cells/preamp.spice | PMOS pair with its n-well a port (preamp 1's at VDD, so its gate charge stays linear in the floating top plates' residue; preamp 2's at its common source), four rppd legs a load, an NMOS across the outputs for PRST |
 | latch | cells/latch.spice | PMOS-input StrongARM latch with a 1u/0.5u tail, NOR SR hold, trim as binary stacks of units steered into its input nodes by their gates, fed from its own reference VBT |
 | comparator | cells/comparator.spice | preamp 1 (56u/0.3u pair, 4 uA) into preamp 2 (8u/0.4u pair, 2.5 uA) into the latch; PRST from a current-starved delay of CLK on both edges; preamp 1's pair neutralised by a 3.7 x 3.7 um cap_cmim (21 fF) from each input to the output of its own name, so the top-plate charge no longer follows preamp 1's output swing (doc/failures/converter-top-plate-charge.md) |
 | bias | cells/bias.spice | weak-inversion beta multiplier, K = 8, R_B of rppd like the loads, cascoded NMOS, always-on weak start-up pull-up that is shut off once the core runs |
@@ -71,7 +71,7 @@ and the attempts.
 | preamp gain 4..6 | preamp 2 is 3.89 at fast | whole chain 17.0 at fast (noise bench), enough for the latch |
 | trim step 0.45 mV, reach +-3.4 mV | 0.41 mV at tt (0.37..0.45 over 30 samples), reach +-3.1 mV (`signoff sim signoff/eucsar.toml trim --corner tt`) | the step fell with the flat trim reference; the pre-trim offsets at tt span -2.49 to +1.54 mV |
 | latch and trim <= 1 uW | the trim reference draws 1.7 uA more at tt (probe deck, operating point); analog_uw went from 14.99 to 16.74 uW (`signoff sim signoff/eucsar.toml power --corner tt`) | a flat step needs V_D/R, and a small current needs a long resistor |
-| PRST delay about 8 ns | 6.6 ns at tt, 10.6 ns at slow, 4.9 ns at fast (benches/comparator_step.sp) | kept short enough that the preamps still get 31 ns at slow |
+| PRST delay about 8 ns | with one reference unit: 6.6 ns at tt, 10.6 ns at slow, 4.9 ns at fast on the schematic (benches/comparator_step.sp), 31 ns at slow on the drawn comparator (probe deck). It now charges from three units, a third of those delays on the schematic; the drawn delay was not probed again | the drawn nodes A and B carry about 12 fF of wiring besides their 3 fF caps |
 | CDAC <= 3 uW | 3.16 uW at tt, 3.40 uW at slow (benches/cdac_settle.sp, code 665) | the reference charge is set by C_T and VREF; the drivers take 0.15 uW |
 | hold droop <= 0.25 LSB at fast | 0.47 mV (0.24 LSB) at the full-scale extremes (probe deck at fast) | met, with little margin |
 | no device above VDD + 0.1 V | 1.187 V at slow against 1.18 V, for about 20 ps | the 0.2 ns TRK edge kicks the sampler's input inverter node |
