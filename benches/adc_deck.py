@@ -155,7 +155,18 @@ def deck(conversions, trim_code=8, power_window=None, start_phase_deg=START_PHAS
         "+ " + " ".join(f"ndn{bit}" for bit in range(7, -1, -1)) + " ndnu "
         + " ".join(f"pdn{bit}" for bit in range(7, -1, -1)) + " eucsar",
         "",
+        "* At time zero the samplers hold, so the top plates float and their DC level is set by",
+        "* leakage alone: the operating point then hangs on a near-singular matrix and failed at",
+        "* some start phases. The plates start at mid-reference, and the first tracking phase",
+        "* overwrites that charge before the first sample is taken.",
+        ".ic v(xdut.topp)={vref/2} v(xdut.topn)={vref/2}",
+        "* KLU: the same codes as Sparse 1.3 on this deck, in about 13 % less time",
+        ".option klu",
+        "",
         ".control",
+        "* XSPICE lowers the truncation-error tolerance trtol from 7 to 1 for the whole circuit",
+        "* when it holds 'A' devices; the analog part keeps ngspice's default",
+        "set xtrtol=7",
         "save v(vinp) v(vinn) v(outp) i(VDDSOURCE) i(VREFSOURCE)",
         f"tran 0.1n {stop:.6e} 0 2n",
     ]
