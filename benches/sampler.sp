@@ -1,10 +1,10 @@
 EUCSAR sampler: two bootstrapped switches into both CDAC sides and the comparator input
-* A full-scale sine (2.0 Vpp differential, 0.5 V common mode) at 31/64 MHz through
+* A full-scale sine (2.0 Vpp differential, 0.5 V common mode) at 15/32 MHz through
 * 200 ohm a side; TRK at 1 MHz, high for 166.7 ns. Every DAC input is held low
 * and the comparator clock too, so the top plates hold the samples. The deck
 * writes each TRK falling 50 % crossing and the held differential voltage 100 ns
 * later to sampler_samples.txt; benches/sampler_post.py takes the spectrum and
-* the aperture. Sample 1 and 2 are warm-up, 3..66 the record.
+* the aperture. Sample 1 and 2 are warm-up, 3..34 the record.
 
 VDDSOURCE vddsource 0 {vdd}
 RVDDSOURCE vddsource vdd 1
@@ -12,8 +12,8 @@ VREFSOURCE vrefsource 0 {vref}
 RVREFSOURCE vrefsource vref 1
 
 * input, sin(2 pi f t) from t = 0, 200 ohm a side (the generator's impedance)
-VSOURCEP sourcep 0 sin({vref/2} 0.5 {31/64*1e6} 0 0 0)
-VSOURCEN sourcen 0 sin({vref/2} -0.5 {31/64*1e6} 0 0 0)
+VSOURCEP sourcep 0 sin({vref/2} 0.5 {15/32*1e6} 0 0 0)
+VSOURCEN sourcen 0 sin({vref/2} -0.5 {15/32*1e6} 0 0 0)
 RSOURCEP sourcep vinp 200
 RSOURCEN sourcen vinn 200
 
@@ -44,14 +44,14 @@ CWIRETOPN topn 0 5f
 
 .control
 save v(trk) v(topp) v(topn) v(vddsource)
-tran 1n 65.3u 0 2n
+tran 1n 34.3u 0 2n
 * measure results go to a log of their own: the deck's figures are the post's
 meas tran vddv find v(vddsource) at=1n > sampler_measures.log
 let half = vddv / 2
 let vd = v(topp) - v(topn)
 echo "# index trk_fall_s held_v" > sampler_samples.txt
 let k = 1
-while k <= 66
+while k <= 34
   meas tran tfall when v(trk)=half fall=$&k >> sampler_measures.log
   let thold = tfall + 100n
   meas tran vheld find vd at=$&thold >> sampler_measures.log

@@ -12,11 +12,11 @@ from measure import sine  # noqa: E402
 from measure.sine import RecordError  # noqa: E402
 from measure.spectrum import sfdr_db  # noqa: E402
 
-# the deck's source and record: sin(2 pi f t) from t = 0, 31 cycles in 64 samples at 1 MS/s
-FREQUENCY_HZ = 31 / 64 * 1e6
+# the deck's source and record: sin(2 pi f t) from t = 0, 15 cycles in 32 samples at 1 MS/s
+FREQUENCY_HZ = 15 / 32 * 1e6
 PERIOD_S = 1e-6
-CYCLES = 31
-RECORD = 64
+CYCLES = 15
+RECORD = 32
 WARMUP = 2
 FILE = "sampler_samples.txt"
 

@@ -17,7 +17,7 @@ F = sampler_post.FREQUENCY_HZ
 T = sampler_post.PERIOD_S
 
 
-def record(aperture_s, first_fall_s=166.7e-9, count=64, third_db=None):
+def record(aperture_s, first_fall_s=166.7e-9, count=sampler_post.RECORD, third_db=None):
     times = first_fall_s + T * np.arange(count)
     held = np.sin(2 * math.pi * F * (times + aperture_s))
     if third_db is not None:
@@ -54,7 +54,7 @@ def write(path, rows):
     path.write_text("# index trk_fall_s held_v\n" + "".join(f"{r}\n" for r in rows))
 
 
-def deck_rows(aperture=1e-9, third_db=-74.0, count=66):
+def deck_rows(aperture=1e-9, third_db=-74.0, count=sampler_post.WARMUP + sampler_post.RECORD):
     times, held = record(aperture, count=count, third_db=third_db)
     return [f"{i + 1} {t:.12e} {v:.9e}" for i, (t, v) in enumerate(zip(times, held))]
 
@@ -77,9 +77,9 @@ def test_post_prints_both_figures(tmp_path):
 @pytest.mark.parametrize("rows", [
     None,                                   # no file
     [],                                     # empty
-    deck_rows(count=65),                    # a sample missing
-    deck_rows()[:-1] + ["66 1.0e-6"],       # garbled line
-    deck_rows()[:-1] + ["66 6.5e-5 nan"],   # a failed measure
+    deck_rows(count=sampler_post.WARMUP + sampler_post.RECORD - 1),  # a sample missing
+    deck_rows()[:-1] + ["34 1.0e-6"],       # garbled line
+    deck_rows()[:-1] + ["34 3.4e-5 nan"],   # a failed measure
 ])
 def test_post_fails_on_bad_input(tmp_path, rows):
     if rows is not None:
