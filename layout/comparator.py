@@ -86,6 +86,7 @@ class Row:
         self.well, self.x, self.pins, self.height, self.bottom, self.since_tap = well, 0.0, [], 0.0, -0.45, 0.0
         self.wells = []                 # [x0, x1] of each stretch of the row's n-well
         self.dx, self.pads, self.levels, self.low, self.fixed = 0.0, [], None, None, False
+        self.first = ()                 # nets given the lowest tracks of the channel above, in order
         rows.append(self)
 
     def pin(self, net, x, y, down=False, m2=False):
@@ -200,29 +201,39 @@ def preamp_loads(r, outp, outn, tag, length):
 
 
 def preamp_shorts(r):
-    """The preamps' output shorts, beside the top ends of the resistors, with a ptap each side."""
+    """The preamps' output shorts, beside the top ends of the resistors, a ptap each side.
+    PRST swings 1.2 V, so its wires must load each output pair alike: each short is two halves
+    of SW_W/2, drawn N P G | G N P (strips N P, gates contacted between the halves), whose
+    mirror image about the gates swaps P and N; the ptap between the two shorts keeps preamp 1's
+    outputs from preamp 2's. In the channel above PRST has the lowest track, so every output's
+    drop crosses it once a half, then VSS between it and the outputs, then preamp 1's outputs
+    below preamp 2's, which thus cross both of them, a second VSS track between the two pairs."""
     dy = P2_LR - 1.5
     r.tie(dy=dy)
-    # PRST's wire kept 1.5 um from the outputs' own, which it would load unequally
-    r.mos('nmos', 'P1P', 'PRST', 'P1N', SW_W, SW_L, dy=dy, gate_gap=1.5)     # preamp 1 output short
-    r.mos('nmos', 'P2P', 'PRST', 'P2N', SW_W, SW_L, dy=dy, gate_gap=1.5)     # preamp 2 output short
-    r.tie(dy=dy)
+    for p, n in (('P1P', 'P1N'), ('P2P', 'P2N')):                          # preamp 1's short, then 2's
+        r.mos('nmos', p, 'PRST', n, SW_W / 2, SW_L, dy=dy, gate_left=False, gate_gap=1.5)   # N P G
+        r.mos('nmos', p, 'PRST', n, SW_W / 2, SW_L, dy=dy, gate_gap=1.5)                    # G N P
+        r.tie(dy=dy)
+    r.first = ('PRST', 'VSS', 'P1P', 'P1N', 'VSS#1', 'P2P', 'P2N')
 
 
 PORTS = 'INP INN CLK OUTP OUTN TRIM3 TRIM2 TRIM1 TRIM0 VBP VDD VSS'.split()
 QUIET = {'INP', 'INN', 'P1P', 'P1N', 'P2P', 'P2N', 'PRST', 'CLK', 'LCKB', 'LX', 'LY', 'LLP', 'LLN', 'LQ', 'LQB', 'DA', 'DB'}   # a free track on each side
 
 
-def offsets(pins, local):
+def offsets(pins, local, first=()):
     """Each net's track offset in a channel, and the channel's height. A net of this channel
     alone may share a track with others whose pins lie apart (drops from above are Metal4,
-    from below Metal2, so no two drops can meet); every other net has a track of its own."""
+    from below Metal2, so no two drops can meet); every other net has a track of its own.
+    first: nets that take the lowest tracks, in this order; NET#k is a shield, one more track
+    of NET that runs the channel's length."""
     span = {}
     for net, x, *_ in pins:
         lo, hi = span.get(net, (x, x))
         span[net] = min(lo, x), max(hi, x)
     rows = []
-    for net in span:                   # in the order of the pins
+    order = [n for n in first if n in span or '#' in n] + [n for n in span if n not in first]
+    for net in order:                  # the first ones, then in the order of the pins
         free = net in local and net not in QUIET
         for t in rows:
             if free and t[0] in local and t[0] not in QUIET and all(
@@ -309,6 +320,10 @@ def build(makers=None):
         # long in every channel; the clock's two nets on the other side. Other columns keep 7.2 um away.
         hints = {'P2P': (axis - half, -1), 'P2N': (axis - half - 2 * PITCH, -1), 'LCKB': (axis + half, 1),
                  'CLK': (axis + half + 2 * PITCH, 1)}
+        # preamp 1's outputs come up on two columns side by side left of the rows beside the
+        # resistors, clear of preamp 2's drains, which a column over the pair would pass unequally
+        edge = rows[0].x
+        hints.update({'P1N': (edge, -1), 'P1P': (edge - 2 * PITCH, -1)})
     # channels: [row below or None, row above or None, sense]; which nets belong to one alone
     chans = []
     for r in rows:
@@ -338,7 +353,7 @@ def build(makers=None):
         if lower is not None and lower.levels:
             at, height = levels(lower.levels, members(c))
         else:
-            at, height = offsets(members(c), local)
+            at, height = offsets(members(c), local, lower.first if lower else ())
         if sense < 0 and upper is rows[0]:     # below the resistors
             upper.y = 0.0
             placed.append((upper.y + upper.bottom - 0.7, -1, members(c), at))
@@ -409,8 +424,12 @@ def wire(chans, spine, cap_y, hints, pads, keep, core_nets, ends):
     latch core's box, which columns of other nets keep out of."""
     tracks, used = {}, []
     for start, sense, pins, at in chans:
+        here, shields = [], []
         for net, dy in at.items():
             yt = start + sense * dy
+            if '#' in net:              # a shield: one more track of a net, as long as the channel
+                shields.append((net.split('#')[0], yt))
+                continue
             xs = []
             for n, x, yp, down, m2, m4 in pins:
                 if n != net:
@@ -431,7 +450,10 @@ def wire(chans, spine, cap_y, hints, pads, keep, core_nets, ends):
                 xs.append(x)
             if net in ends:             # a track that ends at a crossing
                 xs.append(ends[net])
-            tracks.setdefault(net, []).append([yt, min(xs), max(xs)])
+            here.append([yt, min(xs), max(xs)])
+            tracks.setdefault(net, []).append(here[-1])
+        for net, yt in shields:
+            tracks[net].append([yt, min(t[1] for t in here), max(t[2] for t in here)])
     # One Metal4 column a net found in several channels, on a free x near its pins, clear of the
     # capacitors' via stacks (the supplies that reach the top row on the right of everything):
     # the PRST delay's capacitor nodes, charged by 0.5 uA, carry 60 fF more on a track to the edge.
@@ -489,12 +511,21 @@ def quad(r, pattern):
     dummy()
 
 
+# the channel above preamp 2's pair: preamp 1's outputs (its gates) below its own, VSS between
+# them and on the common source's side too (S2 moves with preamp 1's common mode)
+PAIR2_LEVELS = [['S2'], None, ['VSS#1'], None, ['P1P'], None, ['P1N'], None, ['VSS'], None, ['P2P'], None, ['P2N']]
+
+
 def pair2(r):
+    r.levels = PAIR2_LEVELS
     dummy = lambda: r.mos('pmos', 'S2', 'S2', 'S2', P2_W / P2_NG, P2_L, 1)
     dummy()
-    for c in 'ABBA':
+    for k, c in enumerate('ABBA'):      # G S D, D S G, G S D, D S G: each gate beside a source
         d, g = ('P2N', 'P1P') if c == 'A' else ('P2P', 'P1N')
-        r.mos('pmos', d, g, 'S2', P2_W / 2, P2_L, P2_NG // 2, gate_left=False)
+        if k % 2:
+            r.mos('pmos', 'S2', g, d, P2_W / 2, P2_L, P2_NG // 2, gate_left=False)
+        else:
+            r.mos('pmos', d, g, 'S2', P2_W / 2, P2_L, P2_NG // 2)
     dummy()
 
 
