@@ -316,14 +316,16 @@ def build(makers=None):
             for p in r.pins:
                 if p[0] in {n for pair in CROSS for n in pair}:
                     p[0] += '@L' if p[1] + r.dx < axis else '@R'
+        # Preamp 1's outputs come up on two columns side by side left of the rows beside the
+        # resistors, clear of preamp 2's drains, which a column over the pair would pass unequally.
         # P2P and P2N reach the core on two columns side by side left of it, their tracks drawn alike
-        # long in every channel; the clock's two nets on the other side. Other columns keep 7.2 um away.
-        hints = {'P2P': (axis - half, -1), 'P2N': (axis - half - 2 * PITCH, -1), 'LCKB': (axis + half, 1),
-                 'CLK': (axis + half + 2 * PITCH, 1)}
-        # preamp 1's outputs come up on two columns side by side left of the rows beside the
-        # resistors, clear of preamp 2's drains, which a column over the pair would pass unequally
+        # long in every channel, and at least 14 um left of preamp 1's: at 7 um the nearer pair of
+        # columns (P1P's and P2P's) coupled 0.13 fF more than P1N's and P2N's. The clock's two nets
+        # come on the other side of the core. Other columns keep 7.2 um away from it.
         edge = rows[0].x
-        hints.update({'P1N': (edge, -1), 'P1P': (edge - 2 * PITCH, -1)})
+        p2 = min(axis - half, edge - 24 * PITCH)
+        hints = {'P2P': (p2, -1), 'P2N': (p2 - 2 * PITCH, -1), 'LCKB': (axis + half, 1),
+                 'CLK': (axis + half + 2 * PITCH, 1), 'P1N': (edge, -1), 'P1P': (edge - 2 * PITCH, -1)}
     # channels: [row below or None, row above or None, sense]; which nets belong to one alone
     chans = []
     for r in rows:
@@ -422,7 +424,7 @@ def wire(chans, spine, cap_y, hints, pads, keep, core_nets, ends):
     """Metal2 drops from the pins to one Metal3 track a net in each channel; Metal4 columns.
     hints: a column's x and the side to look on; pads: Metal4 of the via stacks; keep: the
     latch core's box, which columns of other nets keep out of."""
-    tracks, used = {}, []
+    tracks, used, shielded = {}, [], []
     for start, sense, pins, at in chans:
         here, shields = [], []
         for net, dy in at.items():
@@ -454,6 +456,7 @@ def wire(chans, spine, cap_y, hints, pads, keep, core_nets, ends):
             tracks.setdefault(net, []).append(here[-1])
         for net, yt in shields:
             tracks[net].append([yt, min(t[1] for t in here), max(t[2] for t in here)])
+            shielded.append((tracks[net][-1], here))
     # One Metal4 column a net found in several channels, on a free x near its pins, clear of the
     # capacitors' via stacks (the supplies that reach the top row on the right of everything):
     # the PRST delay's capacitor nodes, charged by 0.5 uA, carry 60 fF more on a track to the edge.
@@ -490,6 +493,8 @@ def wire(chans, spine, cap_y, hints, pads, keep, core_nets, ends):
             for t, u in zip(tracks[a], tracks[b]):
                 t[1] = u[1] = min(t[1], u[1])
                 t[2] = u[2] = max(t[2], u[2])
+    for t, here in shielded:            # a shield runs as far as any track of its channel
+        t[1], t[2] = min([t[1]] + [u[1] for u in here]), max([t[2]] + [u[2] for u in here])
     for net, ts in tracks.items():
         for yt, x0, x1 in ts:
             box('Metal3', x0 - 0.15, yt - TRACK / 2, max(x1, x0 + 0.2) + 0.15, yt + TRACK / 2)  # M3.d
@@ -513,7 +518,7 @@ def quad(r, pattern):
 
 # the channel above preamp 2's pair: preamp 1's outputs (its gates) below its own, VSS between
 # them and on the common source's side too (S2 moves with preamp 1's common mode)
-PAIR2_LEVELS = [['S2'], None, ['VSS#1'], None, ['P1P'], None, ['P1N'], None, ['VSS'], None, ['P2P'], None, ['P2N']]
+PAIR2_LEVELS = [['S2'], None, ['VSS'], None, ['P1P'], None, ['P1N'], None, ['VSS#1'], None, ['P2P'], None, ['P2N']]
 
 
 def pair2(r):
