@@ -14,7 +14,7 @@ size there is one edit.
 
 | place | what |
 |---|---|
-| bottom left | the 16 rppd load legs (0.5 x 38 um for preamp 1, 0.5 x 66 um for preamp 2), upright, the two output shorts beside their top ends, then the trim reference's rppd string (XTR0..XTR7, 0.5 x 200 um each, every leg drawn as three upright segments of 66.66, 66.68 and 66.66 um in series, the 8 legs side by side) |
+| bottom left | the 16 rppd load legs (0.5 x 38 um for preamp 1, 0.5 x 66 um for preamp 2), upright, the two output shorts beside their top ends (each as two halves, see below), then the trim reference's rppd string (XTR0..XTR7, 0.5 x 200 um each, every leg drawn as three upright segments of 66.66, 66.68 and 66.66 um in series, the 8 legs side by side) |
 | bottom right, beside the legs | preamp 1's pair (two rows), its two neutralisation caps (XCNP, XCNN, 3.7 x 3.7 um), preamp 2's pair |
 | above, from the bottom | the latch core (below); the trim array (two rows); the trim's gate switches (NMOS, PMOS) with the preamps' tails; the trim reference (NMOS row, then two rows of its PMOS sub-units); the PRST delay (NMOS, PMOS); its two cap_cmim |
 
@@ -44,8 +44,46 @@ P2P and P2N come up on two columns side by side left of the core, and their trac
 alike long in every channel; the clock's two nets come on columns right of it; no other column
 passes within 7.2 um of the core.
 
-Size: 125.9 x 185.8 um, area 23,394 um2 (comparator.area_um2 from `signoff run
-signoff/comparator.toml`). The tall load legs and the 200 um string set the height of the
+### PRST and the preamps' outputs
+
+PRST swings the full supply twice a conversion step, and preamp 1's outputs move with their
+common mode when it lets them go, so the wires of both are drawn to load each output pair
+alike (doc/failures/layout-prst-coupling.md):
+
+- Each output short (XS of cells/preamp.spice, 1u/0.13u) is two halves of 0.5u/0.13u in
+  parallel, drawn N P G | G N P: strips N and P, the gate contact 1.5 um beside the strip, the
+  two gates next to each other. The mirror image about the gates swaps P and N, so PRST's drops
+  see both outputs alike. A ptap stands between preamp 1's short and preamp 2's. LVS merges the
+  halves into the schematic's one device.
+- In the channel above the resistors PRST has the lowest track, so every output's drop from
+  the shorts crosses it once a half; then VSS, preamp 1's outputs, a second VSS track (a shield,
+  as long as the channel), preamp 2's outputs.
+- In the channel above preamp 2's pair: its common source S2, VSS, preamp 1's outputs (the
+  pair's gates), a VSS shield, preamp 2's outputs. The pair's four parts are drawn G S D, D S G,
+  G S D, D S G (A B B A), so that each gate drop stands beside a source, not beside a drain.
+- Preamp 1's outputs come up on two columns side by side just right of the resistor row, clear
+  of preamp 2's drains; preamp 2's columns stand at least 14 um left of them (at 7 um the
+  nearer two columns, P1P's and P2P's, coupled 0.13 fF more than P1N's and P2N's).
+
+Couplings between these nets, summed over the extracted capacitors of each pair of nets
+(`signoff extract signoff/comparator.toml comparator`, on commit ffe8635 before and on this
+layout after), in fF:
+
+| pair | before | after | its twin | before | after |
+|---|---|---|---|---|---|
+| PRST to P2P | 0.14 | 0.227 | PRST to P2N | 2.05 | 0.226 |
+| PRST to P1P | 0.37 | 0.193 | PRST to P1N | 0.47 | 0.192 |
+| P1N to P2P | 2.53 | 0.644 | P1P to P2N | 1.54 | 0.603 |
+| P1N to P2N | 0.26 | 0.250 | P1P to P2P | 0.67 | 0.259 |
+| S2 to P2P | 1.27 | 1.014 | S2 to P2N | 1.88 | 1.014 |
+
+The shields and the longer tracks to the new columns add wiring to ground: P1P 35.8 to 40.8 fF,
+P1N 33.6 to 41.0, P2P 34.0 to 38.6, P2N 35.6 to 39.2, PRST 31.8 to 35.6 (sums of each net's
+extracted capacitors, same runs). The lower row of the resistors grew 7.8 um wider with the
+halves and the third ptap.
+
+Size: 133.7 x 185.8 um, area 24,843 um2 (comparator.area_um2 from `signoff run
+signoff/comparator.toml`); 125.9 x 185.8 um and 23,394 um2 before the shorts were split. The tall load legs and the 200 um string set the height of the
 lower part.
 
 ## Matching
@@ -78,9 +116,10 @@ signoff/comparator.limits.toml, a copy of the locked limits:
   no finished tile) and antenna rules are not run.
 - lvs: Magic extracts the flattened GDS and netgen matches it against the three netlists:
   169 devices and 12 ports match, in the configuration's port order.
-- pex: Magic's capacitance extraction (no wire resistance), 1,319 fF of wiring in all
-  (comparator.wiring_fF), of which 161 fF on the trim reference VBT and 83 fF on its node D.
-  This extracted netlist is what the benches simulate.
+- pex: Magic's capacitance extraction (no wire resistance), 1,393 fF of wiring in all
+  (comparator.wiring_fF; 1,319 fF before PRST's wires were balanced), of which 172 fF on the
+  trim reference VBT and 55 fF on its node D. This extracted netlist is what the benches
+  simulate.
 - faults: tests/faults/layout_crossed_quadrant.patch wires one quarter of XP2 (gate INN) to
   P1N; lvs fails on it (`signoff run signoff/comparator.toml --only faults,lvs`).
 - spec, comp_noise_drawn (at most 600 uV): judged on the extracted comparator and the
@@ -98,27 +137,33 @@ before the PRST delay was redrawn (the preamps' and the latch's nets extract the
 after the strobe (measure/offset.py; it read at 2.5 ns before, see below). The schematic
 figures are the project's record for the same netlists (doc/design.md and
 doc/failures/trim-over-corners.md, attempt 3, read at 2.5 ns), except the probe deck's.
+The rows that name PRST's balanced wires come from this layout with the extracted bias too, as
+signoff/eucsar.toml now simulates them.
 
 | figure | schematic | extracted | run |
 |---|---|---|---|
-| comparator noise, tt | 195 uV | 141.4 uV | `signoff sim signoff/eucsar.toml noise --corner tt` |
-| preamp chain gain (noise bench), tt | | 18.29 | as above |
+| comparator noise, tt | 195 uV | 135.4 uV (141.4 before PRST's wires were balanced) | `signoff sim signoff/eucsar.toml noise --corner tt` |
+| preamp chain gain (noise bench), tt | | 18.62 (18.29 before) | as above |
+| comparator noise, slow, tt, fast (comp_noise_drawn) | | 114.5, 135.4, 157.0 uV | `signoff run signoff/comparator.toml` |
 | offset after trim, 30 samples at tt | worst 0.22 mV | 0.031 to 0.219 mV | `signoff sim signoff/eucsar.toml trim --corner tt -j 2` |
 | offset before trim at tt, range; mean and sigma of 30 | -2.49 to +1.54 mV | -2.86 to +1.98 mV; -0.08 mV, 1.37 mV | as above |
 | trim step at tt, 30 samples | 0.368 to 0.449 mV | 0.370 to 0.445 mV (mean 0.408) | as above |
 | offset after trim, 30 samples at slow (code held from tt) | worst 0.78 mV | 0.031 to 0.719 mV, all 30 measured | `signoff sim signoff/eucsar.toml trim --corner slow -j 2` |
+| offset after trim, 10 samples at slow, PRST's wires balanced | | 0.031 to 0.594 mV, all 10 measured; before trim -0.62 to +2.33 mV; trim step 0.354 to 0.433 mV; codes 3 to 10 | `signoff sim signoff/eucsar.toml trim --corner slow --samples 10 -j 1` |
 | trim step at slow | 0.339 to 0.443 mV | 0.332 to 0.427 mV | as above |
 | offset before trim, slow less tt, per sample | rms 0.29 mV | mean +0.20 mV, rms 0.33 mV | as above |
 | offset after trim, 30 samples at fast (code held from tt) | worst 0.72 mV | 0.031 to 0.594 mV, none over 1.0 mV | `signoff sim signoff/eucsar.toml trim --corner fast -j 2` |
 | trim step at fast | 0.394 to 0.458 mV | 0.394 to 0.452 mV | as above |
 | offset before trim, fast less tt, per sample | rms 0.28 mV | mean -0.08 mV, rms 0.22 mV | as above |
-| recovery at slow, wrong decisions (at most 0) | 0 | 10 of 40: every -0.25 LSB decision after a +1 V swing reads 1 (20 of 40, both signs, before the PRST delay was redrawn) | `signoff sim signoff/eucsar.toml recovery --corner slow -j 2` |
+| recovery at slow, wrong decisions (at most 0) | 0 | 10 of 40, before and after PRST's wires were balanced: the same 10, each +0.49 mV residue on the top plates (the +0.25 LSB input of the second and third frames) read 0 (20 of 40, both signs, before the PRST delay was redrawn); doc/failures/layout-prst-coupling.md | `signoff sim signoff/eucsar.toml recovery --corner slow` |
 | LP - LN at 0.5 V after the start, slow, nominal, code 8, 20 mV / +2 mV / -2 mV in | 1.19 / 1.47 / 1.43 ns | 2.11 / 2.77 / 2.60 ns | probe deck (below), slow |
 
-Wiring on the sensitive nodes (sum of the extracted capacitors on each net, to all others):
-INP 15.1 fF, INN 14.4 fF; P1P 35.1, P1N 33.0 (each with its neutralisation cap's plate wiring);
-P2P 34.1, P2N 35.8; latch X 3.05, Y 3.06, LN 6.93, LP 6.96, Q 11.46, QB 11.48; the latch's
-clock 15.3; PRST 32.5; CLK 26.1. The last layout had X 13.2, Y 12.3, LP 17.3, LN 15.5 fF; the
+Wiring on the sensitive nodes (sum of the extracted capacitors on each net, to all others,
+`signoff extract signoff/comparator.toml comparator` on this layout): INP 15.2 fF, INN 14.7 fF;
+P1P 40.8, P1N 41.0 (each with its neutralisation cap's plate wiring; 35.8 and 33.6 before PRST's
+wires were balanced); P2P 38.6, P2N 39.2 (34.0, 35.6); latch X 3.05, Y 3.06, LN 6.94, LP 6.96,
+Q 11.48, QB 11.48; the latch's clock 16.3; PRST 35.6 (31.8); CLK 25.7; preamp 1's common source
+P1S 75.2. The last layout had X 13.2, Y 12.3, LP 17.3, LN 15.5 fF; the
 schematic's estimates were 0.5 fF on X and Y and 1 fF on LP and LN.
 
 - The latch's inner nodes now carry 3 to 7 fF, each equal to its twin within 0.04 fF, but
@@ -227,18 +272,24 @@ diagnostic, not the project's run.
   later read covers. Shorter still would take the core's wiring in Metal1 and Metal2 beside the
   devices, without the channel's drops.
 - The latch's input pair is A B (mirror images), no longer A B B A.
-- Recovery at slow fails on the extracted netlist: 10 of 40 wrong decisions, all of them the
-  -0.25 LSB residue after a +1 V swing read as 1, at trim code 8. The PRST delay's capacitor
-  nodes A and B first carried 67 and 55 fF of wiring (a track to the right edge) against about
-  3 fF of cap_cmim each, which stretched the delay and gave 20 wrong decisions of both signs;
-  they carry 11 and 12.5 fF now, and PRST still rises 31 ns and falls 34 ns after the clock at
-  slow (the schematic's 10.6 ns; a probe deck, the trim bench's slow deck with a 190 ns
-  transient, nominal; before the fix PRST did not rise within 190 ns). At 12 MHz the preamps'
-  outputs are then let go only 7.7 ns before the next strobe, too short at slow for the small
-  residue, and the comparator's own offset decides. Nodes of a few fF there want the delay drawn
-  by hand, its capacitor beside its devices.
-- No other bench with the comparator (convert, power) was run on the extracted netlist;
-  `signoff run signoff/comparator.toml` ran only its drc, lvs, pex and faults groups.
+- Recovery at slow fails on the extracted netlist: 10 of 40 wrong decisions, each +0.49 mV
+  residue on the top plates after a full swing read as 0, at trim code 8. PRST no longer kicks
+  the preamps' outputs (doc/failures/layout-prst-coupling.md); at the strobe the drawn chain has
+  turned 1 mV in into 2.5 mV at P2 (the schematic 17 mV), less than the half trim step of code
+  8 there (about 4 mV). Preamp 1's common source (75 fF of wiring to its tail at the top)
+  slews after a full swing, and the drawn PRST delay lets the preamps go 28 ns before the strobe
+  (the schematic 39 ns). The PRST delay's capacitor nodes A and B first carried 67 and 55 fF
+  of wiring (a track to the right edge) against about 3 fF of cap_cmim each, which stretched the
+  delay and gave 20 wrong decisions of both signs; they carry 11 and 13 fF now. With the delay
+  charging from three reference units, PRST rises and falls 13.5 ns after the clock at slow on
+  the drawn comparator, 3.0 ns on the schematic (the diagnostic copies of the recovery deck in
+  doc/failures/layout-prst-coupling.md). Nodes of a few fF there want the delay drawn by hand,
+  its capacitor beside its devices, and preamp 1's tail wants to stand beside its pair.
+- No other bench with the comparator (convert, power) was run on the extracted netlist. After
+  PRST's wires were balanced, `signoff run signoff/comparator.toml -j 1` ran every group
+  (SIGNOFF PASS; planted fault 3 caught by lvs), and of signoff/eucsar.toml only recovery
+  (slow), trim (slow, 10 samples) and noise (tt, slow) ran; trim at tt and fast and the 30-sample
+  runs were not repeated.
 - Bias: only the startup bench ran on its extracted netlist in signoff/eucsar.toml (three
   corners); trim, noise, convert, recovery, power, sampler and oxide did not. The faults check of
   signoff/eucsar.toml was not run to its end (see "Bias"). Its empty corner (about 60 x 35 um)
