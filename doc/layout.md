@@ -91,7 +91,7 @@ lower part.
 | pair | drawn as | pattern |
 |---|---|---|
 | preamp 1 input pair, XP1/XP2 56u/0.3u ng 8 each | each split in four parts of 14u/0.3u, 2 fingers | cross-quad: A B B A over B A A B; a 7u/0.3u dummy at both ends of each row, tied to the common source |
-| preamp 2 input pair, 8u/0.4u ng 2 each | two parts of 4u/0.4u each | A B B A, 4u/0.4u dummies at both ends |
+| preamp 2 input pair, 8u/0.4u ng 2 each | two parts of 4u/0.4u each | A B B A, drawn G S D, D S G, G S D, D S G; 4u/0.4u dummies at both ends |
 | latch input pair, XM1/XM2 2u/0.5u | one device of two 1u fingers each (tail, X or Y, tail) | A B, mirror images either side of the tail, 20 um apart centre to centre |
 | latch cross-coupled pairs, reset switches, SR pair, output inverters | one device each | mirror images about the latch's axis |
 | preamp 1 loads, four 0.5u x 38u legs a side | 8 legs in one row | A B B A A B B A |
