@@ -95,7 +95,7 @@ class Row:
     def mos(self, kind, d, g, s, w, l, ng=1, dy=0.0, gate_left=True, gate_gap=0.45, at=None):
         """One kit MOS: strips alternate S D S ...; gates tied by a poly bar on top, contacted
         beside the first strip (a source), so that no gate wire runs along its own drain's;
-        the pairs in A B B A take it beside the last strip, which keeps both sides alike.
+        gate_left=False takes it beside the last strip, as in a mirror image.
         at: the active's left edge, for a device placed as another's mirror image.
         Returns the active's left and right edges."""
         if self.since_tap + ng * (l + 0.4) + 1 > TAP_EVERY:       # no diffusion far from a tie (LU.a)
@@ -202,7 +202,7 @@ def preamp_loads(r, outp, outn, tag, length):
 
 def preamp_shorts(r):
     """The preamps' output shorts, beside the top ends of the resistors, a ptap each side.
-    PRST swings 1.2 V, so its wires must load each output pair alike: each short is two halves
+    PRST swings the supply, so its wires must load each output pair alike: each short is two halves
     of SW_W/2, drawn N P G | G N P (strips N P, gates contacted between the halves), whose
     mirror image about the gates swaps P and N; the ptap between the two shorts keeps preamp 1's
     outputs from preamp 2's. In the channel above PRST has the lowest track, so every output's
