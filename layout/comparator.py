@@ -86,6 +86,7 @@ class Row:
         self.well, self.x, self.pins, self.height, self.bottom, self.since_tap = well, 0.0, [], 0.0, -0.45, 0.0
         self.wells = []                 # [x0, x1] of each stretch of the row's n-well
         self.dx, self.pads, self.levels, self.low, self.fixed = 0.0, [], None, None, False
+        self.first = ()                 # nets given the lowest tracks of the channel above, in order
         rows.append(self)
 
     def pin(self, net, x, y, down=False, m2=False):
@@ -94,7 +95,7 @@ class Row:
     def mos(self, kind, d, g, s, w, l, ng=1, dy=0.0, gate_left=True, gate_gap=0.45, at=None):
         """One kit MOS: strips alternate S D S ...; gates tied by a poly bar on top, contacted
         beside the first strip (a source), so that no gate wire runs along its own drain's;
-        the pairs in A B B A take it beside the last strip, which keeps both sides alike.
+        gate_left=False takes it beside the last strip, as in a mirror image.
         at: the active's left edge, for a device placed as another's mirror image.
         Returns the active's left and right edges."""
         if self.since_tap + ng * (l + 0.4) + 1 > TAP_EVERY:       # no diffusion far from a tie (LU.a)
@@ -200,29 +201,39 @@ def preamp_loads(r, outp, outn, tag, length):
 
 
 def preamp_shorts(r):
-    """The preamps' output shorts, beside the top ends of the resistors, with a ptap each side."""
+    """The preamps' output shorts, beside the top ends of the resistors, a ptap each side.
+    PRST swings the supply, so its wires must load each output pair alike: each short is two halves
+    of SW_W/2, drawn N P G | G N P (strips N P, gates contacted between the halves), whose
+    mirror image about the gates swaps P and N; the ptap between the two shorts keeps preamp 1's
+    outputs from preamp 2's. In the channel above PRST has the lowest track, so every output's
+    drop crosses it once a half, then VSS between it and the outputs, then preamp 1's outputs
+    below preamp 2's, which thus cross both of them, a second VSS track between the two pairs."""
     dy = P2_LR - 1.5
     r.tie(dy=dy)
-    # PRST's wire kept 1.5 um from the outputs' own, which it would load unequally
-    r.mos('nmos', 'P1P', 'PRST', 'P1N', SW_W, SW_L, dy=dy, gate_gap=1.5)     # preamp 1 output short
-    r.mos('nmos', 'P2P', 'PRST', 'P2N', SW_W, SW_L, dy=dy, gate_gap=1.5)     # preamp 2 output short
-    r.tie(dy=dy)
+    for p, n in (('P1P', 'P1N'), ('P2P', 'P2N')):                          # preamp 1's short, then 2's
+        r.mos('nmos', p, 'PRST', n, SW_W / 2, SW_L, dy=dy, gate_left=False, gate_gap=1.5)   # N P G
+        r.mos('nmos', p, 'PRST', n, SW_W / 2, SW_L, dy=dy, gate_gap=1.5)                    # G N P
+        r.tie(dy=dy)
+    r.first = ('PRST', 'VSS', 'P1P', 'P1N', 'VSS#1', 'P2P', 'P2N')
 
 
 PORTS = 'INP INN CLK OUTP OUTN TRIM3 TRIM2 TRIM1 TRIM0 VBP VDD VSS'.split()
 QUIET = {'INP', 'INN', 'P1P', 'P1N', 'P2P', 'P2N', 'PRST', 'CLK', 'LCKB', 'LX', 'LY', 'LLP', 'LLN', 'LQ', 'LQB', 'DA', 'DB'}   # a free track on each side
 
 
-def offsets(pins, local):
+def offsets(pins, local, first=()):
     """Each net's track offset in a channel, and the channel's height. A net of this channel
     alone may share a track with others whose pins lie apart (drops from above are Metal4,
-    from below Metal2, so no two drops can meet); every other net has a track of its own."""
+    from below Metal2, so no two drops can meet); every other net has a track of its own.
+    first: nets that take the lowest tracks, in this order; NET#k is a shield, one more track
+    of NET that runs the channel's length."""
     span = {}
     for net, x, *_ in pins:
         lo, hi = span.get(net, (x, x))
         span[net] = min(lo, x), max(hi, x)
     rows = []
-    for net in span:                   # in the order of the pins
+    order = [n for n in first if n in span or '#' in n] + [n for n in span if n not in first]
+    for net in order:                  # the first ones, then in the order of the pins
         free = net in local and net not in QUIET
         for t in rows:
             if free and t[0] in local and t[0] not in QUIET and all(
@@ -305,10 +316,16 @@ def build(makers=None):
             for p in r.pins:
                 if p[0] in {n for pair in CROSS for n in pair}:
                     p[0] += '@L' if p[1] + r.dx < axis else '@R'
+        # Preamp 1's outputs come up on two columns side by side left of the rows beside the
+        # resistors, clear of preamp 2's drains, which a column over the pair would pass unequally.
         # P2P and P2N reach the core on two columns side by side left of it, their tracks drawn alike
-        # long in every channel; the clock's two nets on the other side. Other columns keep 7.2 um away.
-        hints = {'P2P': (axis - half, -1), 'P2N': (axis - half - 2 * PITCH, -1), 'LCKB': (axis + half, 1),
-                 'CLK': (axis + half + 2 * PITCH, 1)}
+        # long in every channel, and at least 14 um left of preamp 1's: at 7 um the nearer pair of
+        # columns (P1P's and P2P's) coupled 0.13 fF more than P1N's and P2N's. The clock's two nets
+        # come on the other side of the core. Other columns keep 7.2 um away from it.
+        edge = rows[0].x
+        p2 = min(axis - half, edge - 24 * PITCH)
+        hints = {'P2P': (p2, -1), 'P2N': (p2 - 2 * PITCH, -1), 'LCKB': (axis + half, 1),
+                 'CLK': (axis + half + 2 * PITCH, 1), 'P1N': (edge, -1), 'P1P': (edge - 2 * PITCH, -1)}
     # channels: [row below or None, row above or None, sense]; which nets belong to one alone
     chans = []
     for r in rows:
@@ -338,7 +355,7 @@ def build(makers=None):
         if lower is not None and lower.levels:
             at, height = levels(lower.levels, members(c))
         else:
-            at, height = offsets(members(c), local)
+            at, height = offsets(members(c), local, lower.first if lower else ())
         if sense < 0 and upper is rows[0]:     # below the resistors
             upper.y = 0.0
             placed.append((upper.y + upper.bottom - 0.7, -1, members(c), at))
@@ -407,10 +424,14 @@ def wire(chans, spine, cap_y, hints, pads, keep, core_nets, ends):
     """Metal2 drops from the pins to one Metal3 track a net in each channel; Metal4 columns.
     hints: a column's x and the side to look on; pads: Metal4 of the via stacks; keep: the
     latch core's box, which columns of other nets keep out of."""
-    tracks, used = {}, []
+    tracks, used, shielded = {}, [], []
     for start, sense, pins, at in chans:
+        here, shields = [], []
         for net, dy in at.items():
             yt = start + sense * dy
+            if '#' in net:              # a shield: one more track of a net, as long as the channel
+                shields.append((net.split('#')[0], yt))
+                continue
             xs = []
             for n, x, yp, down, m2, m4 in pins:
                 if n != net:
@@ -431,7 +452,11 @@ def wire(chans, spine, cap_y, hints, pads, keep, core_nets, ends):
                 xs.append(x)
             if net in ends:             # a track that ends at a crossing
                 xs.append(ends[net])
-            tracks.setdefault(net, []).append([yt, min(xs), max(xs)])
+            here.append([yt, min(xs), max(xs)])
+            tracks.setdefault(net, []).append(here[-1])
+        for net, yt in shields:
+            tracks[net].append([yt, min(t[1] for t in here), max(t[2] for t in here)])
+            shielded.append((tracks[net][-1], here))
     # One Metal4 column a net found in several channels, on a free x near its pins, clear of the
     # capacitors' via stacks (the supplies that reach the top row on the right of everything):
     # the PRST delay's capacitor nodes, charged by 0.5 uA, carry 60 fF more on a track to the edge.
@@ -468,6 +493,8 @@ def wire(chans, spine, cap_y, hints, pads, keep, core_nets, ends):
             for t, u in zip(tracks[a], tracks[b]):
                 t[1] = u[1] = min(t[1], u[1])
                 t[2] = u[2] = max(t[2], u[2])
+    for t, here in shielded:            # a shield runs as far as any track of its channel
+        t[1], t[2] = min([t[1]] + [u[1] for u in here]), max([t[2]] + [u[2] for u in here])
     for net, ts in tracks.items():
         for yt, x0, x1 in ts:
             box('Metal3', x0 - 0.15, yt - TRACK / 2, max(x1, x0 + 0.2) + 0.15, yt + TRACK / 2)  # M3.d
@@ -489,12 +516,21 @@ def quad(r, pattern):
     dummy()
 
 
+# the channel above preamp 2's pair: preamp 1's outputs (its gates) below its own, VSS between
+# them and on the common source's side too (S2 moves with preamp 1's common mode)
+PAIR2_LEVELS = [['S2'], None, ['VSS'], None, ['P1P'], None, ['P1N'], None, ['VSS#1'], None, ['P2P'], None, ['P2N']]
+
+
 def pair2(r):
+    r.levels = PAIR2_LEVELS
     dummy = lambda: r.mos('pmos', 'S2', 'S2', 'S2', P2_W / P2_NG, P2_L, 1)
     dummy()
-    for c in 'ABBA':
+    for k, c in enumerate('ABBA'):      # G S D, D S G, G S D, D S G: each gate beside a source
         d, g = ('P2N', 'P1P') if c == 'A' else ('P2P', 'P1N')
-        r.mos('pmos', d, g, 'S2', P2_W / 2, P2_L, P2_NG // 2, gate_left=False)
+        if k % 2:
+            r.mos('pmos', 'S2', g, d, P2_W / 2, P2_L, P2_NG // 2, gate_left=False)
+        else:
+            r.mos('pmos', d, g, 'S2', P2_W / 2, P2_L, P2_NG // 2)
     dummy()
 
 
