@@ -160,8 +160,6 @@ def deck(conversions, trim_code=8, power_window=None, start_phase_deg=START_PHAS
         "* some start phases. The plates start at mid-reference, and the first tracking phase",
         "* overwrites that charge before the first sample is taken.",
         ".ic v(xdut.topp)={vref/2} v(xdut.topn)={vref/2}",
-        "* KLU: the same codes as Sparse 1.3 on this deck, in about 13 % less time",
-        ".option klu",
         "",
         ".control",
         "* XSPICE lowers the truncation-error tolerance trtol from 7 to 1 for the whole circuit",
