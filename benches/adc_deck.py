@@ -163,8 +163,9 @@ def deck(conversions, trim_code=8, power_window=None, start_phase_deg=START_PHAS
         "",
         ".control",
         "* XSPICE lowers the truncation-error tolerance trtol from 7 to 1 for the whole circuit",
-        "* when it holds 'A' devices; the analog part keeps ngspice's default",
-        "set xtrtol=7",
+        "* when it holds 'A' devices, which costs time. At 7 a slow and a fast segment stopped on a",
+        "* time step of 2.5e-21 s; at 3 that fast segment ran through with the codes it gave at 1",
+        "set xtrtol=3",
         "save v(vinp) v(vinn) v(outp) i(VDDSOURCE) i(VREFSOURCE)",
         f"tran 0.1n {stop:.6e} 0 2n",
     ]
