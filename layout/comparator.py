@@ -218,7 +218,7 @@ def preamp_shorts(r):
 
 
 PORTS = 'INP INN CLK OUTP OUTN TRIM3 TRIM2 TRIM1 TRIM0 VBP VDD VSS'.split()
-QUIET = {'INP', 'INN', 'P1P', 'P1N', 'P2P', 'P2N', 'PRST', 'CLK', 'LCKB', 'LX', 'LY', 'LLP', 'LLN', 'LQ', 'LQB', 'DA', 'DB'}   # a free track on each side
+QUIET = {'S1', 'S2', 'DA', 'DB', 'DAN', 'DBN', 'INP', 'INN', 'P1P', 'P1N', 'P2P', 'P2N', 'PRST', 'CLK', 'LCKB', 'LX', 'LY', 'LLP', 'LLN', 'LQ', 'LQB', 'DA', 'DB'}   # a free track on each side
 
 
 def offsets(pins, local, first=()):
@@ -257,8 +257,8 @@ def build(makers=None):
     makers: the rows as (kind, well, drawing function, placement), the comparator's by default."""
     global cur
     makers = makers or [
-        ('res', None, lambda r: (preamp_loads(r, 'P1P', 'P1N', 'A', P1_LR), preamp_loads(r, 'P2P', 'P2N', 'B', P2_LR),
-                                 preamp_shorts(r), trim_string(r)), ''),
+        ('res', None, lambda r: (trim_string(r), preamp_loads(r, 'P2P', 'P2N', 'B', P2_LR), preamp_shorts(r),
+                                 preamp_loads(r, 'P1P', 'P1N', 'A', P1_LR)), ''),
         ('pmos', 'NW1', lambda r: quad(r, 'ABBA'), 'beside'),    # preamp 1 pair, cross-quad, well at VDD
         ('pmos', 'NW1', lambda r: quad(r, 'BAAB'), 'beside'),
         ('cap', None, lambda r: (r.cap('P1P', 'INP', CN_W), r.cap('P1N', 'INN', CN_W)), 'beside'),  # XCNP, XCNN
@@ -274,7 +274,6 @@ def build(makers=None):
         ('pmos', 'VDD', lambda r: ref_p(r, 'DMDMDM'), ''),
         ('nmos', None, delay_n, ''),
         ('pmos', 'VDD', delay_p, 'over'),
-        ('cap', None, lambda r: (r.cap('DA', 'VSS'), r.cap('DB', 'VSS')), ''),
     ]
     # each row in its own cell, at y = 0
     for n, (kind, well, make, how) in enumerate(makers):
@@ -323,9 +322,13 @@ def build(makers=None):
         # columns (P1P's and P2P's) coupled 0.13 fF more than P1N's and P2N's. The clock's two nets
         # come on the other side of the core. Other columns keep 7.2 um away from it.
         edge = rows[0].x
+        # VBP reaches preamp 1's tail at the bottom: its column stands right of the rows, clear of
+        # S2's and PRST's, which run on the right edge
+        width = max(r.x + r.dx for r in rows)
         p2 = min(axis - half, edge - 24 * PITCH)
         hints = {'P2P': (p2, -1), 'P2N': (p2 - 2 * PITCH, -1), 'LCKB': (axis + half, 1),
-                 'CLK': (axis + half + 2 * PITCH, 1), 'P1N': (edge, -1), 'P1P': (edge - 2 * PITCH, -1)}
+                 'CLK': (axis + half + 2 * PITCH, 1), 'P1N': (edge, -1), 'P1P': (edge - 2 * PITCH, -1),
+                 'VBP': (width - 1.5, 1)}
     # channels: [row below or None, row above or None, sense]; which nets belong to one alone
     chans = []
     for r in rows:
@@ -508,12 +511,16 @@ def wire(chans, spine, cap_y, hints, pads, keep, core_nets, ends):
 
 
 def quad(r, pattern):
+    """One row of preamp 1's cross-quad, then half its tail in the same well (VDD): the common
+    source S1 stays within the pair's two rows. With the tail in the trim switches' row S1 carried
+    75 fF of wiring and slewed after a full swing (doc/failures/layout-recovery-gain.md)."""
     dummy = lambda: r.mos('pmos', 'S1', 'S1', 'S1', P1_W / P1_NG, P1_L, 1)
     dummy()
     for c in pattern:
         d, g = ('P1N', 'INP') if c == 'A' else ('P1P', 'INN')
         r.mos('pmos', d, g, 'S1', P1_W / 4, P1_L, P1_NG // 4)
     dummy()
+    r.mos('pmos', 'S1', 'VBP', 'VDD', P1_NT / 2, TAIL_L, P1_NT // 2)    # half of XPRE1's tail
 
 
 # the channel above preamp 2's pair: preamp 1's outputs (its gates) below its own, VSS between
@@ -621,21 +628,20 @@ def core_p(r):
 
 def trim_units(r, bits):
     """The 34 trim units, one array of two rows (bit 0; bits 1, 2, 3). Each bit's pair
-    that steers into the latch's inputs comes first, so those short wires stay short."""
-    for k in bits:
-        r.mos('pmos', 'P2P', f'G{k}P', f'M{k}', TRIM_W, TRIM_L)  # XUkP: drain on the latch's INP
-        r.mos('pmos', 'P2N', f'G{k}N', f'M{k}', TRIM_W, TRIM_L)  # XUkN
-    for k in bits:
+    that steers into the latch's inputs comes last, at the rows' right ends above the latch
+    core and preamp 2's output columns, so that P2P and P2N stay short."""
+    for k in reversed(bits):
         n = 2 ** (4 - k) - 1                   # shared units always on, in series from VDD
         nodes = ['VDD'] + [f'U{k}_{i}' for i in range(1, n)] + [f'M{k}']
         for i in range(n):
             r.mos('pmos', nodes[i + 1], 'VBT', nodes[i], TRIM_W, TRIM_L)
+    for k in bits:
+        r.mos('pmos', 'P2P', f'G{k}P', f'M{k}', TRIM_W, TRIM_L)  # XUkP: drain on the latch's INP
+        r.mos('pmos', 'P2N', f'G{k}N', f'M{k}', TRIM_W, TRIM_L)  # XUkN
 
 
 def tails(r):
-    """The preamps' tails: units of the bias reference (1u/2u each)."""
-    for half in (0, 1):                                         # preamp 1 tail, in halves (LU.a)
-        r.mos('pmos', 'S1', 'VBP', 'VDD', P1_NT / 2, TAIL_L, P1_NT // 2)
+    """Preamp 2's tail: units of the bias reference (1u/2u each). Preamp 1's stands beside its pair."""
     r.mos('pmos', 'S2', 'VBP', 'VDD', P2_NT, TAIL_L, P2_NT)     # preamp 2 tail
 
 
@@ -687,36 +693,42 @@ def trim_string(r):
 
 
 def delay_p(r):
-    """The PRST delay's PMOS, A's and B's devices first, beside their capacitors above: the
-    nodes A and B are charged by 0.5 uA, so their wiring sets the delay."""
+    """The PRST delay's PMOS: the clock's inverters, A's devices, the SR pair and the driver in the
+    middle, B's devices, the NMOS row below in the same order; so A, B and the weak inverters'
+    outputs AN and BN, which ramp slowly, stay short and within their own part of the rows."""
+    r.mos('pmos', 'DCKB', 'CLK', 'VDD', 1, 0.13)                # XIB1P
+    r.mos('pmos', 'DCKD', 'DCKB', 'VDD', 1, 0.13)               # XIB2P
     r.mos('pmos', 'DAS', 'VBP', 'VDD', 3, 2, 3)                 # XAS, three units
     r.mos('pmos', 'DA', 'DCKB', 'DAS', 0.5, 0.13)               # XAP
     r.mos('pmos', 'DAN', 'DA', 'VDD', 0.15, 1)                  # XAIP
-    r.mos('pmos', 'DBS', 'VBP', 'VDD', 3, 2, 3)                 # XBS, three units
-    r.mos('pmos', 'DB', 'DCKD', 'DBS', 0.5, 0.13)               # XBP
-    r.mos('pmos', 'DBN', 'DB', 'VDD', 0.15, 1)                  # XBIP
-    r.mos('pmos', 'DCKB', 'CLK', 'VDD', 1, 0.13)                # XIB1P
-    r.mos('pmos', 'DCKD', 'DCKB', 'VDD', 1, 0.13)               # XIB2P
     r.mos('pmos', 'DQ', 'DAN', 'VDD', 0.5, 0.13)                # XQ1
     r.mos('pmos', 'DQ', 'DQB', 'VDD', 0.5, 0.13)                # XQ2
-    r.mos('pmos', 'DQB', 'DBN', 'VDD', 0.5, 0.13)               # XQB1
-    r.mos('pmos', 'DQB', 'DQ', 'VDD', 0.5, 0.13)                # XQB2
     r.mos('pmos', 'PRST', 'DQB', 'VDD', 1, 0.13)                # XDP
+    r.mos('pmos', 'DQB', 'DQ', 'VDD', 0.5, 0.13)                # XQB2
+    r.mos('pmos', 'DQB', 'DBN', 'VDD', 0.5, 0.13)               # XQB1
+    r.mos('pmos', 'DBN', 'DB', 'VDD', 0.15, 1)                  # XBIP
+    r.mos('pmos', 'DB', 'DCKD', 'DBS', 0.5, 0.13)               # XBP
+    r.mos('pmos', 'DBS', 'VBP', 'VDD', 3, 2, 3)                 # XBS, three units
     r.mos('pmos', 'VBT', 'VBT', 'VDD', TPD_W, TPD_L)            # the trim reference's XTPD
 
 
 def delay_n(r):
-    r.mos('nmos', 'DA', 'DCKB', 'VSS', 0.5, 0.13)               # XAN
-    r.mos('nmos', 'DAN', 'DA', 'VSS', 0.15, 1)                  # XAIN
-    r.mos('nmos', 'DB', 'DCKD', 'VSS', 0.5, 0.13)               # XBN
-    r.mos('nmos', 'DBN', 'DB', 'VSS', 0.15, 1)                  # XBIN
+    """The PRST delay's NMOS, each capacitor (XCA, XCB) in the row beside the devices on its node:
+    A and B are charged by a few reference units, so their wiring sets the delay (on a row of
+    their own, with a column to it, they carried 11 and 13 fF)."""
     r.mos('nmos', 'DCKB', 'CLK', 'VSS', 0.5, 0.13)              # XIB1N
     r.mos('nmos', 'DCKD', 'DCKB', 'VSS', 0.5, 0.13)             # XIB2N
+    r.cap('DA', 'VSS')                                          # XCA
+    r.mos('nmos', 'DA', 'DCKB', 'VSS', 0.5, 0.13)               # XAN
+    r.mos('nmos', 'DAN', 'DA', 'VSS', 0.15, 1)                  # XAIN
     r.mos('nmos', 'DQ', 'DAN', 'DQ1', 0.5, 0.13)                # XQ3
     r.mos('nmos', 'DQ1', 'DQB', 'VSS', 0.5, 0.13)               # XQ4
-    r.mos('nmos', 'DQB', 'DBN', 'DQB1', 0.5, 0.13)              # XQB3
-    r.mos('nmos', 'DQB1', 'DQ', 'VSS', 0.5, 0.13)               # XQB4
     r.mos('nmos', 'PRST', 'DQB', 'VSS', 0.5, 0.13)              # XDN
+    r.mos('nmos', 'DQB1', 'DQ', 'VSS', 0.5, 0.13)               # XQB4
+    r.mos('nmos', 'DQB', 'DBN', 'DQB1', 0.5, 0.13)              # XQB3
+    r.mos('nmos', 'DBN', 'DB', 'VSS', 0.15, 1)                  # XBIN
+    r.mos('nmos', 'DB', 'DCKD', 'VSS', 0.5, 0.13)               # XBN
+    r.cap('DB', 'VSS')                                          # XCB
 
 
 if __name__ == '__main__':
