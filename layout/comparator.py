@@ -513,8 +513,10 @@ def wire(chans, spine, cap_y, hints, pads, keep, core_nets, ends):
 def quad(r, pattern):
     """One row of preamp 1's cross-quad, then half its tail in the same well (VDD): the common
     source S1 stays within the pair's two rows. With the tail in the trim switches' row S1 carried
-    75 fF of wiring and slewed after a full swing (doc/failures/layout-recovery-gain.md)."""
-    dummy = lambda: r.mos('pmos', 'S1', 'S1', 'S1', P1_W / P1_NG, P1_L, 1)
+    75 fF of wiring and slewed after a full swing (doc/failures/layout-recovery-gain.md). The
+    dummies are tied to the well (VDD), not to S1: on S1 their diffusion and gates added about a
+    third to the junctions that the tail's 4 uA must charge when S1 recovers from a full swing."""
+    dummy = lambda: r.mos('pmos', 'VDD', 'VDD', 'VDD', P1_W / P1_NG, P1_L, 1)
     dummy()
     for c in pattern:
         d, g = ('P1N', 'INP') if c == 'A' else ('P1P', 'INN')
