@@ -327,7 +327,7 @@ def build(makers=None):
         width = max(r.x + r.dx for r in rows)
         p2 = min(axis - half, edge - 24 * PITCH)
         hints = {'P2P': (p2, -1), 'P2N': (p2 - 2 * PITCH, -1), 'LCKB': (axis + half, 1),
-                 'CLK': (axis + half + 2 * PITCH, 1), 'P1N': (edge, -1), 'P1P': (edge - 2 * PITCH, -1),
+                 'CLK': (axis + half + 2 * PITCH, 1), 'P1N': (edge, -1), 'P1P': (edge - 4 * PITCH, -1),
                  'VBP': (width - 1.5, 1)}
     # channels: [row below or None, row above or None, sense]; which nets belong to one alone
     chans = []
@@ -527,7 +527,7 @@ def quad(r, pattern):
 
 # the channel above preamp 2's pair: preamp 1's outputs (its gates) below its own, VSS between
 # them and on the common source's side too (S2 moves with preamp 1's common mode)
-PAIR2_LEVELS = [['S2'], None, ['VSS'], None, ['P1P'], None, ['P1N'], None, ['VSS#1'], None, ['P2P'], None, ['P2N']]
+PAIR2_LEVELS = [['S2'], None, ['VSS'], None, ['P1P'], None, ['P1N'], None, ['VSS#1'], None, ['P2P'], None, None, ['P2N']]
 
 
 def pair2(r):
@@ -613,7 +613,7 @@ def core_n(r):
 
 # the channel above the core's PMOS row: the clock's nets next to the row, P2P and P2N farthest
 # from them, beyond the supplies and the tail
-CORE_TOP = [['CLK'], ['LCKB'], ['VDD'], ['LT'], ['LA1', 'LB1'], ['VSS'], None, ['P2N'], None, ['P2P']]
+CORE_TOP = [['CLK'], ['LCKB'], ['VDD'], ['LT'], ['LA1', 'LB1'], ['VSS'], None, ['P2N'], None, None, ['P2P']]
 
 
 def core_p(r):
