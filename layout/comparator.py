@@ -496,6 +496,12 @@ def wire(chans, spine, cap_y, hints, pads, keep, core_nets, ends):
             for t, u in zip(tracks[a], tracks[b]):
                 t[1] = u[1] = min(t[1], u[1])
                 t[2] = u[2] = max(t[2], u[2])
+    if keep[0] < keep[1]:               # the clock's tracks by the latch core reach as far left of its axis
+        axis = (keep[0] + keep[1]) / 2  # as right, so that both halves' drops cross them alike: ending at
+        for net in ('CLK', 'LCKB'):     # the axis, they loaded the right half alone (0.3 mV of offset at slow)
+            for t in tracks.get(net, []):
+                if keep[2] - 3.0 < t[0] < keep[3] + 3.0 and t[1] > axis - 20 * PITCH:
+                    t[1] = min(t[1], 2 * axis - t[2])
     for t, here in shielded:            # a shield runs as far as any track of its channel
         t[1], t[2] = min([t[1]] + [u[1] for u in here]), max([t[2]] + [u[2] for u in here])
     for net, ts in tracks.items():
@@ -607,7 +613,10 @@ def mirrored(r, kind, half, centre):
 def core_n(r):
     r.low = lambda net: net not in INNER
 
-    mirrored(r, 'nmos', CORE_N, lambda r: r.mos('nmos', 'LCKB', 'CLK', 'VSS', 0.5, 0.13))    # XCKN
+    # XCKN in two fingers, S D S: its drain (the latch's clock) on the axis, as far from LN's devices
+    # as from LP's; drawn S D, the drain stood 0.25 um right of the axis and LP carried 0.04 fF more
+    # of it than LN, enough to move the latch's threshold by more than 0.1 mV at slow
+    mirrored(r, 'nmos', CORE_N, lambda r: r.mos('nmos', 'LCKB', 'CLK', 'VSS', 0.5, 0.13, 2))    # XCKN
     r.levels = CORE_LEVELS
 
 
