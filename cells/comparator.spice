@@ -22,10 +22,12 @@ XDELAY CLK PRST VBP VDD VSS prst_delay
 
 * PRST = CLK delayed on both edges. A charges from three reference units (1.5 uA,
 * PTAT) after CLK rises and sets the SR pair; B does the same after CLK falls and
-* resets it. Nothing draws current at rest. The drawn nodes A and B carry about
-* 12 fF of wiring besides their 3 fF caps, so three units (one gave 31 ns at slow
-* on the extracted netlist) bring the delay back near 10 ns at slow; on the
-* schematic alone the delay is about a third of that.
+* resets it. Nothing draws current at rest. The drawn nodes A and B carry 10 and
+* 12.5 fF of wiring besides their 3 fF caps, so three units (one gave 31 ns at
+* slow on the extracted netlist) give 12.4 ns at slow and 4.97 ns at fast from
+* CLK falling to PRST falling: the DAC's 5 ns at fast sets the count. The slow/fast
+* ratio (2.5) leaves the preamps 29.3 ns at slow. On the schematic alone the
+* delay is a third to a quarter of the drawn one.
 .subckt prst_delay CLK PRST VBP VDD VSS
 XIB1P CKB CLK VDD VDD sg13_lv_pmos w=1u l=0.13u
 XIB1N CKB CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u

@@ -71,7 +71,7 @@ and the attempts.
 | preamp gain 4..6 | preamp 2 is 3.89 at fast | whole chain 17.0 at fast (noise bench), enough for the latch |
 | trim step 0.45 mV, reach +-3.4 mV | 0.41 mV at tt (0.37..0.45 over 30 samples), reach +-3.1 mV (`signoff sim signoff/eucsar.toml trim --corner tt`) | the step fell with the flat trim reference; the pre-trim offsets at tt span -2.49 to +1.54 mV |
 | latch and trim <= 1 uW | the trim reference draws 1.7 uA more at tt (probe deck, operating point); analog_uw went from 14.99 to 16.74 uW (`signoff sim signoff/eucsar.toml power --corner tt`) | a flat step needs V_D/R, and a small current needs a long resistor |
-| PRST delay about 8 ns | with one reference unit: 6.6 ns at tt, 10.6 ns at slow, 4.9 ns at fast on the schematic (benches/comparator_step.sp), 31 ns at slow on the drawn comparator (probe deck). It now charges from three units, a third of those delays on the schematic; the drawn delay was not probed again | the drawn nodes A and B carry about 12 fF of wiring besides their 3 fF caps |
+| PRST delay about 8 ns | with one reference unit: 6.6 ns at tt, 10.6 ns at slow, 4.9 ns at fast on the schematic (benches/comparator_step.sp), 31 ns at slow on the drawn comparator (probe deck). It now charges from three units: 1.5, 3.0 and 0.94 ns at tt, slow and fast on the schematic; drawn, CLK falling to PRST falling, 7.3, 12.4 and 4.97 ns (doc/failures/layout-recovery-gain.md) | the drawn nodes A and B carry 10 and 12.5 fF of wiring besides their 3 fF caps; the drawn delay's slow/fast ratio of 2.5 leaves the preamps 29.3 ns at slow when the DAC keeps 5 ns at fast |
 | CDAC <= 3 uW | 3.16 uW at tt, 3.40 uW at slow (benches/cdac_settle.sp, code 665) | the reference charge is set by C_T and VREF; the drivers take 0.15 uW |
 | hold droop <= 0.25 LSB at fast | 0.47 mV (0.24 LSB) at the full-scale extremes (probe deck at fast) | met, with little margin |
 | no device above VDD + 0.1 V | 1.187 V at slow against 1.18 V, for about 20 ps | the 0.2 ns TRK edge kicks the sampler's input inverter node |

@@ -14,9 +14,9 @@ size there is one edit.
 
 | place | what |
 |---|---|
-| bottom left | the 16 rppd load legs (0.5 x 38 um for preamp 1, 0.5 x 66 um for preamp 2), upright, the two output shorts beside their top ends (each as two halves, see below), then the trim reference's rppd string (XTR0..XTR7, 0.5 x 200 um each, every leg drawn as three upright segments of 66.66, 66.68 and 66.66 um in series, the 8 legs side by side) |
-| bottom right, beside the legs | preamp 1's pair (two rows), its two neutralisation caps (XCNP, XCNN, 3.7 x 3.7 um), preamp 2's pair |
-| above, from the bottom | the latch core (below); the trim array (two rows); the trim's gate switches (NMOS, PMOS) with the preamps' tails; the trim reference (NMOS row, then two rows of its PMOS sub-units); the PRST delay (NMOS, PMOS); its two cap_cmim |
+| bottom left | one row, left to right: the trim reference's rppd string (XTR0..XTR7, 0.5 x 200 um each, every leg drawn as three upright segments of 66.66, 66.68 and 66.66 um in series, the 8 legs side by side); preamp 2's 8 load legs (0.5 x 66 um); the two output shorts beside their top ends (each as two halves, see below); preamp 1's 8 load legs (0.5 x 38 um), next to its pair |
+| bottom right, beside the legs | preamp 1's pair (two rows, each with half of preamp 1's tail at its right end), its two neutralisation caps (XCNP, XCNN, 3.7 x 3.7 um), preamp 2's pair |
+| above, from the bottom | the latch core (below); the trim array (two rows, each bit's steering pair at the right end, above the core); the trim's gate switches (NMOS, PMOS) with preamp 2's tail; the trim reference (NMOS row, then two rows of its PMOS sub-units); the PRST delay (NMOS row with its two cap_cmim beside A's and B's devices, PMOS row) |
 
 Every device terminal rises on Metal2 into a channel above its row, where each net has a
 Metal3 track; an NMOS row and the PMOS row above it share one channel, the upper row's
@@ -41,8 +41,10 @@ the axis (one net of each pair climbs on Metal4, the other passes under on Metal
 each side's LN or LP lies on the same level as the other side's twin, and X and Y share one
 track. The devices on LN and LP stand next to the axis; each gate is contacted beside a source.
 P2P and P2N come up on two columns side by side left of the core, and their tracks are drawn
-alike long in every channel; the clock's two nets come on columns right of it; no other column
-passes within 7.2 um of the core.
+alike long in every channel; the clock's two nets come on columns right of it, and their
+tracks in the channels above and below the core run as far left of the axis as right, so that
+both halves' drops cross them alike. The clock inverter XCKN is two fingers, S D S, with its
+drain on the axis. No other column passes within 7.2 um of the core.
 
 ### PRST and the preamps' outputs
 
@@ -77,7 +79,11 @@ layout after), in fF:
 | P1N to P2N | 0.26 | 0.250 | P1P to P2P | 0.67 | 0.259 |
 | S2 to P2P | 1.27 | 1.014 | S2 to P2N | 1.88 | 1.014 |
 
-The shields and the longer tracks to the new columns add wiring to ground: P1P 35.8 to 40.8 fF,
+On the current layout (the preamps' loads, tails and trim pairs moved, below), same command:
+PRST to P2P 0.227 and to P2N 0.235; PRST to P1P 0.235 and to P1N 0.234; P1N to P2P 0.685 and
+P1P to P2N 0.623; P1N to P2N 0.262 and P1P to P2P 0.342; S2 to P2P and to P2N 1.014 fF.
+
+In the round before, the shields and the longer tracks to the new columns added wiring to ground: P1P 35.8 to 40.8 fF,
 P1N 33.6 to 41.0, P2P 34.0 to 38.6, P2N 35.6 to 39.2, PRST 31.8 to 35.6 (sums of each net's
 extracted capacitors, same runs). The lower row of the resistors grew 7.8 um wider with the
 halves and the third ptap.
@@ -90,7 +96,7 @@ lower part.
 
 | pair | drawn as | pattern |
 |---|---|---|
-| preamp 1 input pair, XP1/XP2 56u/0.3u ng 8 each | each split in four parts of 14u/0.3u, 2 fingers | cross-quad: A B B A over B A A B; a 7u/0.3u dummy at both ends of each row, tied to the common source |
+| preamp 1 input pair, XP1/XP2 56u/0.3u ng 8 each | each split in four parts of 14u/0.3u, 2 fingers | cross-quad: A B B A over B A A B; a 7u/0.3u dummy at both ends of each row, tied to the well (VDD), not to the common source, whose junctions the tail must charge after a full swing; half of the tail (4 units) at the right end of each row |
 | preamp 2 input pair, 8u/0.4u ng 2 each | two parts of 4u/0.4u each | A B B A, drawn G S D, D S G, G S D, D S G; 4u/0.4u dummies at both ends |
 | latch input pair, XM1/XM2 2u/0.5u | one device of two 1u fingers each (tail, X or Y, tail) | A B, mirror images either side of the tail, 20 um apart centre to centre |
 | latch cross-coupled pairs, reset switches, SR pair, output inverters | one device each | mirror images about the latch's axis |
@@ -155,11 +161,16 @@ signoff/eucsar.toml now simulates them.
 | offset after trim, 30 samples at fast (code held from tt) | worst 0.72 mV | 0.031 to 0.594 mV, none over 1.0 mV | `signoff sim signoff/eucsar.toml trim --corner fast -j 2` |
 | trim step at fast | 0.394 to 0.458 mV | 0.394 to 0.452 mV | as above |
 | offset before trim, fast less tt, per sample | rms 0.28 mV | mean -0.08 mV, rms 0.22 mV | as above |
-| recovery at slow, wrong decisions (at most 0) | 0 | 10 of 40, before and after PRST's wires were balanced: the same 10, each +0.49 mV residue on the top plates (the +0.25 LSB input of the second and third frames) read 0 (20 of 40, both signs, before the PRST delay was redrawn); doc/failures/layout-prst-coupling.md | `signoff sim signoff/eucsar.toml recovery --corner slow` |
+| recovery at slow, wrong decisions (at most 0), current layout | 0 | 0 of 40; the +0.49 mV residue gives +1.59 mV at P2 by the strobe (schematic +4.61); doc/failures/layout-recovery-gain.md | `signoff sim signoff/eucsar.toml recovery --corner slow` |
+| recovery at slow, the round before | 0 | 10 of 40, before and after PRST's wires were balanced: the same 10, each +0.49 mV residue on the top plates (the +0.25 LSB input of the second and third frames) read 0 (20 of 40, both signs, before the PRST delay was redrawn); doc/failures/layout-prst-coupling.md | `signoff sim signoff/eucsar.toml recovery --corner slow` |
 | LP - LN at 0.5 V after the start, slow, nominal, code 8, 20 mV / +2 mV / -2 mV in | 1.19 / 1.47 / 1.43 ns | 2.11 / 2.77 / 2.60 ns | probe deck (below), slow |
 
-Wiring on the sensitive nodes (sum of the extracted capacitors on each net, to all others,
-`signoff extract signoff/comparator.toml comparator` on this layout): INP 15.2 fF, INN 14.7 fF;
+Wiring on the sensitive nodes, current layout (same command; doc/failures/layout-recovery-gain.md):
+P1P 33.7, P1N 34.1 fF (7.6 of it between the two), P2P 30.8, P2N 30.7 (10.4 between), preamp 1's
+common source P1S 35.1, S2 23.5, PRST 33.1, CLK 33.3, the latch's clock 23.9, latch X and Y 3.05,
+LN 6.92, LP 6.94, Q 11.43, QB 11.44; the PRST delay's A 10.1 and B 12.5, AN 6.6, BN 9.3.
+Between the clocks and the latch's twin nodes, no difference is over 0.03 fF.
+The round before (same command on that layout): INP 15.2 fF, INN 14.7 fF;
 P1P 40.8, P1N 41.0 (each with its neutralisation cap's plate wiring; 35.8 and 33.6 before PRST's
 wires were balanced); P2P 38.6, P2N 39.2 (34.0, 35.6); latch X 3.05, Y 3.06, LN 6.94, LP 6.96,
 Q 11.48, QB 11.48; the latch's clock 16.3; PRST 35.6 (31.8); CLK 25.7; preamp 1's common source
@@ -272,19 +283,15 @@ diagnostic, not the project's run.
   later read covers. Shorter still would take the core's wiring in Metal1 and Metal2 beside the
   devices, without the channel's drops.
 - The latch's input pair is A B (mirror images), no longer A B B A.
-- Recovery at slow fails on the extracted netlist: 10 of 40 wrong decisions, each +0.49 mV
-  residue on the top plates after a full swing read as 0, at trim code 8. PRST no longer kicks
-  the preamps' outputs (doc/failures/layout-prst-coupling.md); at the strobe the drawn chain has
-  turned 1 mV in into 2.5 mV at P2 (the schematic 17 mV), less than the half trim step of code
-  8 there (about 4 mV). Preamp 1's common source (75 fF of wiring to its tail at the top)
-  slews after a full swing, and the drawn PRST delay lets the preamps go 28 ns before the strobe
-  (the schematic 39 ns). The PRST delay's capacitor nodes A and B first carried 67 and 55 fF
-  of wiring (a track to the right edge) against about 3 fF of cap_cmim each, which stretched the
-  delay and gave 20 wrong decisions of both signs; they carry 11 and 13 fF now. With the delay
-  charging from three reference units, PRST rises and falls 13.5 ns after the clock at slow on
-  the drawn comparator, 3.0 ns on the schematic (the diagnostic copies of the recovery deck in
-  doc/failures/layout-prst-coupling.md). Nodes of a few fF there want the delay drawn by hand,
-  its capacitor beside its devices, and preamp 1's tail wants to stand beside its pair.
+- Recovery at slow is met on the extracted netlist (0 of 40; 10 of 40 on the layout before,
+  doc/failures/layout-recovery-gain.md), but with little margin: the +0.49 mV residue gives
+  +1.59 mV at P2 by the strobe, and the drawn latch decides 1 from about +1.2 mV at P2 (the
+  schematic's from about -0.35 mV). The rest of the drawn latch's offset lies in its own wiring
+  (with its wiring capacitors removed, -0.24 mV) and was not found.
+- The PRST delay, drawn, falls 12.4 ns after the clock at slow and 4.97 ns at fast, a ratio of
+  2.5. The preamps get 29.3 ns at slow, under the architecture's 30 ns, while the DAC keeps its
+  5 ns at fast. No count of units meets both. The schematic's delay, with no wiring, is 3.0 ns at
+  slow and 0.94 ns at fast.
 - No other bench with the comparator (convert, power) was run on the extracted netlist. After
   PRST's wires were balanced, `signoff run signoff/comparator.toml -j 1` ran every group
   (SIGNOFF PASS; planted fault 3 caught by lvs), and of signoff/eucsar.toml only recovery
