@@ -83,3 +83,8 @@ loses it:
 Not done here: the recovery row wants the drawn chain to realise well over 9.5 mV at P2 for
 1 mV in by the strobe after a full swing (the schematic 17 mV): preamp 1's tail beside its pair, the PRST delay redrawn with its
 capacitors beside its devices, shorter output wires.
+
+Followed up in doc/failures/layout-recovery-gain.md. Preamp 1's tail now stands beside its pair,
+the delay's capacitors beside its devices, and the output wires are shorter. Those did not clear
+the row on their own: the drawn latch also had an offset, from the clock's wires loading one half
+of the core. With that balanced, recovery at slow gives 0 of 40.
