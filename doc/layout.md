@@ -88,8 +88,8 @@ P1N 33.6 to 41.0, P2P 34.0 to 38.6, P2N 35.6 to 39.2, PRST 31.8 to 35.6 (sums of
 extracted capacitors, same runs). The lower row of the resistors grew 7.8 um wider with the
 halves and the third ptap.
 
-Size: 133.7 x 185.8 um, area 24,843 um2 (comparator.area_um2 from `signoff run
-signoff/comparator.toml`); 125.9 x 185.8 um and 23,394 um2 before the shorts were split. The tall load legs and the 200 um string set the height of the
+Size: 132.5 x 180.9 um, area 23,964 um2 on the current layout (comparator.area_um2 from `signoff run
+signoff/comparator.toml`); 133.7 x 185.8 um and 24,843 um2 in the round before; 125.9 x 185.8 um and 23,394 um2 before the shorts were split. The tall load legs and the 200 um string set the height of the
 lower part.
 
 ## Matching
@@ -122,7 +122,7 @@ signoff/comparator.limits.toml, a copy of the locked limits:
   no finished tile) and antenna rules are not run.
 - lvs: Magic extracts the flattened GDS and netgen matches it against the three netlists:
   169 devices and 12 ports match, in the configuration's port order.
-- pex: Magic's capacitance extraction (no wire resistance), 1,393 fF of wiring in all
+- pex: Magic's capacitance extraction (no wire resistance), 1,346 fF of wiring in all on the current layout (1,393 fF in the round before)
   (comparator.wiring_fF; 1,319 fF before PRST's wires were balanced), of which 172 fF on the
   trim reference VBT and 55 fF on its node D. This extracted netlist is what the benches
   simulate.
@@ -162,6 +162,10 @@ signoff/eucsar.toml now simulates them.
 | trim step at fast | 0.394 to 0.458 mV | 0.394 to 0.452 mV | as above |
 | offset before trim, fast less tt, per sample | rms 0.28 mV | mean -0.08 mV, rms 0.22 mV | as above |
 | recovery at slow, wrong decisions (at most 0), current layout | 0 | 0 of 40; the +0.49 mV residue gives +1.59 mV at P2 by the strobe (schematic +4.61); doc/failures/layout-recovery-gain.md | `signoff sim signoff/eucsar.toml recovery --corner slow` |
+| current layout: comparator noise, tt; chain gain | | 141.2 uV; 18.62 | `signoff sim signoff/eucsar.toml noise --corner tt` |
+| current layout: comparator noise, slow, tt, fast (comp_noise_drawn) | | 119.6, 141.2, 163.1 uV | `signoff run signoff/comparator.toml -j 1` |
+| current layout: offset after trim, 10 samples at slow | | 0.094 to 0.906 mV; before trim -3.01 to +2.30 mV (at tt -3.19 to +1.95); trim step 0.346 to 0.431 mV; codes 3 to 15 | `signoff sim signoff/eucsar.toml trim --corner slow --samples 10 -j 1` |
+| current layout: recovery at tt, fast | | 0 of 40 at both; at tt the +0.49 mV residue gives +3.13 mV at P2 by the strobe, -0.49 mV gives -11.85 mV (diagnostic copy of the deck) | `signoff sim signoff/eucsar.toml recovery --corner tt` (and `fast`) |
 | recovery at slow, the round before | 0 | 10 of 40, before and after PRST's wires were balanced: the same 10, each +0.49 mV residue on the top plates (the +0.25 LSB input of the second and third frames) read 0 (20 of 40, both signs, before the PRST delay was redrawn); doc/failures/layout-prst-coupling.md | `signoff sim signoff/eucsar.toml recovery --corner slow` |
 | LP - LN at 0.5 V after the start, slow, nominal, code 8, 20 mV / +2 mV / -2 mV in | 1.19 / 1.47 / 1.43 ns | 2.11 / 2.77 / 2.60 ns | probe deck (below), slow |
 
@@ -292,8 +296,13 @@ diagnostic, not the project's run.
   2.5. The preamps get 29.3 ns at slow, under the architecture's 30 ns, while the DAC keeps its
   5 ns at fast. No count of units meets both. The schematic's delay, with no wiring, is 3.0 ns at
   slow and 0.94 ns at fast.
-- No other bench with the comparator (convert, power) was run on the extracted netlist. After
-  PRST's wires were balanced, `signoff run signoff/comparator.toml -j 1` ran every group
+- On the current layout `signoff run signoff/comparator.toml -j 1` ran every group (SIGNOFF
+  PASS; planted fault 3 caught by lvs, its patch redone for the new quad()), and of
+  signoff/eucsar.toml recovery (slow, tt, fast), noise (tt) and trim (slow, 10 samples) ran.
+  The trim's worst after trim at slow grew from 0.594 to 0.906 mV. Sample codes reach 15, the
+  top of the range, so the 30-sample runs at every corner should be repeated.
+- No other bench with the comparator (convert, power) was run on the extracted netlist. In the
+  round before, after PRST's wires were balanced, `signoff run signoff/comparator.toml -j 1` ran every group
   (SIGNOFF PASS; planted fault 3 caught by lvs), and of signoff/eucsar.toml only recovery
   (slow), trim (slow, 10 samples) and noise (tt, slow) ran; trim at tt and fast and the 30-sample
   runs were not repeated.
