@@ -43,6 +43,11 @@ CWIREVBP vbp 0 20f
 CWIRETOPP topp 0 5f
 CWIRETOPN topn 0 5f
 
+* TRK starts low, so the top plates float at time zero and their DC level is set by leakage
+* alone, on a near-singular matrix (doc/failures/convert-operating-point.md); they start at
+* mid-reference, which the first tracking phase overwrites
+.ic v(topp)={vref/2} v(topn)={vref/2}
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -42,6 +42,11 @@ CWIREVBP vbp 0 20f
 CWIRETOPP topp 0 5f
 CWIRETOPN topn 0 5f
 
+* TRK starts low, so the top plates float at time zero and their DC level is set by leakage
+* alone, on a near-singular matrix (doc/failures/convert-operating-point.md); they start at
+* mid-reference, which the first tracking phase overwrites
+.ic v(topp)={vref/2} v(topn)={vref/2}
+
 .control
 save v(trk) v(topp) v(topn) v(vddsource)
 tran 1n 34.3u 0 2n

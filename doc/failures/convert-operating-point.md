@@ -27,3 +27,8 @@ with `.ic` for the operating point. The first tracking phase overwrites that cha
 before the first sample is taken. The same run of `signoff sim signoff/eucsar.toml
 convert --corner tt` (drawn comparator and bias) converged in all four segments and
 read enob_fit 9.937.
+
+The oxide and sampler decks start with TRK low too. The oxide run at ss, 1.08 V and 85 C
+(`signoff sim crossings/crossings.toml oxide --corner slow --at temp=85`, drawn comparator
+and bias) then found no operating point in the same way, so both decks now set their top
+plates with `.ic` as well.
