@@ -27,8 +27,11 @@ time or an honest figure; *low* is a matter of record.
      - PRST shorts each preamp's outputs from about 8 ns after the strobe until the DAC has
        settled (6.6 ns at tt, 10.6 ns at slow).
      - ``recovery`` bench at slow (own row recovery_wrong_decisions, 0): 0 wrong decisions on
-       the schematic, also after the neutralisation caps and the trim reference were added; 10
-       of 40 on the drawn comparator, still open (signoff/pending).
+       the schematic; on the drawn comparator 10 of 40 until PRST's couplings were balanced and
+       preamp 1's tail, the PRST delay and the latch's clock wiring were redrawn, then 0 at tt,
+       slow and fast and in the five crossings (doc/failures/layout-prst-coupling.md,
+       doc/failures/layout-recovery-gain.md, doc/crossings.md). The drawn delay leaves the
+       preamps 29.3 ns at slow against this window's 30 ns (signoff/pending, prst.window).
    * - R2
      - A trim held from tt drifts past 1.2 mV at the other corners.
      - high

@@ -1,40 +1,59 @@
 # EUCSAR crossings and overload
 
 The short benches were run once outside CI at the crossings of process, supply, temperature and
-the passives, with `JOBS=3 FLAGS=--schematic make crossings` (crossings/run.sh) on a clone of
-commit 7e887c5, on 2026-12-25. That run was stopped before its end to free the machine for CI,
-so it covers startup, noise, recovery and four of the five sampler runs. It ran on the
-schematics, before preamp 1's well moved to VDD and before the PRST delay took three reference
-units (commit 3039553), so the crossings of the current design are still open
-(signoff/pending, `crossings`).
+the passives, on 2026-12-25, from the project root at commit 8f44a20 (the drawn comparator and
+bias extracted, the sampler and CDAC as schematics). The commands are those of crossings/run.sh
+(`make crossings`), run as five crossings side by side, one ngspice thread each:
 
-The crossings: ss at 1.08 V and 85 C (`--corner slow --at temp=85`), ff at 1.08 V and 85 C
-(`--corner fast --at temp=85 --at vdd=1.08`), ff at 1.32 V and -40 C (`--corner fast --at
-temp=-40`), ss devices with bcs resistors and capacitors at 1.08 V and -40 C (corner ss_bcs of
-crossings/crossings.toml), ff devices with wcs passives at 1.32 V and 85 C (corner ff_wcs).
+    signoff sim crossings/crossings.toml BENCH --out build/crossings/BENCH-TAG -j 1 CROSSING
+
+with BENCH one of startup, noise, oxide, recovery, sampler and trim (`--samples 30`), and
+CROSSING one of:
+
+| tag | crossing | arguments |
+|---|---|---|
+| ss 1.08 V 85 C | ss devices, wcs passives, 1.08 V, 85 C | `--corner slow --at temp=85` |
+| ff 1.08 V 85 C | ff devices, bcs passives, 1.08 V, 85 C | `--corner fast --at temp=85 --at vdd=1.08` |
+| ff 1.32 V -40 C | ff devices, bcs passives, 1.32 V, -40 C | `--corner fast --at temp=-40` |
+| ss, bcs passives | ss devices, bcs resistors and capacitors, 1.08 V, -40 C | `--corner ss_bcs` (crossings/crossings.toml) |
+| ff, wcs passives | ff devices, wcs resistors and capacitors, 1.32 V, 85 C | `--corner ff_wcs` (crossings/crossings.toml) |
 
 | row (limit) | ss 1.08 V 85 C | ff 1.08 V 85 C | ff 1.32 V -40 C | ss, bcs passives | ff, wcs passives |
 |---|---|---|---|---|---|
-| bias_startup (at most 2 us) | 0.437 | 0.218 | 0.436 | 0.498 | 0.409 |
-| comp_noise (at most 600 uV) | 207.9 | 216.7 | 169.2 | 164.8 | 215.2 |
-| tail_vsd (at least 100 mV) | 289.7 | 380.7 | 516.9 | 182.8 | 628.3 |
-| recovery_wrong_decisions (0) | 0 | 0 | 0 | 0 | 0 |
-| sampler_sfdr (at least 70 dB) | 96.4 | 82.3 | 84.0 | 98.8 | not run |
-| oxide_over_vdd (at most 100 mV) | 64.4 | 75.9 | 84.8 | not run | not run |
-| comp_offset_trimmed (1.2 mV, 30 samples) | 0.47 | not run | 0.28 (at 1.08 V) | not run | not run |
+| bias_startup (at most 2 us) | 0.674 | 0.406 | 0.668 | 0.730 | 0.662 |
+| comp_noise (at most 600 uV) | 152.7 | 159.4 | 126.8 | 122.4 | 159.5 |
+| tail_vsd (own row, at least 100 mV) | 244.1 | 321.0 | 445.6 | 156.7 | 533.7 |
+| oxide_over_vdd (own row, at most 100 mV) | 64.4 | 97.9 | 81.6 | 83.3 | 75.7 |
+| recovery_wrong_decisions (own row, 0) | 0 | 0 | 0 | 0 | 0 |
+| sampler_sfdr (at least 70 dB) | 104.3 | 82.0 | 84.4 | 104.5 | 82.6 |
+| comp_offset_trimmed (1.2 mV, 30 samples), worst | 0.406 (sample 17) | 0.406 (sample 15) | 0.344 (sample 6) | 0.906 (sample 1) | 0.531 (sample 23) |
 
-Every figure is from the schematics. The oxide figures come from
-`signoff sim signoff/eucsar.toml oxide --corner X --at ...` runs of the sampler mend (commit
-bb44bfe, doc/failures/bootstrap-oxide-edge.md), and the two trim figures from
-`signoff sim signoff/eucsar.toml trim --corner slow --at temp=85 --samples 30` and
-`... --corner fast --at temp=-40 --at vdd=1.08 --samples 30` during the trim work
-(doc/failures/trim-over-corners.md). Nothing missed its row where it ran.
+Every row was met where it ran. Two figures have little margin:
+- oxide_over_vdd at ff, 1.08 V and 85 C reads 97.9 mV, at the first tracking edge after the
+  operating point (100.5 ns), with the top plates starting at vref/2. Run with the top plates
+  at the level the operating point's leakage gave them (before the decks set them, same
+  commit otherwise), the same crossing read 77.0 mV; the later, full-scale edges read less.
+  How the start level of the top plates moves the first edge's stress was not explored
+  further.
+- The oxide run at ss, 1.08 V and 85 C first found no operating point; that led the oxide and
+  sampler decks to set their floating top plates at vref/2 (doc/failures/convert-operating-point.md).
+  The figures above are from the decks as committed.
+
+The first run of startup (before the comparator's last layout change, which also moved the
+bias's shared drawing helpers) read 0.635, 0.318, 0.632, 0.701 and 0.615 us; the table gives
+the run on the committed layout.
 
 ## Overload
 
-`signoff sim crossings/crossings.toml overload --corner tt` (benches/overload.py, commit
-bb44bfe, schematic): a differential 0.25 V input, then 1.2 V (20 % over full scale), 0.25 V,
--1.2 V and 0.25 V, one level a conversion, through 200 ohm a side. Codes 644, 644, 1023, 644,
-0, 644: the overloads give 1023 and 0 and never wrap, the conversion after each reads the same
-code as before it, and the first conversion after reset reads the same as the later ones
-(overload_wrong_codes = 0). The overload was not run at slow or fast.
+`signoff sim crossings/crossings.toml overload --corner C -j 1` at tt, slow and fast
+(benches/overload.py, same commit): a differential 0.25 V input, then 1.2 V (20 % over full
+scale), 0.25 V, -1.2 V and 0.25 V, one level a conversion, through 200 ohm a side.
+
+| corner | codes | overload_wrong_codes |
+|---|---|---|
+| tt | 644, 1023, 644, 0, 644 | 0 |
+| slow | 643, 1023, 643, 0, 643 | 0 |
+| fast | 644, 1023, 644, 0, 644 | 0 |
+
+The overloads give 1023 and 0 and never wrap, and the conversion after each reads the same code
+as the one before it; the first conversion after reset reads the same as the later ones.
