@@ -1,8 +1,10 @@
 # EUCSAR crossings and overload
 
 The short benches were run once outside CI at the crossings of process, supply, temperature and
-the passives, on 2026-12-25, from the project root at commit 8f44a20 (the drawn comparator and
-bias extracted, the sampler and CDAC as schematics). The commands are those of crossings/run.sh
+the passives, on 2026-12-25, from the project root (the drawn comparator and bias extracted, the
+sampler and CDAC as schematics). The runs went on while the tree moved from commit 47df1b0 to
+8f44a20, which differ in the benches only by the `.ic` that starts the oxide and sampler decks'
+top plates at vref/2; the oxide and sampler figures below are from the decks of 8f44a20. The commands are those of crossings/run.sh
 (`make crossings`), run as five crossings side by side, one ngspice thread each:
 
     signoff sim crossings/crossings.toml BENCH --out build/crossings/BENCH-TAG -j 1 CROSSING
@@ -31,8 +33,8 @@ CROSSING one of:
 Every row was met where it ran. Two figures have little margin:
 - oxide_over_vdd at ff, 1.08 V and 85 C reads 97.9 mV, at the first tracking edge after the
   operating point (100.5 ns), with the top plates starting at vref/2. Run with the top plates
-  at the level the operating point's leakage gave them (before the decks set them, same
-  commit otherwise), the same crossing read 77.0 mV; the later, full-scale edges read less.
+  at the level the operating point's leakage gave them (commit 47df1b0), the same crossing
+  read 77.0 mV; the later, full-scale edges read less.
   How the start level of the top plates moves the first edge's stress was not explored
   further.
 - The oxide run at ss, 1.08 V and 85 C first found no operating point; that led the oxide and
@@ -46,7 +48,7 @@ the run on the committed layout.
 ## Overload
 
 `signoff sim crossings/crossings.toml overload --corner C -j 1` at tt, slow and fast
-(benches/overload.py, same commit): a differential 0.25 V input, then 1.2 V (20 % over full
+(benches/overload.py, the same run): a differential 0.25 V input, then 1.2 V (20 % over full
 scale), 0.25 V, -1.2 V and 0.25 V, one level a conversion, through 200 ohm a side.
 
 | corner | codes | overload_wrong_codes |
