@@ -91,8 +91,8 @@ time or an honest figure; *low* is a matter of record.
        the pair, whose well sat at its common source, bent with the residue. Preamp 1's well is
        now at VDD (doc/failures/converter-top-plate-charge.md, three attempts).
      - ``convert`` at tt, slow, fast on the schematic: 9.825 / 10.182 / 9.939 (fast with both
-       wells at VDD). On the drawn comparator and bias in the CI run of commit 057c608: 9.807 at
-       slow and 9.786 at fast; tt gave no value (one segment found no operating point, signoff/pending).
+       wells at VDD). On the drawn comparator and bias in the CI run of commit b05dff5: 10.020 /
+       9.706 / 9.852, each at least 9.6.
    * - R11
      - 30 samples: the pre-trim offset moved between corners by 0.30 / 0.43 mV rms, the step
        drifted -24 / +28 %, worst 1.219 mV at fast.
@@ -124,7 +124,11 @@ time or an honest figure; *low* is a matter of record.
      - convert took 16 to 20 min a corner and the whole CI 21.6 min on 8 cores.
      - medium
      - convert runs as four segments side by side, one ngspice thread each, each starting with
-       a reset; no warm-up conversion is simulated.
+       a reset; no warm-up conversion is simulated. Its deck is cheaper: each capacitor group is
+       one instance with a multiplier (about a quarter less time), trtol is 3 instead of the 1
+       XSPICE imposes (doc/failures/convert-time-step.md), and the sampler bench takes 32
+       samples instead of 64. Not enough: the budget is still missed (signoff/pending,
+       ``ci.time``).
      - Bench times from the CI log, below.
    * - R15
      - The model can't agree within 2 LSB with the cdac cell's 3 fF of top-plate parasitic
@@ -160,31 +164,38 @@ comparator, and the project writes no check that signoff makes.
 Bench times
 -----------
 
-From the CI run of commit 057c608 (`.ci/run` on a fresh clone with an empty HOME, 8 cores, one
-ngspice thread a run, all benches side by side), which ended SIGNOFF FAIL on the convert bench's
-tt operating point and SIGNOFF PASS for signoff/comparator.toml. The whole run took 41.3 min of
-wall time and 250 CPU-min (user time of `time make check`), against 25 min and 100 CPU-min: not
-met (signoff/pending, ``ci.time``). Per-bench CPU was not measured (a PATH wrapper around ngspice
-recorded nothing, because signoff does not run ngspice through PATH); each bench's wall span comes
-from its run folders (scripts/bench_times.py, printed at the end of the CI log).
+From the CI run of commit b05dff5 (`.ci/run` on a fresh clone with an empty HOME, 8 cores, one
+ngspice thread a run, all benches side by side), which ended SIGNOFF OPEN for
+signoff/eucsar.toml and SIGNOFF PASS for signoff/comparator.toml. The whole run took 33.3 min of
+wall time and 214.8 CPU-min (user time of `time make check`), against 25 min and 100 CPU-min:
+not met (signoff/pending, ``ci.time``). signoff ran more ngspice processes than the machine has
+cores (load average about 17), so every bench's wall span is longer than its run alone: a
+convert segment that takes about 7 min alone took about 20 min here, so convert took 20.5,
+21.1 and 20.3 min at tt, slow and fast against 10 min a corner. Per-bench CPU was not measured
+(signoff does not run ngspice through PATH, so a wrapper records nothing); each bench's wall
+span comes from its run folders (scripts/bench_times.py, printed at the end of the CI log).
 
 =============================  ==========================
 bench                          wall minutes, first start
                                to last end
 =============================  ==========================
-convert (3 corners x 4)        27.6
-trim (90 runs)                 26.0
-sampler (slow)                 14.4
-power (tt)                     13.1
+trim (90 runs)                 24.0
+convert (3 corners x 4)        21.1
+power (tt)                     8.7
+sampler (slow)                 7.0
 recovery (slow)                4.6
-oxide (3 corners)              1.7
-startup (3 corners)            1.0
-noise (3 corners)              0.6
+oxide (3 corners)              1.4
+startup (3 corners)            0.6
 fault bias_startup_gate        0.5
+noise (3 corners)              0.3
 comparator noise (3 corners)   0.1
 fault layout_crossed_quadrant  0.1
 =============================  ==========================
 
-The previous run (commit 0a8fb0c, before the 1 Tohm shunt) took 23.7 min and 152 CPU-min. The
-drawn comparator and bias make every deck that holds them slower, and the trim bench now reads
-5 ns after the strobe.
+Earlier runs: commit 0a8fb0c took 23.7 min and 152 CPU-min; commit 057c608, with the 1 Tohm
+shunt, the drawn comparator and bias and the trim bench reading 5 ns after the strobe, 41.3 min
+and 250 CPU-min. Runs of one bench alone on this machine (`/usr/bin/time` around `signoff sim`, beside other
+work): convert at tt, slow and fast 32.9, 34.0 and 29.5 CPU-min with trtol 3 on the comparator's
+previous layout, sampler at slow 9.0 CPU-min with 64 samples and 5.5 with 32, power at tt 6.2
+CPU-min. The extracted comparator adds cost to every deck that holds it: its netlist has 180
+transistors, each finger its own device, and about 1050 wiring capacitors.

@@ -22,25 +22,28 @@ capacitor or a half reference.
 
 ## Results
 
-Figures from the CI run of commit 057c608 (`.ci/run` on a fresh clone, 2026-12-25), on the
-drawn and extracted comparator and bias with the sampler and CDAC as schematics, unless a line
-says otherwise. doc/design_review.rst, doc/layout.md, doc/crossings.md and the failure notes in
-doc/failures/ give the runs behind them.
+Figures from the CI run of commit b05dff5 (`.ci/run` on a fresh clone with an empty HOME,
+2026-12-25), on the drawn and extracted comparator and bias with the sampler and CDAC as
+schematics, unless a line says otherwise. doc/design_review.rst, doc/layout.md,
+doc/crossings.md and the failure notes in doc/failures/ give the runs behind them.
 
 | row (the specification's limit) | figure | tt | slow | fast | state |
 |---|---|---|---|---|---|
-| function_tt, function_corners (ENOB >= 9.0 bit, 31-sample sine fit) | enob_fit | no value (segment 2 found no operating point); 9.825 on the schematic | 9.807 | 9.786 | open at tt (signoff/pending) |
-| sampler_sfdr (>= 70 dB at slow) | sfdr_db | | 108.1 | | met |
-| oxide_over_vdd (own row, <= 100 mV) | oxide_over_vdd_mv | 72.3 | 83.3 | 79.2 | met |
-| comp_offset_trimmed (<= 1.2 mV, 30 samples) | offset_mv, worst | | | | met in CI; 0.22 / 0.72 / 0.59 mV from the layout's runs (doc/layout.md) |
-| comp_noise_drawn (signoff/comparator.toml, <= 600 uV) | noise_uv | | | | met, SIGNOFF PASS for the comparator (DRC, LVS, fault 3 caught) |
-| recovery_wrong_decisions (own row, 0 at slow) | count | | 10 | | open (signoff/pending) |
-| power (<= 60 uW, analog plus routed sequencer) | analog_uw | printed | | | the sequencer's routed figure is not built |
+| function_tt, function_corners (ENOB >= 9.0 bit, 31-sample sine fit) | enob_fit | 10.020 | 9.706 | 9.852 | met |
+| sampler_sfdr (>= 70 dB at slow) | sfdr_db | | 104.39 | | met |
+| oxide_over_vdd (own row, <= 100 mV) | oxide_over_vdd_mv | 72.63 | 83.31 | 79.23 | met |
+| comp_offset_trimmed (<= 1.2 mV, 30 samples, extracted) | offset_mv, worst | 0.219 | 0.906 | 0.531 | met |
+| comp_noise (<= 600 uV, extracted) | noise_uv | 141.2 | 119.6 | 163.1 | met; SIGNOFF PASS for signoff/comparator.toml (DRC, LVS, fault 3 caught) |
+| bias_startup (<= 2 us) | t_start_us | 0.675 | 0.840 | 0.554 | met |
+| recovery_wrong_decisions (own row, 0 at slow) | count | | 0 | | met |
+| tail_vsd (own row, >= 100 mV) | tail_vsd_mv | 343.3 | 161.1 | 526.6 | met |
+| power (<= 60 uW, analog plus routed sequencer) | analog_uw | 19.235 | | | the sequencer's routed figure is not built |
 | model, logic and flow rows | | | | | not built (signoff/pending) |
 
-CI ended SIGNOFF FAIL for signoff/eucsar.toml because the tt convert run gave no value; that row
-is now on the list in signoff/pending with its reason, which also lists CI's time (41.3 min and
-250 CPU-min against 25 and 100) and the crossings not yet run on the current design.
+CI ended SIGNOFF OPEN for signoff/eucsar.toml: everything that failed is on the list in
+signoff/pending, which also lists CI's own time (33.3 min and 214.8 CPU-min against 25 and 100)
+and the drawn PRST delay's window. The crossings and the overload run (doc/crossings.md) met
+every row they ran.
 
 ## Commands
 
