@@ -192,6 +192,10 @@ comparator noise (3 corners)   0.1
 fault layout_crossed_quadrant  0.1
 =============================  ==========================
 
+A second CI run, on commit b7679e0 (which changed only documents and the pending list's reasons),
+ended the same way with the same figures and took 39.1 min and 251.8 CPU-min: the time varies by
+about a fifth from run to run on this machine.
+
 Earlier runs: commit 0a8fb0c took 23.7 min and 152 CPU-min; commit 057c608, with the 1 Tohm
 shunt, the drawn comparator and bias and the trim bench reading 5 ns after the strobe, 41.3 min
 and 250 CPU-min. Runs of one bench alone on this machine (`/usr/bin/time` around `signoff sim`, beside other
