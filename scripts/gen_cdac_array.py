@@ -5,7 +5,7 @@
 
 Each group is one unit instance with the multiplier m, the same circuit as m units in parallel
 (each with its 55 mohm plate resistance) with one internal node instead of m: the whole-converter
-decks run about a quarter faster. The kit's mismatch model draws once an instance, so a mismatch
+decks run about a quarter faster (one tt convert segment, run alone: 317 s against 413 s). The kit's mismatch model draws once an instance, so a mismatch
 run on the array needs the --units form (no transistor bench runs one: capacitor mismatch is the
 model's).
 """
