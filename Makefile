@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # KLayout's Python (it has the klayout module) and the kit's KLayout folder, for the layout
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-GDS := $(BUILD)/gds/comparator.gds $(BUILD)/gds/bias.gds
+GDS := $(BUILD)/gds/comparator.gds $(BUILD)/gds/bias.gds $(BUILD)/gds/cdac.gds $(BUILD)/gds/bootstrap.gds
 # the model with the sequencer, built once for the enob and convert benches
 MODEL := $(BUILD)/model/eucsar_model_tb
 MODEL_SOURCES := model/eucsar_model.sv model/eucsar_model_tb.sv rtl/sequencer.sv rtl/clock_gate.sv
@@ -57,7 +57,8 @@ $(MODEL): $(MODEL_SOURCES)
 
 # the faults rebuild with `make layout` in their copies, so the sequencer's picture is a target
 # of its own, after the flow
-layout: $(GDS) doc/plots/comparator_layout.png doc/plots/bias_layout.png
+layout: $(GDS) doc/plots/comparator_layout.png doc/plots/bias_layout.png doc/plots/cdac_layout.png \
+		doc/plots/bootstrap_layout.png
 
 plots: doc/plots/sequencer_layout.png
 
@@ -70,6 +71,12 @@ $(BUILD)/gds/comparator.gds: layout/comparator.py
 # the bias draws with the comparator's rows and wiring
 $(BUILD)/gds/bias.gds: layout/bias.py layout/comparator.py
 	$(KLAYOUT_PYTHON) layout/bias.py $@
+
+$(BUILD)/gds/cdac.gds: layout/cdac.py
+	$(KLAYOUT_PYTHON) layout/cdac.py $@
+
+$(BUILD)/gds/bootstrap.gds: layout/bootstrap.py
+	$(KLAYOUT_PYTHON) layout/bootstrap.py $@
 
 doc/plots/%_layout.png: $(BUILD)/gds/%.gds layout/render.py
 	$(KLAYOUT_PYTHON) layout/render.py $< $@
