@@ -16,7 +16,7 @@ GDS := $(BUILD)/gds/comparator.gds $(BUILD)/gds/bias.gds $(BUILD)/gds/cdac.gds $
 MODEL := $(BUILD)/model/eucsar_model_tb
 MODEL_SOURCES := model/eucsar_model.sv model/eucsar_model_tb.sv rtl/sequencer.sv rtl/clock_gate.sv
 
-.PHONY: all venv cosim model layout plots flow demo check test signoff crossings inl enob-draws clean
+.PHONY: all venv cosim model layout plots datasheet flow demo check test signoff crossings inl enob-draws clean
 
 all: venv cosim model cells/cdac_array.spice benches/recovery.sp $(GDS) flow
 
@@ -89,6 +89,14 @@ benches/recovery.sp: benches/gen_recovery.py | $(VENV)/made
 
 demo: all
 	$(PYTHON) scripts/demo.py
+
+# the datasheet's curves, from one whole sign-off run (make check, or CI's) of this commit;
+# each picture names the run, RUN_LABEL, at its foot
+RUN ?= $(BUILD)/signoff/eucsar
+RUN_LABEL ?= sign-off run of commit $(shell git rev-parse --short HEAD)
+
+datasheet: | $(VENV)/made
+	$(PYTHON) scripts/plot_datasheet.py $(RUN) doc/plots "$(RUN_LABEL)"
 
 test: venv
 	$(PYTHON) -m pytest -q tests

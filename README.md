@@ -55,7 +55,8 @@ CI's CPU time, which was 183.6 CPU-min in an earlier run of the same figures, ag
 | command | does |
 |---|---|
 | `make` | makes the Python environment (build/venv from requirements.txt), builds the sequencer for ngspice (`ngspice vlnggen`) and the model (Verilator), the generated netlists, the layouts, and runs the flow |
-| `make demo` | the main job: converts the test sine at typical, prints the codes and ENOB, writes doc/plots/convert_tt.png |
+| `make demo` | the main job: converts the test sine at typical, prints the codes and ENOB, plots them into build/plots/convert_tt.png |
+| `make datasheet` | redraws the datasheet's curves in doc/plots from the last whole sign-off run (build/signoff/eucsar), each naming its run |
 | `make check` | the test command: unit tests, then `signoff run` whole on each configuration in signoff/ |
 | `make flow` | the sequencer through the stock OpenROAD flow on ihp-sg13g2, timed at the slow and fast libraries (doc/flow.md) |
 | `make layout` | draws the comparator and bias with KLayout's Python ($PYTHON_EXE) into build/gds and renders doc/plots |
