@@ -4,8 +4,9 @@ set -u
 # shellcheck disable=SC2086
 out=build/crossings
 jobs=${JOBS:-2}
-# FLAGS=--schematic runs the schematics even where a block has a layout
+# FLAGS=--schematic runs the schematics even where a block has a layout; BENCHES picks benches
 flags=${FLAGS:-}
+benches=${BENCHES:-startup noise recovery sampler oxide trim overload}
 mkdir -p "$out"
 rm -f "$out/summary.log"
 status=0
@@ -19,7 +20,8 @@ run() {
     grep -v "^Not a sign-off" "$log" | sed "s/^/$tag: /" | tee -a "$out/summary.log"
 }
 
-for bench in startup noise recovery sampler oxide trim; do
+for bench in $benches; do
+    [ "$bench" = overload ] && continue
     samples=""
     if [ "$bench" = trim ]; then samples="--samples 30"; fi
     {
@@ -31,8 +33,12 @@ for bench in startup noise recovery sampler oxide trim; do
     }
 done
 
-for corner in tt slow fast; do
-    run "$corner" overload --corner "$corner"
-done
+case " $benches " in
+    *" overload "*)
+        for corner in tt slow fast; do
+            run "$corner" overload --corner "$corner"
+        done
+        ;;
+esac
 
 exit $status

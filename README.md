@@ -62,7 +62,7 @@ CI's CPU time, which was 183.6 CPU-min in an earlier run of the same figures, ag
 | `make layout` | draws the comparator and bias with KLayout's Python ($PYTHON_EXE) into build/gds and renders doc/plots |
 | `make inl CORNER=fast` | INL and DNL from a slow ramp through the model, noise off (doc/model.md) |
 | `make enob-draws CORNER=fast` | the model's ENOB over 200 capacitor draws (doc/model.md) |
-| `make crossings` | the short benches at the crossings and the overload run, once, outside CI (doc/crossings.md) |
+| `make crossings` | the short benches at the crossings and the overload run, once, outside CI (doc/crossings.md); `BENCHES="sampler oxide"` picks benches |
 
 On a fresh machine `make demo` and `make check` each do all their own set-up. CI runs
 `.ci/run`, which installs what the checks use and then calls `make check`.
