@@ -8,6 +8,9 @@ Each group is one unit instance with the multiplier m, the same circuit as m uni
 decks run about a quarter faster (one tt convert segment, run alone: 317 s against 413 s). The kit's mismatch model draws once an instance, so a mismatch
 run on the array needs the --units form (no transistor bench runs one: capacitor mismatch is the
 model's).
+
+The array is drawn (layout/cdac.py), so its wires are in the extracted netlist, and this schematic
+carries no estimate of them: LVS refuses ideal capacitors.
 """
 
 import sys
@@ -17,16 +20,6 @@ BITS = range(7, -1, -1)
 # group net and its number of units, in port order
 GROUPS = ([(f"V{k}", 2**k) for k in BITS] + [(f"G{k}", 2**k) for k in BITS]
           + [("C0", 1), ("Z", 1)])
-
-# wire loads (estimates): top-plate route inside the array, about 80 um of
-# TopMetal1 over 2 x 2 um units; bottom-plate route of a group, 2 fF plus
-# 0.05 fF a unit of Metal5. The ground side is Z, which cdac ties to VSS.
-TOP_WIRE_FF = 3.0
-
-
-def bottom_wire_ff(units):
-    return 2.0 + 0.05 * units
-
 
 def netlist(units_each=False):
     ports = " ".join(net for net, _ in GROUPS)
@@ -44,11 +37,6 @@ def netlist(units_each=False):
         total += units
     if total != 512:
         raise SystemExit(f"array holds {total} units, expected 512")
-    lines.append("* wire loads (estimates)")
-    lines.append(f"CWTOP TOP Z {TOP_WIRE_FF:g}f")
-    for net, units in GROUPS:
-        if net != "Z":
-            lines.append(f"CW{net} {net} Z {bottom_wire_ff(units):g}f")
     lines.append(".ends cdac_array")
     return "\n".join(lines) + "\n"
 
