@@ -34,7 +34,7 @@ HALO = 9.32             # mesh edge to a dummy's MIM, so the dummies' metal stay
 CLEAR = 8.0             # mesh edge to the channel
 # 8 um is the extraction's side halo (Magic's sidehalo), beyond which it finds no coupling; a ring
 # at the array's pitch would have put VSS's TopMetal1 1.8 um from TOP's, about 25 fF.
-TRACK_AT = [-1.2, 1.2, -0.6, 0.6, 0.0]   # Metal4 tracks under a column, from the MIM's centre
+TRACK_PITCH = 0.6       # Metal4 tracks under a column (0.51 the least, for more than five)
 
 # The map, row 16 at the top, row 0 next to the channel, '.' no unit. Upper case the v-bank,
 # lower case the g-bank: A/a b7, B/b b6, C/c b5, D/d b4, E/e b3, F/f b2, G/g b1, H/h b0; U is
@@ -170,22 +170,26 @@ def draw(x0, y0):
     box('TopMetal1', left, lead_y, ends[nrow // 2][0], lead_y + TM)
     label('TopMetal1', 'TOP', left, lead_y, left + TM, lead_y + TM)
 
-    # the channel's tracks, one a group, the v-bank's b7 highest
-    groups = [NET[ch] for ch in 'ABCDEFGHUabcdefgh']
+    # the channel's tracks, one a switch, the v-bank's b7 highest
+    groups = [sw[0] for sw in SWITCHES]
     chan = {g: CH0 + CH_PITCH * (len(groups) - 1 - k) for k, g in enumerate(groups)}
     spans = {g: [] for g in groups}
 
     # bottom plates: one Metal4 track a block (a group's units in one band of one column), from
-    # its highest unit down to the channel; the highest block takes the outermost place
+    # its highest unit down to the channel; the tracks spread under the column's plates, the
+    # highest block's outermost
     for c in range(ncol):
         blocks = {}
         for (cc, r), ch in units.items():
             if cc == c:
                 blocks.setdefault((NET[ch], (r + BAND - 1) // BAND), []).append(r)
         order = sorted(blocks, key=lambda k: -max(blocks[k]))
-        if len(order) > len(TRACK_AT):
-            raise RuntimeError(f'column {c}: {len(order)} blocks, room for {len(TRACK_AT)}')
-        for (g, _), dx in zip(order, TRACK_AT):
+        pitch = min(TRACK_PITCH, 2.55 / max(len(order) - 1, 1))
+        if pitch < 0.51:
+            raise RuntimeError(f'column {c}: {len(order)} blocks, no room for their tracks')
+        places = [(k - (len(order) - 1) / 2) * pitch for k in range(len(order))]
+        places.sort(key=lambda dx: (-abs(dx), dx))   # outermost first, left of right
+        for (g, _), dx in zip(order, places):
             xt = at(c, 0)[0] + SIDE / 2 + dx
             rows = blocks[(g, _)]
             for r in rows:
