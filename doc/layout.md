@@ -354,3 +354,156 @@ diagnostic, not the project's run.
 
 Failures met while drawing: doc/failures/comparator-layout-nbulay-notch.md,
 doc/failures/comparator-layout-wire-load.md and doc/failures/bias-layout-long-channel-tie.md.
+
+## Capacitor array
+
+One side of the CDAC (cells/cdac.spice: the array cdac_array of 512 cap_cmim units, typed out by
+scripts/gen_cdac_array.py, and the 17 bottom-plate switches of cells/dac_switch.spice with their
+buffers) is drawn by layout/cdac.py with IHP's PCells, one at a time: the top cell `cdac`, written
+by `make build/gds/cdac.gds`. The placement is a map of 17 rows of letters in the script, the
+wiring plain loops over it. The array's schematic no longer carries estimated wire loads (LVS
+refuses ideal capacitors): its wires are those of the extracted layout.
+
+![capacitor array layout](plots/cdac_layout.png)
+
+Size: 137.4 x 109.4 um, area 15,033 um2 (cdac.area_um2).
+
+### Floor plan
+
+| place (from the bottom) | what |
+|---|---|
+| 0 to 17 um | the switches, one 6.4 um slot each, V7 to V0, C0, G0 to G7 from left to right (108.8 um): the VDD rail; the buffers' PMOS in a well at VDD; their NMOS; the VSS rail; the final NMOS; the final PMOS in a well at VREF; the VREF rail. Each inverter's NMOS and PMOS stand one above the other, their drains and gates meeting in the gap between them; IN (DNk, UPk) enters on Metal2 at the bottom edge |
+| 17.7 to 27.6 um | the channel: one Metal3 track a switch, 0.6 um apart; each group's Metal4 tracks come down onto it, the switch's output comes up |
+| 36.8 to 93.8 um | the array, 2 x 2 um units on a 3.44 um pitch (MIM and the wide Metal5 space): row 0, the small groups, 32 units next to the channel; above it 16 rows of 30 |
+| around | a ring of 120 dummy units, both plates on VSS, 9.3 um beyond TOP's metal; the ring's bottom row lies over the channel; a gap in its left side lets TOP's lead pass |
+
+The map (upper case the v-bank, lower case the g-bank; A b7, B b6, C b5, D b4, E b3, F b2, G b1,
+H b0, U C0, Z Z), row 16 at the top:
+
+```
+rows 13-16  .dDccCCbbbbBBBBaaaaaaaaAAAAAAAA.
+rows  9-12  .AAAAAAAAaaaaaaaaBBBBbbbbCCccDd.
+rows  5-8   .dDccCCbbbbBBBBaaaaaaaaAAAAAAAA.
+rows  1-4   .AAAAAAAAaaaaaaaaBBBBbbbbCCccDd.
+row   0     EEEEEEEEFFFFGGHUZhggffffeeeeeeee
+```
+
+### Matching
+
+- b7 to b4 of each bank are split in quarters; rows 1 to 16 are four bands of four rows, each
+  band holding one quarter of every one of these eight groups, the v-bank's quarter beside its
+  g-bank twin (b7 8 columns, b6 4, b5 2, b4 1). The bands are alternately the pattern and its
+  mirror image, so every group is point-symmetric about the centre of rows 1 to 16 and its
+  centroid lies there.
+- Every quarter's block is four rows tall. A group's Metal4 track passes the 0.24 um gaps between
+  the plates of the units below it, and there the mesh above reaches it (about 8 aF a gap in the
+  extraction); with equal blocks every one of these groups passes 2.75 gaps a unit. The first
+  map, with blocks 8, 4, 2 and 1 rows tall, gave b4 9 gaps a unit and b7 1.56, and b7 came out
+  0.12 LSB light (failure note "Capacitor array layout: the gaps between plates weighted the
+  groups unequally").
+- The small groups (b3 to b0, C0, Z) are in row 0, next to the channel, so no track crosses the
+  array to reach them; row 0 reaches one column beyond the rows above on each side.
+- The dummy ring keeps its metal beyond the extraction's 8 um side halo from TOP's (its Metal5
+  8.7 um and its TopMetal1 9.5 um away), so it adds nothing to Cp_array in the extracted
+  netlist; at the array's pitch its TopMetal1 would stand 1.8 um from TOP's, the 25 fF of the
+  design review (R22). Physically it still couples a little; Magic does not count it.
+
+### Routing
+
+- TOP is one TopMetal1 net: a mesh of 1.64 um strips, one over every row and every column of
+  units, so every unit has the same metal over its plate and its plate's margin; the mesh
+  reaches 1.2 um past the outer units' MIM (0.6 um past their plates), where an outer unit's
+  plate edge sees as much of it as an inner one's. It is led out at the left edge on row 8's
+  strip (TOP, labelled on TopMetal1), for the sampler and the comparator.
+- Bottom plates: each unit's Metal5 plate drops through a Via4 onto a Metal4 track under its own
+  column, one track a block (a group's units in one band of a column), which runs down under the
+  units, whose plates shield it from the mesh, to its group's channel track. A column carries
+  five tracks (one a band, one for row 0), 0.6 um apart, the highest block's outermost. Z's
+  track goes on to the VSS rail.
+- VREF, VSS and VDD are rails of Metal1 (1.6 um) under Metal3 straps across the whole cell,
+  labelled on Metal3 at the left edge; the ring's bottom corners drop to the VSS rail on Metal4.
+- Ties: a ptap on the VSS rail and an ntap on each well's rail in every slot (LU.a and LU.b
+  pass); every well is tied, the final PMOS's to VREF (its bulk), the buffers' to VDD.
+
+### Figures, extracted
+
+From `signoff run signoff/cdac.toml -j 2` at commit 2009487 (SIGNOFF PASS; the weights deck on the
+extracted netlist, one run a corner): c is a group's capacitance to TOP, error its error against
+its binary share of all switched groups in LSB, route its coupling beyond its units (c less its
+units times the lone kit unit). Routes are the same at the three corners within 0.002 fF.
+
+| corner | unit (fF) | LSB (fF) | Cp_array (fF) | largest error (LSB) |
+|---|---|---|---|---|
+| tt | 6.3200 | 6.7505 | 19.978 | 0.0169 (V3) |
+| slow | 6.9184 | 7.3489 | 19.979 | 0.0155 (V3) |
+| fast | 5.7212 | 6.1517 | 19.979 | 0.0185 (V3) |
+
+| group | units | c tt | c slow | c fast | error tt | error slow | error fast | route (fF) |
+|---|---|---|---|---|---|---|---|---|
+| V7 | 128 | 864.06 | 940.66 | 787.42 | +0.0001 | +0.0002 | +0.0001 | 55.104 |
+| V6 | 64 | 432.09 | 470.38 | 393.76 | +0.0081 | +0.0074 | +0.0089 | 27.606 |
+| V5 | 32 | 216.04 | 235.19 | 196.88 | +0.0040 | +0.0038 | +0.0044 | 13.803 |
+| V4 | 16 | 108.02 | 117.60 | 98.44 | +0.0019 | +0.0019 | +0.0022 | 6.901 |
+| V3 | 8 | 53.89 | 58.68 | 49.10 | -0.0169 | -0.0155 | -0.0185 | 3.330 |
+| V2 | 4 | 26.98 | 29.37 | 24.58 | -0.0035 | -0.0032 | -0.0038 | 1.698 |
+| V1 | 2 | 13.49 | 14.69 | 12.29 | -0.0017 | -0.0016 | -0.0019 | 0.849 |
+| V0 | 1 | 6.74 | 7.34 | 6.15 | -0.0009 | -0.0008 | -0.0010 | 0.425 |
+| C0 | 1 | 6.74 | 7.34 | 6.15 | -0.0009 | -0.0008 | -0.0010 | 0.425 |
+| G7 | 128 | 864.17 | 940.77 | 787.53 | +0.0161 | +0.0147 | +0.0177 | 55.212 |
+| G6 | 64 | 432.09 | 470.38 | 393.76 | +0.0081 | +0.0074 | +0.0089 | 27.606 |
+| G5 | 32 | 216.04 | 235.19 | 196.88 | +0.0040 | +0.0038 | +0.0044 | 13.803 |
+| G4 | 16 | 108.04 | 117.61 | 98.46 | +0.0045 | +0.0041 | +0.0049 | 6.918 |
+| G3 | 8 | 53.89 | 58.68 | 49.10 | -0.0169 | -0.0155 | -0.0185 | 3.330 |
+| G2 | 4 | 26.98 | 29.37 | 24.58 | -0.0035 | -0.0032 | -0.0038 | 1.698 |
+| G1 | 2 | 13.49 | 14.69 | 12.29 | -0.0017 | -0.0016 | -0.0019 | 0.849 |
+| G0 | 1 | 6.74 | 7.34 | 6.15 | -0.0009 | -0.0008 | -0.0010 | 0.425 |
+
+- weight_error (at most 0.1 LSB) is met at every corner; the largest is 0.0185 LSB at fast.
+- A route less its binary share of all routes is the error times the LSB: at tt from -0.114 fF
+  (V3, G3) to +0.109 fF (G7), within the 0.6 fF of the budget. Every unit couples about
+  0.43 fF beyond its MIM, the mesh over its plate's margin and the gaps its track passes; that
+  is in every group alike. The b7 to b4 groups carry 0.431 to 0.432 fF a unit, row 0's 0.425
+  (one gap a unit, not 2.75); b3 of each bank, 0.416, has a unit in a corner of row 0, beyond
+  the rows above, with no mesh over its plate's upper margin.
+- Cp_array, TOP's capacitance to all but the switched groups less one LSB for Z, is 20.0 fF
+  (budget 30 fF): the mesh's edges and TOP's lead over the substrate (TOP to VSS 20.4 fF in the
+  extracted netlist, Z's 0.42 fF beyond its unit among it).
+- On the schematic (`signoff sim signoff/cdac.toml weights --corner tt --schematic`, commit
+  2009487) every error is 0 and Cp_array 0 fF: the schematic has no wires.
+
+### Checks
+
+- drc: the kit's KLayout deck, zero errors (density and antenna rules not run).
+- lvs: 104 devices and 21 ports match, in the configuration's port order: the 18 groups of units
+  (each merged from its parallel units; the 120 dummies, both plates on VSS, are dropped) and
+  the switches' 86 transistors.
+- pex: 1,113 fF of wiring (cdac.wiring_fF), capacitance only.
+- faults: planted fault 5 (tests/faults/cdac_unit_on_b6.patch: the unit in row 1, column 8 of
+  the map, a unit of V7, on V6's plate, in the layout script, the generator and its output
+  alike) is caught by weight_error in that run (1.0088 LSB at fast); in a copy of the project with
+  it applied, `signoff run signoff/cdac.toml --only lvs,pex,spec` matched LVS and gave V7 -0.998
+  and V6 +1.008 LSB at tt. Fault 1 (tests/faults/cdac_group_wiring.patch) now patches layout/cdac.py too
+  (the map's g-bank b6 units wired to G5): in a copy of the project with it applied and the
+  layout made again, `signoff run signoff/cdac.toml --only lvs,pex,spec` matched LVS and gave
+  G6 -64.000 and G5 +64.012 LSB at tt (weight_error 64.013 LSB at fast); `patch -p1 --dry-run`
+  applies it to commit 2009487. Fault 1's entry in
+  signoff/eucsar.toml still builds only the schematic (`make cells/cdac_array.spice`).
+
+Extraction time (design review R23): `signoff extract signoff/cdac.toml cdac` took 1.1 s wall and
+about 1.1 s CPU, at commit f9d74e9 and again at 2009487, for 632 MIM units and 86 transistors;
+the whole `signoff run signoff/cdac.toml -j 2` took 9.2 s wall and 15.5 s CPU at f9d74e9 (no fault
+listed then) and 14.2 s wall and 20.9 s CPU at 2009487, fault 5 among it (4.0 s). So one
+extraction of the drawn array costs about a second here, not minutes.
+
+### Not done
+
+- signoff/eucsar.toml was not run: it does not list this layout yet, and its benches (convert,
+  power, recovery, sampler, enob) were not run after the array's schematic lost its estimated
+  wire loads (3 fF on TOP, 2 to 8.4 fF on each group's plate).
+- No transient of the switches on the extracted cell was run (the architecture's 5 ns settling
+  budget at slow); the extracted bottom-plate nets carry their wiring, the bench here is .ac.
+- The dummy ring's metal is beyond Magic's side halo from TOP's, so its small physical coupling
+  is not in Cp_array. Wire resistance is not extracted.
+
+Failures met while drawing: "Capacitor array layout: the gaps between plates weighted the groups
+unequally" and "Capacitor array layout: first cut of the switches and the lead".
