@@ -368,6 +368,15 @@ refuses ideal capacitors): its wires are those of the extracted layout.
 
 Size: 137.4 x 109.4 um, area 15,033 um2 (cdac.area_um2).
 
+Ports, labelled in the top cell (x from the left edge of the ring's Metal5, which is x = -13.12 um
+in the GDS; y from the bottom edge):
+
+| port | layer | place |
+|---|---|---|
+| TOP | TopMetal1, 1.64 um wide | left edge, y 64.50 to 66.14 um |
+| VDD, VSS, VREF | Metal3 rails, 1.6 um wide, across the cell | left edge, y 1.0 to 2.6, 6.8 to 8.4, 14.4 to 16.0 um |
+| DN7 to DN0, DNU, UP0 to UP7 | Metal2, 0.3 um wide | bottom edge, one every 6.4 um, DN7 at x 13.54 um, in that order |
+
 ### Floor plan
 
 | place (from the bottom) | what |
@@ -504,6 +513,8 @@ extraction of the drawn array costs about a second here, not minutes.
   budget at slow); the extracted bottom-plate nets carry their wiring, the bench here is .ac.
 - The dummy ring's metal is beyond Magic's side halo from TOP's, so its small physical coupling
   is not in Cp_array. Wire resistance is not extracted.
+- Antenna rules are not run: TOP's mesh, about 111 x 60 um of TopMetal1, will reach the
+  comparator's input gates when the core is drawn, and needs its antenna check there.
 
 Failures met while drawing: "Capacitor array layout: the gaps between plates weighted the groups
 unequally" and "Capacitor array layout: first cut of the switches and the lead".
