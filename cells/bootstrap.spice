@@ -35,8 +35,10 @@ XCXN XN VSS cap_cmim w=2u l=2u
 XS1 VIN G X VSS sg13_lv_nmos w=24u l=0.13u ng=12
 XS2 X G VOUT VSS sg13_lv_nmos w=8u l=0.13u ng=4
 XMX VDD XN X VSS sg13_lv_nmos w=0.5u l=0.13u
-* damps the kick of the gate edges on X
-XCX X VSS cap_cmim w=5u l=5u
+* damps the kick of the gate edges on X: as tracking starts, X floats near VDD - Vt
+* with XMX's gate already low, and the rising gate lifts it until XS2 conducts;
+* about 75 fF keeps it within 0.04 V above VDD (5 x 5 um let it reach 0.1 V above)
+XCX X VSS cap_cmim w=7u l=7u
 
 * bootstrap capacitor, about 1 pF, ten times the gate load
 XCB T B cap_cmim w=26u l=26u
@@ -61,10 +63,4 @@ XCP P VSS cap_cmim w=2u l=2u
 * gate discharge; XMC (gate at VDD) keeps XMD below VDD across its oxide
 XMC G VDD Y VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XMD Y HOLD VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
-
-* wire loads (estimates)
-CWG G VSS 3f
-CWT T VSS 2f
-CWB B VSS 6f
-CWX X VSS 2f
 .ends bootstrap
