@@ -354,3 +354,123 @@ diagnostic, not the project's run.
 
 Failures met while drawing: doc/failures/comparator-layout-nbulay-notch.md,
 doc/failures/comparator-layout-wire-load.md and doc/failures/bias-layout-long-channel-tie.md.
+
+## Sampler
+
+The sampler, one side (cells/bootstrap.spice), is drawn by layout/bootstrap.py from IHP's
+PCells, placed one at a time, in rows and channels of its own: the row below a channel rises on
+Metal2, the row above comes down on Metal4, each net has one Metal3 track in a channel, and a net
+of two channels has a Metal4 column at an end of the rows. The placement is a small map of rows
+at the top of the script. `make build/gds/bootstrap.gds` writes the GDS and `make
+doc/plots/bootstrap_layout.png` this picture. It is drawn once; the macro places it mirrored for
+the other side.
+
+![sampler layout](plots/bootstrap_layout.png)
+
+| place | what |
+|---|---|
+| left | XCB, the 1 pF boost capacitor (26 x 26 um); via stacks at its right edge take its top plate (T, TopMetal1) and bottom plate (B, Metal5) straight onto T's and B's tracks |
+| beside XCB | Metal4 columns BH, VSS, TRKI |
+| bottom, under XS2 and XS1 | XCX, X's capacitor (7 x 7 um) |
+| channel S | VSS, VIN, X, VOUT (bottom to top) |
+| switch row | a ptap; XCP, XMB, XN5; XP7 in a well at VDD; XMT and XM4 in a well at T; XN6, XMI, XMC, XS2, XS1, XMX, XMD; a ptap |
+| channel AB | G, B, T, P, Y, VDD, TRKI and XN (one track, apart), VSS, BH and HOLD (one track, apart) |
+| clock NMOS row | XIHN, XITN, XID1N, XCD1, XID2N, XCD2, XBHN1, XBHN2, XCBH, XXN1, XXN2, XCXN, a ptap at each end |
+| channel CD | VSS, TRK, VDD, HOLD, VSS, TRKI, VDD, HOLDD, VSS, TRKD, VDD, BHM, BH, VSS, XNM, XN, VDD |
+| clock PMOS row | XIHP, XITP, XID1P, XID2P, XBHP1, XBHP2, XXP1, XXP2 in one well at VDD, an ntap at each end |
+| right | Metal4 columns VDD, XN, VSS, HOLD |
+
+What is kept short, and why:
+
+- G, the switches' gate, is what the boost capacitor charges in 0.2 ns; its wiring to ground
+  takes boost from the gate and slows its edge. Every device on G (XMT, XM4, XN6, XMI, XMC, XS2,
+  XS1) stands side by side in the switch row, so its track is 16.6 um long, and it is the
+  lowest track of channel AB, next to the row. Its neighbours are B and T, which move with it
+  in tracking: capacitance to them adds to the boost capacitor, not to G's load.
+- T and B: XCB's via stacks land on their tracks, which run from its edge along channel AB to the
+  boost PMOS (T, 30 um) and the bottom-plate switches (B, 36 um), beside G's track and each
+  other's; those nets move together in tracking.
+- VIN, X and VOUT leave the switch row downwards into channel S, on the other side of the row
+  from G, T and B. VIN's and VOUT's tracks lie at different x, with X's between them.
+- The clock nets: in channel CD a supply track stands between each gate's input and output, and
+  the clocks that reach the switch row come down columns at opposite ends, a supply column
+  between two clocks (doc/failures/bootstrap-layout-clock-coupling.md).
+
+Extracted wiring, by net, the sum of the extracted capacitors on it (`signoff extract
+signoff/bootstrap.toml bootstrap`, commit 72bdf5c), in fF, against the schematic's old estimates:
+
+| net | all | to VSS | to VDD | to the largest others | estimate |
+|---|---|---|---|---|---|
+| G | 9.67 | 3.13 | 0.48 | B 2.09, T 1.59, Y 1.36, P 0.35 | 3 (CWG) |
+| T | 17.83 | 4.82 | 1.01 | B 6.37, P 3.77, G 1.59 | 2 (CWT) |
+| B | 23.87 | 12.58 | 0.18 | T 6.37, G 2.09, P 1.88 | 6 (CWB) |
+| X | 16.86 | 3.03 | 0.10 | VIN 10.36, VOUT 2.96 | 2 (CWX) |
+| P | 10.51 | 2.00 | 2.03 | T 3.77, B 1.88 | |
+| VIN | 12.30 | 1.57 | | X 10.36 | |
+| VOUT | 3.47 | 0.29 | | X 2.96 | |
+
+G's wiring is within the plan's 10 fF, with 0.33 fF to spare; 5.64 fF of it goes to nets other
+than B, T and P. B's bottom plate is Metal5, 27.2 um square, over the substrate. X meets VIN in
+XS1's twelve fingers, whose VIN and X strips alternate, in their drops and in their neighbouring
+tracks of channel S.
+The wire estimates (CWG, CWT, CWB, CWX) left cells/bootstrap.spice, since LVS refuses ideal
+elements; the extracted netlist carries the real wiring.
+
+Size: 86.7 x 43.3 um, area 3,754 um2 (bootstrap.area_um2); XCB's plate takes 740 um2 of it. The switch row
+(51.7 um) and channel CD's 17 tracks set the size.
+
+Checks, from `make build/gds/bootstrap.gds && signoff run signoff/bootstrap.toml -j 2` at commit
+72bdf5c, which ended SIGNOFF PASS:
+
+- drc: the kit's KLayout deck, zero errors (density and antenna rules not run).
+- lvs: 35 devices and 5 ports match, in the configuration's port order.
+- pex: 214.9 fF of wiring (bootstrap.wiring_fF).
+- spec: the two oxide rows, below.
+- faults: planted fault 6 (tests/faults/bootstrap_strong_xmi.patch: XMI drawn 2u/0.13u instead of
+  0.15u/1u, in the layout script and the schematic alike) is caught by oxide_over_vdd_drawn:
+  134.76 mV at slow (80.67 at tt, 46.83 at fast; at tt and slow XS2's gate to its source, the
+  top plate, about 2 ns into a tracking phase). LVS matches it. At fast, 1.08 V it reads 95.81 mV, within the
+  low-supply row, so the fault is aimed at the three-corner row (a run of the faulted copy
+  outside the project, `signoff run signoff/bootstrap.toml --only drc,lvs,pex,spec -j 2`).
+
+The whole run took 1 min 53 s and 3.3 CPU-min (`/usr/bin/time`, 2 jobs; DRC 34 s, spec 58 s,
+faults 54 s). One extraction, `signoff extract signoff/bootstrap.toml bootstrap`, takes about 1 s.
+
+Oxide stress, largest voltage across any sampler MOS oxide above VDD, in mV (at most 100). The
+extracted figures are the run above; the schematic's come from `signoff sim
+signoff/bootstrap.toml oxide --schematic -j 2` and `signoff sim signoff/bootstrap.toml oxide
+--corner fast --at vdd=1.08 --schematic`, same commit:
+
+| point | extracted | worst device, extracted | schematic | worst device, schematic |
+|---|---|---|---|---|
+| tt | 47.80 | XMT, gate (G) to drain (T) | 75.10 | XMT, gate to drain |
+| slow | 48.51 | XMT, gate to drain | 83.31 | XID1N, gate to source |
+| fast | 47.97 | XMT, gate to drain | 79.33 | XID2N, gate to source |
+| ff, 1.08 V, 85 C | 41.66 | XMT, gate to drain | 67.08 | XID2N, gate to source |
+
+The schematic read 97.93 mV at ff, 1.08 V before X's capacitor grew from 5 x 5 to 7 x 7 um
+(commit f789f5f, same command; doc/failures/bootstrap-hold-node-kick.md). The drawn sampler reads
+less than its schematic: the wiring on the delay and clock nodes (8 to 30 fF) slows their edges,
+and with them the kicks through the inverters' own gate overlap that set the schematic's worst.
+Its worst is now XMT as tracking starts: G dips 36 to 46 mV below ground while HOLD and P fall,
+with T 4 to 8 mV above VDD.
+
+Sampler transfer, the schematic at slow (`signoff sim signoff/eucsar.toml sampler --corner slow
+--schematic`): sfdr_db 103.88 and aperture_ns -1.6754 at commit f789f5f; 104.04 and -1.6776 with
+XCX at 7 x 7 um and the wire estimates removed (commit d69345b). signoff/eucsar.toml still
+simulates the sampler from its schematic; no converter bench has run on the extracted sampler.
+
+Not done:
+
+- The sampler bench and the converter's benches were not run on the extracted sampler (that
+  needs its layout key in signoff/eucsar.toml).
+- The layout is a first cut in area: the switch row is long, channel CD holds 17 tracks, and
+  most of the space above and below XCB is empty.
+- X carries 10.4 fF to VIN from XS1's interleaved strips, which a VIN step in hold couples
+  into X (X's hold level is held only by the weak XMX); the oxide bench's steps in hold read
+  within the row, and no other effect of it was looked for.
+- Mismatch was not simulated on the drawn sampler.
+
+Failures met while drawing: doc/failures/bootstrap-layout-gate-wire.md and
+doc/failures/bootstrap-layout-clock-coupling.md; and in its schematic,
+doc/failures/bootstrap-hold-node-kick.md.
