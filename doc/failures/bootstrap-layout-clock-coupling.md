@@ -8,8 +8,8 @@ TRKI, their gate, stood at 1.177 V, 97 mV above VDD, while HOLD rose.
 
 Cause: TRKI is the output of the inverter XITN/XITP whose input is HOLD. Their Metal3 tracks
 lay side by side in the clock channel, and their Metal4 columns side by side at the right
-edge, from the switch row's channel to the clock channel: the extraction (`signoff extract signoff/bootstrap.toml bootstrap`) gave
-8.5 fF from HOLD to TRKI, and 8.1 fF from BH to HOLD, 7.9 fF from BH to XN. HOLD's rising edge
+edge, from the switch row's channel to the clock channel: the extraction (`signoff extract
+signoff/bootstrap.toml bootstrap`) gave 8.5 fF from HOLD to TRKI, and 8.1 fF from BH to HOLD, 7.9 fF from BH to XN. HOLD's rising edge
 pushed TRKI up through that capacitance before the inverter pulled it down.
 
 Fix: in the clock channel a VSS or VDD track stands between each gate's input and output, and
