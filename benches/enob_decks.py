@@ -15,12 +15,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import adc_deck  # noqa: E402
-from measure import model_params, offset  # noqa: E402
+from measure import model_params, offset, weights  # noqa: E402
 
 VCM = 0.5
 AC_HZ = 1e6
-GROUPS = ([f"V{bit}" for bit in range(7, -1, -1)] + [f"G{bit}" for bit in range(7, -1, -1)]
-          + ["C0", "Z"])
+# a cdac side's switch inputs in its port order
+SWITCH_INPUTS = [control for control, _, _ in weights.GROUPS]
 
 # sampler deck: five samples in 1 us while the record's near-Nyquist sine rises from its trough
 # to its peak on P (falls on N); TRK tracks 170 ns and holds 20 ns. Each TRK event costs about
@@ -62,28 +62,32 @@ def run(text, folder, name):
     return log
 
 
-def unit_array(netlist_text):
-    """The netlist's cdac_array with every m= group typed out as single units, as cdac_array_units.
+def units_netlist(netlist_text):
+    """The netlist with each m= group of its cdac_array typed out as single units, in place.
 
-    The kit draws capacitor mismatch once an instance, so a group with m shares one draw."""
+    The kit draws a capacitor's mismatch once an instance, so a group with m= would share one
+    draw. Only the schematic holds cdac_array: an extracted cdac is one flat subcircuit with one
+    kit instance a drawn unit, and comes back as it is."""
+    if not re.search(r"(?im)^\.subckt\s+cdac\s", netlist_text):
+        raise SimulationError("the netlist holds no cdac")
     match = re.search(r"(?ims)^\.subckt\s+cdac_array\b.*?^\.ends\b[^\n]*", netlist_text)
     if match is None:
-        raise SimulationError("the netlist holds no cdac_array")
+        return netlist_text
+    # continuation lines joined, so an m= on one is found
+    joined = re.sub(r"\n\+", " ", match.group(0))
     lines = []
-    for line in match.group(0).splitlines():
+    for line in joined.splitlines():
         fields = line.split()
-        if fields and fields[0].lower() == ".subckt":
-            fields[1] = "cdac_array_units"
-            lines.append(" ".join(fields))
-            continue
         multiplier = [field for field in fields if field.lower().startswith("m=")]
         if fields and fields[0][0] in "Xx" and multiplier:
             count = int(float(multiplier[0].split("=", 1)[1]))
+            if count < 1:
+                raise SimulationError(f"cdac_array: {fields[0]} has {multiplier[0]}")
             rest = [field for field in fields[1:] if not field.lower().startswith("m=")]
             lines += [f"{fields[0]}_{index} " + " ".join(rest) for index in range(count)]
         else:
             lines.append(line)
-    return "\n".join(lines) + "\n"
+    return netlist_text[:match.start()] + "\n".join(lines) + netlist_text[match.end():]
 
 
 def wire_load_f(name):
@@ -95,42 +99,52 @@ def wire_load_f(name):
     return float(match.group(1)) * 1e-15
 
 
-def arrays_deck(header, netlist, units_file):
-    """Both arrays, each top plate driven by ac 1 and every group's bottom plate held where
-    tracking leaves it (v-bank and C0 at VREF, g-bank and Z at VSS) through a source of its
-    own, whose current gives the group's capacitance."""
+def arrays_deck(header, netlist):
+    """Both cdac cells, each with its own VREF source, their top plates driven by ac 1 V over
+    vref/2 and every switch input low, as tracking leaves them (v-bank and C0 at VREF, g-bank
+    and Z at VSS). Each state raises one switch input on both sides, which moves its group's
+    ac current, and no other, between the side's VREF source and VSS; the change is the group's
+    capacitance to TOP, with the wiring its bottom plate carries under TOP. One .ac a state
+    (18), in one process; TOP's whole capacitance is read in the first."""
+    ports = " ".join(SWITCH_INPUTS)
     lines = [
-        "EUCSAR array groups of this draw",
+        "EUCSAR arrays: each switched group's capacitance to TOP, and TOP's whole capacitance",
         f".include {header}",
         f".include {netlist}",
-        f".include {units_file}",
-        "VREFSOURCE vref 0 {vref}",
+        ".csparam supply = {vdd}",
+        "VDDSOURCE vdd 0 {vdd}",
     ]
     for side in "pn":
-        ports = " ".join(f"{side}{group.lower()}" for group in GROUPS)
         lines += [
-            f"VTOP{side.upper()} top{side} 0 dc {VCM} ac 1",
-            f"XARRAY{side.upper()} top{side} {ports} cdac_array_units",
+            f"VREF{side.upper()} vref{side} 0 {{vref}}",
+            f"VTOP{side.upper()} top{side} 0 dc {{vref/2}} ac 1",
+            f"XDAC{side.upper()} top{side} vref{side} vdd 0 {ports} cdac",
         ]
-        for group in GROUPS:
-            level = "vref" if group.startswith("V") or group == "C0" else "0"
-            lines.append(f"VB{side}{group.lower()} {side}{group.lower()} {level} 0")
+    lines.append("* switch inputs, all low: tracking")
+    lines += [f"V{control.upper()} {control} 0 0" for control in SWITCH_INPUTS]
     lines += [
         ".control",
+        # every node's vector, kept for 18 plots, took a third of the deck's CPU
+        "save i(VREFP) i(VREFN) i(VTOPP) i(VTOPN)",
+        'set high = "$&supply"',
         f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
         f"let omega = {2 * math.pi * AC_HZ:.9e}",
     ]
     for side in "pn":
         lines += [
-            f"let total = -imag(i(VTOP{side.upper()})) / omega",
-            f'echo "total {side} $&total"',
+            f"let base_{side} = imag(i(VREF{side.upper()}))",
+            f"let total_{side} = -imag(i(VTOP{side.upper()})) / omega",
+            f'echo "total_{side}_f = $&total_{side}"',
         ]
-        for group in GROUPS:
-            lines += [
-                f"let group = imag(i(VB{side}{group.lower()})) / omega",
-                f'echo "group {side} {group} $&group"',
-            ]
-    lines += [".endc", ".end", ""]
+    lines.append(f"foreach control {ports}")
+    lines.append("  alter v$control dc = $high")
+    lines.append(f"  ac lin 1 {AC_HZ:g} {AC_HZ:g}")
+    for side in "pn":
+        lines += [
+            f"  let moved = (imag(i(VREF{side.upper()})) - ac1.base_{side}) / ac1.omega",
+            f'  echo "moved_{side}_$control = $&moved"',
+        ]
+    lines += ["  alter v$control dc = 0", "end", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -330,12 +344,12 @@ def block_parameters(folder, header, netlist, frequency_hz, noise=True):
     'name value' entries, and a dict of figures worth printing."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    units = folder / "cdac_array_units.spice"
-    units.write_text(unit_array(Path(netlist).read_text()))
+    units = folder / "cells_units.spice"
+    units.write_text(units_netlist(Path(netlist).read_text()))
     parameters = {"vref": 1.0, "vcm": VCM, "temp_c": float(os.environ.get("SIGNOFF_TEMP", 27))}
     figures = {}
 
-    groups = model_params.group_capacitances(run(arrays_deck(header, netlist, units), folder, "arrays"))
+    groups = model_params.array_groups(run(arrays_deck(header, units), folder, "arrays"))
     array = {}
     for side in "pn":
         for bit in range(8):
@@ -345,6 +359,7 @@ def block_parameters(folder, header, netlist, frequency_hz, noise=True):
         parameters[f"cz_{side}"] = groups[side]["Z"]
         array[side] = sum(groups[side].values())
         figures[f"array_{side}_pf"] = array[side] * 1e12
+        figures[f"cz_{side}_ff"] = groups[side]["Z"] * 1e15
 
     operating_point = run(charge_deck(header, netlist, noise, operating_point=True), folder,
                           "charge_op")

@@ -2,40 +2,51 @@
 transfer."""
 
 import math
-import re
 
 import numpy as np
 
+from measure import weights
 from measure.sine import RecordError, indexed_rows
 
-GROUPS = ([f"V{bit}" for bit in range(7, -1, -1)] + [f"G{bit}" for bit in range(7, -1, -1)]
-          + ["C0", "Z"])
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# groups a switch input moves (measure/weights.py), and the fixed part Z
+GROUPS = [group for _, group, _ in weights.GROUPS] + ["Z"]
+# an empty group (a switch that no unit hangs on) reads about zero, never less
+EMPTY_F = -1e-18
 
 
-def group_capacitances(log):
-    """{'p': {group: farads}, 'n': {...}} from the arrays deck's 'group SIDE NAME C' and
-    'total SIDE C' lines. Every group must be there once, positive, and the groups must add up
-    to the top plate's total within 0.1 %. A group may hold nothing (a port that no unit
-    reaches reads about zero), but none may read negative."""
-    found = {"p": {}, "n": {}}
-    totals = {}
-    for side, name, value in re.findall(rf"(?m)^group ([pn]) (\w+) ({NUMBER})\s*$", log):
-        if name in found[side]:
-            raise RecordError(f"group {side} {name} printed twice")
-        found[side][name] = float(value)
-    for side, value in re.findall(rf"(?m)^total ([pn]) ({NUMBER})\s*$", log):
-        totals[side] = float(value)
+def array_groups(log):
+    """{'p': {group: farads}, 'n': {...}} from the arrays deck's 'total_S_f = C' and
+    'moved_S_INPUT = C' lines, S the side.
+
+    moved is the change in the side's VREF source current, as a capacitance, when that input
+    rises: a DN input's group leaves the source (negative), an UP input's joins it (positive).
+    Z can't be switched, so it is TOP's whole capacitance less the 17 switched groups: Z and
+    the rest of the array's static load on TOP."""
+    try:
+        values = weights.read(log)
+    except weights.WeightError as error:
+        raise RecordError(f"arrays: {error}") from error
+    found = {}
     for side in "pn":
-        missing = [name for name in GROUPS if name not in found[side]]
-        if missing or side not in totals:
-            raise RecordError(f"side {side}: missing {missing or 'its total'}")
-        if any(not value > -1e-18 for value in found[side].values()):
-            raise RecordError(f"side {side}: a group capacitance is negative")
-        total = sum(found[side].values())
-        if abs(total - totals[side]) > 1e-3 * totals[side]:
-            raise RecordError(f"side {side}: groups add up to {total:.4e} F, the plate takes "
-                              f"{totals[side]:.4e} F")
+        names = [f"total_{side}_f"] + [f"moved_{side}_{control}" for control, _, _ in weights.GROUPS]
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise RecordError(f"arrays: {', '.join(missing)} missing from the deck's output")
+        if any(not math.isfinite(values[name]) for name in names):
+            raise RecordError(f"arrays: side {side} printed a value that is not a finite number")
+        groups = {}
+        for control, group, _ in weights.GROUPS:
+            moved = values[f"moved_{side}_{control}"]
+            groups[group] = -moved if control.startswith("dn") else moved
+            if not groups[group] > EMPTY_F:
+                raise RecordError(f"arrays: side {side}, {control.upper()} moved {moved:.4e} F, "
+                                  "not a capacitance of its sign")
+        total = values[f"total_{side}_f"]
+        groups["Z"] = total - sum(groups.values())
+        if not groups["Z"] > 0:
+            raise RecordError(f"arrays: side {side}, the switched groups take {total - groups['Z']:.4e} F "
+                              f"of TOP's {total:.4e} F")
+        found[side] = groups
     return found
 
 

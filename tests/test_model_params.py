@@ -10,50 +10,105 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import adc_deck  # noqa: E402
 import convert  # noqa: E402
-from measure import model_params  # noqa: E402
+from measure import model_params, weights  # noqa: E402
 from measure.sine import RecordError  # noqa: E402
 
 UNIT = 6.3e-15
 
 
-def arrays_log(scale_p=1.0, drop=None, total_error=0.0):
-    lines = []
-    for side, scale in (("p", scale_p), ("n", 1.0)):
-        total = 0.0
-        for name in model_params.GROUPS:
-            units = 1 if name in ("C0", "Z") else 2 ** int(name[1])
-            value = units * UNIT * scale
-            total += value
-            if (side, name) != drop:
-                lines.append(f"group {side} {name} {value:.6e}")
-        lines.append(f"total {side} {total * (1 + total_error):.6e}")
-    return "\n".join(lines) + "\n"
+# known groups: each side's own spread, N 1.5 times P, and a Z of its own
+def known_groups(side):
+    scale = 1.0 if side == "p" else 1.5
+    groups = {}
+    for index, (_, group, units) in enumerate(weights.GROUPS):
+        groups[group] = units * UNIT * scale * (1 + 0.003 * index)
+    groups["Z"] = (9.3e-15 if side == "p" else 21.0e-15) * scale
+    return groups
 
 
-def test_groups_read_back():
-    found = model_params.group_capacitances(arrays_log(scale_p=1.01))
-    assert found["p"]["V7"] == pytest.approx(128 * UNIT * 1.01)
-    assert found["n"]["G0"] == pytest.approx(UNIT)
-    assert found["p"]["Z"] == pytest.approx(UNIT * 1.01)
+def arrays_log(change=None, drop=None):
+    """The arrays deck's lines for known_groups; `change` maps a printed name to its text."""
+    lines = ["Circuit: eucsar arrays", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+    for side in "pn":
+        groups = known_groups(side)
+        lines.append(f"total_{side}_f = {sum(groups.values()):.6e}")
+    for control, group, _ in weights.GROUPS:
+        for side in "pn":
+            capacitance = known_groups(side)[group]
+            lines.append(f"moved_{side}_{control} = "
+                         f"{-capacitance if control.startswith('dn') else capacitance:.6e}")
+    text = []
+    for line in lines:
+        name = line.split(" = ")[0]
+        if name == drop:
+            continue
+        if change and name in change:
+            line = f"{name} = {change[name]}"
+        text.append(line)
+    return "\n".join(text) + "\n"
 
 
-def test_missing_group_fails():
+def test_groups_read_back_by_side():
+    found = model_params.array_groups(arrays_log())
+    for side in "pn":
+        for group, value in known_groups(side).items():
+            assert found[side][group] == pytest.approx(value, rel=1e-5), (side, group)
+    assert found["p"]["V7"] == pytest.approx(128 * UNIT * 1.0, rel=1e-5)
+    assert found["n"]["V7"] == pytest.approx(128 * UNIT * 1.5, rel=1e-5)
+    assert found["p"]["Z"] == pytest.approx(9.3e-15, rel=1e-3)
+    assert found["n"]["Z"] == pytest.approx(31.5e-15, rel=1e-3)
+
+
+def test_z_is_the_rest_of_the_plate():
+    # 5 fF more on TOP that no switch moves is Z's, and no group's
+    total = sum(known_groups("p").values()) + 5e-15
+    found = model_params.array_groups(arrays_log({"total_p_f": f"{total:.6e}"}))
+    assert found["p"]["Z"] == pytest.approx(14.3e-15, rel=1e-3)
+    assert found["p"]["V0"] == pytest.approx(known_groups("p")["V0"], rel=1e-5)
+    assert found["n"]["Z"] == pytest.approx(31.5e-15, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["moved_p_dn3", "moved_n_up5", "moved_p_dnu"])
+def test_moved_of_the_wrong_sign_fails(name):
+    value = arrays_log().split(f"{name} = ")[1].split()[0]
+    flipped = value[1:] if value.startswith("-") else "-" + value
     with pytest.raises(RecordError):
-        model_params.group_capacitances(arrays_log(drop=("n", "G6")))
+        model_params.array_groups(arrays_log({name: flipped}))
 
 
-def test_groups_must_add_up():
+@pytest.mark.parametrize("drop", ["total_n_f", "moved_p_up0", "moved_n_dnu"])
+def test_missing_line_fails(drop):
     with pytest.raises(RecordError):
-        model_params.group_capacitances(arrays_log(total_error=0.01))
+        model_params.array_groups(arrays_log(drop=drop))
+
+
+@pytest.mark.parametrize("value", ["1.2.3e-14", "nan", "inf"])
+def test_garbled_value_fails(value):
+    with pytest.raises(RecordError):
+        model_params.array_groups(arrays_log({"moved_n_dn4": value}))
+
+
+def test_line_printed_twice_fails():
+    with pytest.raises(RecordError):
+        model_params.array_groups(arrays_log() + "moved_p_dn7 = -8.0e-13\n")
+
+
+def test_groups_beyond_the_plate_fail():
+    total = sum(known_groups("p").values()) - 10e-15
+    with pytest.raises(RecordError):
+        model_params.array_groups(arrays_log({"total_p_f": f"{total:.6e}"}))
 
 
 def test_empty_group_reads_zero_but_negative_fails():
-    log = arrays_log().replace(f"group p G6 {64 * UNIT:.6e}", "group p G6 1.0e-22")
-    log = log.replace(f"total p {512 * UNIT:.6e}", f"total p {448 * UNIT:.6e}")
-    assert model_params.group_capacitances(log)["p"]["G6"] == pytest.approx(0.0, abs=1e-18)
+    # the 64-unit g-bank group on the 32-unit group's switch: UP6 moves nothing
+    g5 = known_groups("p")["G5"] + known_groups("p")["G6"]
+    log = arrays_log({"moved_p_up6": "1.0e-22", "moved_p_up5": f"{g5:.6e}"})
+    found = model_params.array_groups(log)
+    assert found["p"]["G6"] == pytest.approx(0.0, abs=1e-18)
+    assert found["p"]["G5"] == pytest.approx(g5, rel=1e-5)
+    assert found["p"]["Z"] == pytest.approx(9.3e-15, rel=1e-3)
     with pytest.raises(RecordError):
-        model_params.group_capacitances(log.replace("G6 1.0e-22", "G6 -1.0e-15")
-                                        .replace(f"total p {448 * UNIT:.6e}", f"total p {447 * UNIT:.6e}"))
+        model_params.array_groups(arrays_log({"moved_p_up6": "-1.0e-15"}))
 
 
 def charge_ramp(c1, c2, c3, rising=True, leak=0.0, kink=0.0):
