@@ -128,6 +128,7 @@ def arrays_deck(header, netlist):
         "save i(VREFP) i(VREFN) i(VTOPP) i(VTOPN)",
         'set high = "$&supply"',
         f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+        "set base = $curplot",
         f"let omega = {2 * math.pi * AC_HZ:.9e}",
     ]
     for side in "pn":
@@ -141,7 +142,7 @@ def arrays_deck(header, netlist):
     lines.append(f"  ac lin 1 {AC_HZ:g} {AC_HZ:g}")
     for side in "pn":
         lines += [
-            f"  let moved = (imag(i(VREF{side.upper()})) - ac1.base_{side}) / ac1.omega",
+            f"  let moved = (imag(i(VREF{side.upper()})) - {{$base}}.base_{side}) / {{$base}}.omega",
             f'  echo "moved_{side}_$control = $&moved"',
         ]
     lines += ["  alter v$control dc = 0", "end", ".endc", ".end", ""]
