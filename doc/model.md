@@ -33,9 +33,9 @@ builds it with Verilator into `build/model/eucsar_model_tb`.
 
 Each top plate X (P or N) holds a charge from the moment its switch opens. Its array is a set of
 linear capacitors: the eight v-bank groups, the eight g-bank groups, C0, and a fixed part made of
-Z and the array's own top-plate wire, together A_X. The rest of the plate (the sampler in hold
-with its input source behind it, the comparator input and the 5 fF wire of the top cell) is not
-linear, so it is described by the charge it takes as a function of the plate's excursion
+Z and the array's static load on the plate (its wiring to VSS, VREF, VDD and the substrate),
+together A_X. The rest of the plate (the sampler in hold with its input source behind it, the
+comparator input and the 5 fF wire of the top cell) is not linear, so it is described by the charge it takes as a function of the plate's excursion
 u = v - vref/2:
 
     q(u) = c1 u + c2 u^2 + c3 u^3
@@ -84,7 +84,7 @@ capacitors, without the noise analyses.
 
 | parameters | deck | how |
 |---|---|---|
-| `cv_X0..7`, `cg_X0..7`, `c0_X`, `cz_X` | arrays: both arrays as the netlist types them, each m= group written out unit by unit, so every unit draws its own mismatch | .ac at 1 MHz, top plate driven, every group's bottom plate held through its own source at its tracking level; the source's current is the group's capacitance, and the groups must add up to the plate within 0.1 % |
+| `cv_X0..7`, `cg_X0..7`, `c0_X`, `cz_X` | arrays: both `cdac` cells, switches and buffers included, each with its own VREF source; on the schematic each m= group of `cdac_array` is written out unit by unit, so every unit draws its own mismatch; the extracted cell is simulated as it is, one kit instance a drawn unit | .ac at 1 MHz with the top plate driven and every switch input low, then once more for each of the 17 inputs raised (both sides at once); the change in the side's VREF source current is that group's capacitance to the plate, with the wiring its bottom plate carries under it; `cz_X` is the plate's whole capacitance less the 17 groups (below) |
 | `cp1..3_amplify_X`, `cp1..3_reset_X` | charge: both samplers in hold with 200 ohm to the common mode behind them, the comparator (trim code 8) and its bias, the top cell's wire loads; no arrays | the plates are ramped differentially from -0.96 to +0.96 V with CLK low, CLK rises, and back with PRST high; the plate's charge is the integral of its source's current less a leakage line from the flat stretches before and after each ramp |
 | `comp_noise` | the charge deck, first | benches/noise.sp's estimate on the same comparator: .noise of the preamp chain, plus its latch replica's density at 100 MHz over the latch's integration time, referred back through the chain's gain; the plates are driven by sources rather than through 1 kohm |
 | `sampler0..3_X`, `aperture`, `track_lag` | sampler: the two bootstraps, each into a lumped load of its array plus c1, 200 ohm from a sine at the record's frequency, TRK from two inverters, 0.97 us | five TRK events; the polynomial and a delay are fitted to the held values against the source at the crossing plus the delay; the lag is the slope-weighted mean of (source - tracking plate) / slope 2 ns before each crossing |
@@ -104,8 +104,35 @@ unwindowed FFT over all bins but DC. ENOB is referred to a 2.0 Vpp sine:
 
 The own row `enob_nominal` (min 9.0 bit, tt only) is the same bench on the nominal capacitors in
 one run. Planted fault 1 (`tests/faults/cdac_group_wiring.patch`, generator and generated array
-both patched) hangs the g-bank's 64-unit group on the 32-unit group's net; the array deck then
-reads 96 units on G5 and none on G6 and the row reads 2.77 bit at tt.
+both patched) hangs the g-bank's 64-unit group on the 32-unit group's net; the arrays deck then
+reads 96 units on UP5 and none on UP6, and the row reads 2.77 bit at tt (`signoff sim
+signoff/eucsar.toml enob --corner tt --samples 0` on commit 4a185e4 with the patch applied to a
+copy; schematic array).
+
+## The arrays deck
+
+`benches/enob_decks.py` simulates the two `cdac` cells as the converter holds them while it
+tracks, in one ngspice process: each top plate is driven with 1 V ac over vref/2, the v-bank
+and C0 sit at VREF and the g-bank at VSS through their own switches, Z is tied to VSS, and
+each side has a VREF source of its own so the sides are read apart. The first .ac gives each plate's whole
+capacitance. Each of the next 17 raises one switch input (DN7 to DN0, DNU, UP7 to UP0) on both
+sides; that moves its group's ac current, and no other, between the VREF source and VSS, and
+the change in the source's current is the group's capacitance to the plate. A DN group leaves
+the source and an UP group joins it, so a change of the wrong sign fails the run, as does a
+missing or unreadable line; a group may read about zero (no unit on its switch), never less.
+
+Z can't be switched, so the deck gives the model `cz_X` = the plate's whole capacitance less the
+17 switched groups: Z and the rest of the array's load on the plate. The model uses `cz_X` only
+in A_X, in the sampled charge, the kT/C variance and the solve for u; no switched sum holds it.
+Its other plates are at VSS, VREF, VDD or the substrate, all steady during a conversion, so it
+is a static load, and the model's full scale is the drawn array's. `array_X_pf` is the plate's
+whole capacitance as the deck measures it.
+
+A coupling from the plate to a switch's inner node or input would move with the switch but be
+read here as part of `cz_X`. In the extractions of the drafts of the drawn array below the plate
+couples to no net but the groups' bottom plates and VSS.
+
+The enob bench prints `cz_X_ff` beside `array_X_pf`.
 
 ## Figures
 
@@ -167,6 +194,48 @@ resolution at 32 conversions a code.
 
 ![DNL and INL of the worst draw at fast (model)](plots/model_inl_fast.png)
 
+### The arrays deck on the schematic and on drafts of the drawn array
+
+The figures above were read with the earlier arrays deck, which held each group's bottom plate
+through a source of its own; those below with the deck on the whole cell.
+
+Runs of commit 4a185e4, one run a corner on the nominal capacitors (`signoff sim
+signoff/eucsar.toml enob --corner C --samples 0`). "Schematic" is the array as
+benches/blocks.toml lists it. "Extracted" is a draft GDS of the drawn array (not committed, md5
+f705df5a), given the cdac cell's layout and ports keys in a local, uncommitted
+benches/blocks.toml, so the bench simulated signoff's extraction of it. The comparator and bias
+are extracted and the samplers schematic in both. Figures are a side; the two sides read alike
+on the nominal capacitors.
+
+| figure | schematic tt | slow | fast | extracted tt | slow | fast |
+|---|---|---|---|---|---|---|
+| array_p_pf (whole plate), pF | 3.2388 | 3.5452 | 2.9323 | 3.4762 | 3.7826 | 3.1696 |
+| cz_p_ff (Z and static load), fF | 9.324 | 9.924 | 8.719 | 26.736 | 27.331 | 26.129 |
+| track_lag_ns | 1.1689 | 1.4527 | 1.0316 | 1.2503 | 1.5464 | 1.1101 |
+| **enob** (model), bit | 9.992 | 10.011 | 9.980 | 10.002 | 9.989 | 9.972 |
+| cpu_arrays_s | 0.80 | 0.88 | 0.84 | 0.96 | 1.00 | 1.00 |
+| cpu_s (whole run) | 5.2 | 5.6 | 5.4 | 5.6 | 6.0 | 5.5 |
+
+The charge deck's figures (cp_amplify_ff 110.16, 111.09 and 109.12 fF) and the comparator's
+noise are the same in both, since neither deck holds an array. On the schematic every group
+reads 6.32 fF a unit and Z 9.32 fF, as the earlier deck of held bottom plates read them. On the
+extracted draft every group reads 6.736 to 6.752 fF a unit at tt: the extracted netlist couples
+the plate to each unit's bottom plate by another 0.43 fF. Against the mean unit of the 17
+groups, V3 and G3 read 0.017 unit light and the rest less. The plate couples to VSS by 20.4 fF,
+which with Z's unit makes up `cz`.
+
+An earlier draft (md5 bb370348, the same commands) read b3 to b0 at 6.594 and b7 to b4 at up to
+6.646 fF a unit, G7 0.10 unit light and V5 0.065 unit heavy, and the model 9.788, 9.859 and
+9.751 bit at tt, slow and fast: the bench sees a drawn array's ratio errors in ENOB.
+
+Three capacitor draws at tt (`signoff sim signoff/eucsar.toml enob --corner tt --samples 3 -j
+2`, commit 4a185e4): 9.948, 9.969 and 9.955 bit on the schematic array, 9.992, 9.942 and 9.941
+bit on the extracted draft (f705df5a). Each draw gives each unit of each side its own value (on
+the draft, UP7 moved 864.26 fF on P and 864.28 fF on N in the first draw, 863.85 and 864.00 fF
+in the second). The draws differ from the earlier deck's at the same seeds (9.973, 9.973 and
+9.968 bit for samples 1 to 3 at tt with commit f789f5f, schematic), since the two decks' instances,
+and so the order of the draws, differ; the worst of 50 draws has not been read with this deck.
+
 ## Not run, and open
 
 - CPU. One enob run took 9.7 to 11.7 s of CPU on average at the three corners (the ngspice
@@ -175,7 +244,13 @@ resolution at 32 conversions a code.
   (about 1.4 s of gmin stepping, once) and the charge deck's transient with the CLK edge that
   puts PRST high (doc/failures/enob-bench-cpu.md). Measuring the PRST-high state in the same
   transient costs about 1.3 s; it does not move a code, since a decision sees only the amplify
-  state, so leaving it out is the next saving if the budget must be met.
+  state, so leaving it out is the next saving if the budget must be met. The arrays deck on the
+  whole cell takes 0.80 s of CPU on the schematic and 0.92 s on the extracted draft (means of
+  five runs by hand of the tt runs' arrays.cir above, one thread, on a machine shared with other
+  runs), against 0.22 to 0.33 s for the earlier deck of held bottom plates: the 34 switches with
+  their buffers (172 transistors on the schematic) cost about 0.45 s to set up, and each of the
+  18 operating points about 0.02 s. Keeping every node's vector of the 18 analyses cost another
+  0.4 s; the deck saves only its four currents.
 - The linear charge term reads higher on the side whose plate falls during a ramp than on the
   side that rises: by 12 to 27 fF while preamp 1 amplifies and by 2 to 7 fF while PRST shorts it
   (8 and 5 fF on the schematic comparator at tt), so the charge lags the ramp a little. The model takes the mean of the two sides, which cancels a
@@ -187,5 +262,8 @@ resolution at 32 conversions a code.
   its own row, and a constant offset moves codes, not ENOB).
 - The sampler's polynomial is one for both sides, fitted to five events a side; its rms residual
   is 15 to 99 uV.
-- Not run: convert at slow (code_diff_lsb is known at tt and fast), the enob rows on an
-  extracted sampler or array (neither is drawn), and enob in the crossings.
+- Not run: convert at any corner since the arrays deck took the whole cdac cell
+  (model_agreement is known from the earlier deck, whose groups on the schematic differ from
+  these by under 0.01 fF and Z by 0.004 fF), convert at slow, the enob rows over 50 draws on the
+  new deck, the enob rows on an extracted sampler (not drawn) or on the array as it will be
+  signed off (only drafts were extracted), and enob in the crossings.
