@@ -142,7 +142,8 @@ def arrays_deck(header, netlist):
     lines.append(f"  ac lin 1 {AC_HZ:g} {AC_HZ:g}")
     for side in "pn":
         lines += [
-            f"  let moved = (imag(i(VREF{side.upper()})) - {{$base}}.base_{side}) / {{$base}}.omega",
+            f"  let moved = (imag(i(VREF{side.upper()})) - {{$base}}.base_{side})"
+            " / {$base}.omega",
             f'  echo "moved_{side}_$control = $&moved"',
         ]
     lines += ["  alter v$control dc = 0", "end", ".endc", ".end", ""]

@@ -8,8 +8,6 @@ import numpy as np
 from measure import weights
 from measure.sine import RecordError, indexed_rows
 
-# groups a switch input moves (measure/weights.py), and the fixed part Z
-GROUPS = [group for _, group, _ in weights.GROUPS] + ["Z"]
 # an empty group (a switch that no unit hangs on) reads about zero, never less
 EMPTY_F = -1e-18
 
@@ -28,7 +26,8 @@ def array_groups(log):
         raise RecordError(f"arrays: {error}") from error
     found = {}
     for side in "pn":
-        names = [f"total_{side}_f"] + [f"moved_{side}_{control}" for control, _, _ in weights.GROUPS]
+        names = [f"total_{side}_f"] + [f"moved_{side}_{control}"
+                                       for control, _, _ in weights.GROUPS]
         missing = [name for name in names if name not in values]
         if missing:
             raise RecordError(f"arrays: {', '.join(missing)} missing from the deck's output")
@@ -42,9 +41,10 @@ def array_groups(log):
                 raise RecordError(f"arrays: side {side}, {control.upper()} moved {moved:.4e} F, "
                                   "not a capacitance of its sign")
         total = values[f"total_{side}_f"]
-        groups["Z"] = total - sum(groups.values())
+        switched = sum(groups.values())
+        groups["Z"] = total - switched
         if not groups["Z"] > 0:
-            raise RecordError(f"arrays: side {side}, the switched groups take {total - groups['Z']:.4e} F "
+            raise RecordError(f"arrays: side {side}, the switched groups take {switched:.4e} F "
                               f"of TOP's {total:.4e} F")
         found[side] = groups
     return found

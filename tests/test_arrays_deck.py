@@ -76,12 +76,12 @@ def stand_in_groups(scale):
 def stand_in_cell():
     lines = [f".subckt cdac {PORTS} scale=1"]
     for index, (control, group, units) in enumerate(weights.GROUPS):
-        bank_v = control.startswith("dn")
-        low, high = ("VREF", "VSS") if bank_v else ("VSS", "VREF")
+        low, high = ("VREF", "VSS") if control.startswith("dn") else ("VSS", "VREF")
+        pin = control.upper()
         lines += [
             f"C{group} TOP B{group} {{{units * UNIT * (1 + 0.01 * index):.6e} * scale}}",
-            f"BL{group} B{group} {low} i = v(B{group}, {low}) * (v({control.upper()}) < 0.6 ? 1 : 1e-12)",
-            f"BH{group} B{group} {high} i = v(B{group}, {high}) * (v({control.upper()}) > 0.6 ? 1 : 1e-12)",
+            f"BL{group} B{group} {low} i = v(B{group}, {low}) * (v({pin}) < 0.6 ? 1 : 1e-12)",
+            f"BH{group} B{group} {high} i = v(B{group}, {high}) * (v({pin}) > 0.6 ? 1 : 1e-12)",
         ]
     lines.append(f"CZ TOP VSS {{{UNIT:.6e} * scale}}")
     lines += [f"CS{rail} TOP {rail} {{{value:.6e} * scale}}" for rail, value in STATIC.items()]
