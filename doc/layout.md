@@ -1,4 +1,4 @@
-# EUCSAR comparator and bias layouts
+# EUCSAR layouts
 
 The comparator (cells/preamp.spice, cells/latch.spice, cells/comparator.spice: preamp 1,
 preamp 2, the latch with its 4-bit trim and the PRST delay) is drawn by one script,
