@@ -3,7 +3,8 @@ EUCSAR design review
 
 The plan was reviewed before any circuit was drawn (R1 to R9), the first landing was reviewed
 on its schematics and its CI run (R10 to R14), and the plan for the second and third steps was
-reviewed before the work began (R15 to R18). Each finding below has its failing case, how much
+reviewed before the work began (R15 to R18), and the plan beyond the specification was reviewed
+before the arrays and samplers were drawn (R19 to R23). Each finding below has its failing case, how much
 it matters, what the design does about it, and the run or test that shows where it stands.
 Unless a line says otherwise, figures come from schematic simulations with the kit's models,
 run with ``signoff sim signoff/eucsar.toml BENCH --corner X`` from the project root.
@@ -179,6 +180,50 @@ time or an honest figure; *low* is a matter of record.
      - medium
      - A bench of its own with an own row.
      - ``oxide`` at every corner and in the crossings.
+   * - R19
+     - After a sleep or a power-down the comparator and bias are not ready for the first
+       strobe: VBT pulled to VDD needs 0.4 to 0.55 us to return against 208 ns to D9, and after
+       pd with VDD steady the start-up node charges from 57 nA for about 1.5 us.
+     - high
+     - Belongs to the step that adds conversions on demand (sleep and pd): series switches that
+       leave VBP and VBT at their operating voltages, and wake and restart times measured at
+       slow and waited by the sequencer. Nothing of it is built yet.
+     - Not yet: the wake and pd-restart rows come with that step.
+   * - R20
+     - A digital weight calibration can't mend a heavy weight in the binary array: b7 1.5 LSB
+       heavy reads 512 over a code 2.5 LSB wide.
+     - medium
+     - Belongs to the start-up calibration step. The drawn array's measured errors, which decide
+       it, are below (R22): the largest is 0.019 LSB.
+     - Not yet: the model's calibration over 50 draws comes with that step.
+   * - R21
+     - A quarter-LSB ruler rounds most group errors away, and the trim's range is taken by the
+       offset.
+     - medium
+     - Belongs to the start-up calibration step, with R20.
+     - Not yet.
+   * - R22
+     - Routes to central small groups and a VSS dummy ring next to TOP's metal break the
+       coupling budget: 2.1 fF (0.34 LSB) of route under TopMetal1, 25 fF of Cp_array.
+     - high
+     - Only b7 to b4 are quartered; the small groups stand in the row next to the channel;
+       each group's bottom plates are joined by Metal4 tracks under its own units, shielded by
+       their plates; TOP is one TopMetal1 mesh with a strip over every row and column, so every
+       unit has the same metal over it; the dummy ring's metal stands 8.7 to 9.5 um from TOP's
+       (doc/layout.md, capacitor array).
+     - signoff/cdac.toml's row weight_error on the extracted array (own row, at most 0.1 LSB):
+       largest error 0.0169 / 0.0155 / 0.0185 LSB at tt / slow / fast, each group's coupling
+       beyond its units within -0.114 to +0.109 fF of its binary share, Cp_array 19.98 fF a side
+       (budget 30). The first map, with blocks of unequal height, read b7 0.12 LSB light.
+   * - R23
+     - CI can't hold 30 min and 150 CPU-min if each drawn array takes 5 to 7 min to extract and
+       is extracted in several configurations.
+     - medium
+     - Timed first: signoff's extraction of the drawn array (capacitance only, 632 MIM units
+       with the dummies) takes about 1.1 s, and the whole ``signoff run signoff/cdac.toml``
+       with its fault 14 s. Extraction does not limit CI here; the array is extracted in
+       signoff/cdac.toml, signoff/eucsar.toml and fault 1's and fault 5's copies.
+     - Bench times from the CI log, below.
 
 Rules the project does not script
 ---------------------------------
