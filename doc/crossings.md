@@ -83,3 +83,29 @@ not run again; the samplers did not change.
 
 Every row is met. The oxide figure at ff, 1.08 V and 85 C is the same 97.9 mV as before, with
 2.1 mV of margin; its waveform was not read.
+
+## On the drawn array and sampler
+
+With the capacitor arrays and the samplers drawn (layout/cdac.py, layout/bootstrap.py) and every
+block extracted, the sampler and oxide benches were run again at the five crossings on
+2026-12-25, on the tree of commit 656d387, by
+
+    BENCHES="sampler oxide" JOBS=3 make crossings
+
+which runs `signoff sim crossings/crossings.toml BENCH --out build/crossings/BENCH-TAG -j 3
+CROSSING` for each bench and crossing in turn (22 min of wall time in all).
+
+| row (limit) | ss 1.08 V 85 C | ff 1.08 V 85 C | ff 1.32 V -40 C | ss, bcs passives | ff, wcs passives |
+|---|---|---|---|---|---|
+| sampler_sfdr (at least 70 dB) | 90.98 | 85.94 | 86.59 | 87.49 | 87.09 |
+| aperture_ns | -1.933 | -1.450 | -1.210 | -1.543 | -1.556 |
+| oxide_over_vdd (own row, at most 100 mV) | 44.46 | 41.67 | 52.25 | 48.79 | 48.08 |
+
+Every row is met. The oxide stress at ff, 1.08 V and 85 C, which read 97.9 mV on the old
+schematic, reads 41.7 mV on the drawn sampler: X's capacitor grew from 5 x 5 to 7 x 7 um, and the
+drawn clock nodes' wiring slows the edges that set the old worst (doc/layout.md, sampler). The
+sampler's SFDR is set by its third harmonic, which the drawn sampler raises at every crossing
+against the schematic at the slow corner (104 dB); the mechanism is in the failure note
+"Drawn sampler: the hold node's wiring to the top plate sets the third harmonic". The other
+crossing benches (startup, noise, recovery, trim) hold neither the arrays nor the samplers and
+were not run again.
