@@ -495,8 +495,9 @@ units times the lone kit unit). Routes are the same at the three corners within 
   (the map's g-bank b6 units wired to G5): in a copy of the project with it applied and the
   layout made again, `signoff run signoff/cdac.toml --only lvs,pex,spec` matched LVS and gave
   G6 -64.000 and G5 +64.012 LSB at tt (weight_error 64.013 LSB at fast); `patch -p1 --dry-run`
-  applies it to commit 2009487. Fault 1's entry in
-  signoff/eucsar.toml still builds only the schematic (`make cells/cdac_array.spice`).
+  applies it to commit 2009487. Fault 1's entry in signoff/eucsar.toml builds the layout and
+  the schematic (`make build/gds/cdac.gds cells/cdac_array.spice`), so the extracted array that
+  its enob_nominal run simulates carries the slip.
 
 Extraction time (design review R23): `signoff extract signoff/cdac.toml cdac` took 1.1 s wall and
 about 1.1 s CPU, at commit f9d74e9 and again at 2009487, for 632 MIM units and 86 transistors;
@@ -506,9 +507,6 @@ extraction of the drawn array costs about a second here, not minutes.
 
 ### Not done
 
-- signoff/eucsar.toml was not run: it does not list this layout yet, and its benches (convert,
-  power, recovery, sampler, enob) were not run after the array's schematic lost its estimated
-  wire loads (3 fF on TOP, 2 to 8.4 fF on each group's plate).
 - No transient of the switches on the extracted cell was run (the architecture's 5 ns settling
   budget at slow); the extracted bottom-plate nets carry their wiring, the bench here is .ac.
 - The dummy ring's metal is beyond Magic's side halo from TOP's, so its small physical coupling
@@ -621,20 +619,76 @@ with T 4 to 8 mV above VDD.
 
 Sampler transfer, the schematic at slow (`signoff sim signoff/eucsar.toml sampler --corner slow
 --schematic`): sfdr_db 103.88 and aperture_ns -1.6754 at commit f789f5f; 104.04 and -1.6776 with
-XCX at 7 x 7 um and the wire estimates removed (commit d69345b). signoff/eucsar.toml still
-simulates the sampler from its schematic; no converter bench has run on the extracted sampler.
+XCX at 7 x 7 um and the wire estimates removed (commit d69345b). Extracted, in the whole sign-off
+run below, 87.90 dB and -1.820 ns: X's wiring to VOUT sets a third harmonic (failure note "Drawn
+sampler: the hold node's wiring to the top plate sets the third harmonic").
 
 Not done:
 
-- The sampler bench and the converter's benches were not run on the extracted sampler (that
-  needs its layout key in signoff/eucsar.toml).
 - The layout is a first cut in area: the switch row is long, channel CD holds 17 tracks, and
   most of the space above and below XCB is empty.
-- X carries 10.4 fF to VIN from XS1's interleaved strips, which a VIN step in hold couples
-  into X (X's hold level is held only by the weak XMX); the oxide bench's steps in hold read
-  within the row, and no other effect of it was looked for.
+- X carries 10.4 fF to VIN from XS1's interleaved strips and 2.96 fF to VOUT from XS2's; X's
+  level in hold, which only the weak XMX sets, reaches the held top plate through the latter
+  (the failure note above). Neither is mended.
 - Mismatch was not simulated on the drawn sampler.
 
 Failures met while drawing: doc/failures/bootstrap-layout-gate-wire.md and
 doc/failures/bootstrap-layout-clock-coupling.md; and in its schematic,
 doc/failures/bootstrap-hold-node-kick.md.
+
+## The converter on the drawn blocks
+
+With the capacitor arrays and the samplers drawn, signoff/eucsar.toml gives both their layout
+keys (benches/blocks.toml), and every bench that holds them simulates their extracted netlists:
+convert, power, oxide, sampler and the enob bench, whose arrays deck measures the groups on the
+extracted array, one kit instance a unit, so each capacitor draw is a draw of the drawn units.
+Only the wires between the blocks (5 fF on each top plate and 20 fF on VBP in cells/eucsar.spice)
+are still estimates. The table sets the whole sign-off run of commit 56d7b29 (`signoff run
+signoff/eucsar.toml`, all blocks extracted) beside the CI run of commit dfd9e6e, in which the
+arrays and samplers were schematics with estimated wire loads ("mixed").
+
+| row (limit) | figure | mixed, dfd9e6e: tt / slow / fast | extracted, 56d7b29: tt / slow / fast |
+|---|---|---|---|
+| function_tt, function_corners (>= 9.0 bit) | enob_fit | 9.765 / 9.775 / 9.805 | 9.824 / 9.984 / 9.996 |
+| (printed) | code_min, code_max | 11, 1010 / 13, 1008 / 9, 1012 | 10, 1011 / 11, 1010 / 8, 1013 |
+| model_agreement (<= 2 LSB) | code_diff_lsb | 1 / 1 / 1 | 1 / 1 / 1 |
+| enob_model (>= 9.0 bit, worst of 50 draws) | enob | 9.881 / 9.886 / 9.877 | 9.921 / 9.932 / 9.878 |
+| enob_nominal (own row, >= 9.0 bit) | enob | 9.992 | 10.000 |
+| comp_offset_trimmed (<= 1.2 mV), worst of 30 | offset_mv | 0.219 / 0.531 / 0.531 | 0.219 / 0.531 / 0.531 |
+| comp_noise (<= 600 uV) | noise_uv | 141.1 / 119.6 / 163.1 | 141.1 / 119.6 / 163.1 |
+| sampler_sfdr (>= 70 dB at slow) | sfdr_db | 104.33 | 87.90 |
+| bias_startup (<= 2 us) | t_start_us | 0.569 / 0.695 / 0.497 | 0.569 / 0.695 / 0.497 |
+| power (<= 60 uW; stretch 30) | total_uw | 27.551 | 29.550 |
+| recovery_wrong_decisions (own row, 0 at slow) | count | 0 | 0 |
+| oxide_over_vdd (own row, <= 100 mV) | oxide_over_vdd_mv | 72.63 / 83.31 / 79.23 | 47.80 / 48.10 / 47.97 |
+| tail_vsd (own row, >= 100 mV) | tail_vsd_mv | 343.3 / 161.1 / 526.6 | 343.3 / 161.1 / 526.6 |
+
+The comparator's and the bias's rows do not change: their benches hold neither the arrays nor
+the samplers. The logic and flow rows do not depend on the layout.
+
+The drawn array's top plate. The enob bench's decks at tt read the array's whole capacitance on
+TOP as 3.4762 pF a side (3.2388 pF on the schematic), of which 26.74 fF is static (Z and
+Cp_array), and the top plate's other load, the samplers, the comparator and the top-level wire
+estimate, as 113.8 fF while preamp 1 amplifies (110 fF before). Every unit carries about 0.43 fF
+more than the lone kit unit, from the mesh over its plate's margin and the gaps its track passes,
+so the LSB of the drawn array is 6.75 fF against a unit of 6.32 fF. Full scale follows from the
+sine fit of the convert record, 0.944 V amplitude over fit_amplitude_lsb: 1.928, 1.933 and 1.921
+Vpp at tt, slow and fast (501.38, 500.16 and 503.26 LSB of amplitude), above the 1.888 Vpp test
+sine. The groups' weight errors are in the array's figures above: at most 0.019 LSB, so no
+systematic error of the drawn array is left for a calibration to mend.
+
+Power rose by 2.0 uW, to 29.55 uW at tt, still within the 30 uW stretch row (the power bench:
+VDD 16.380 uW, VREF 4.001, sequencer 9.169, against 15.834, 2.533 and 9.184 mixed). The same
+bench with only the array back on its schematic (the sampler extracted) read VDD 16.352 and VREF
+2.507 uW. So the drawn sampler adds about 0.5 uW on VDD, the charge of its drawn T, B and clock
+nodes, and the drawn array 1.5 uW on VREF: its bottom plates carry 620 fF of coupling to one
+another a side (mostly each group's Metal4 tracks under other groups' plates on their way to the
+channel) and 175 fF to the supplies and substrate (`signoff extract` of the array, summed by
+net), and the switches charge them from VREF on every step. That takes the CDAC past the
+architecture's 3 uW. Tracks that pass under other groups' plates could run a layer lower, away
+from the plates above; that was not tried.
+
+The sampler's SFDR fell from 104 to 88 dB: its third harmonic, set by the hold node X's wiring to
+the top plate (failure note "Drawn sampler: the hold node's wiring to the top plate sets the
+third harmonic"). The oxide stress fell by 25 to 35 mV: X's larger capacitor and the drawn clock
+nodes' slower edges (the sampler's figures above).
