@@ -235,44 +235,51 @@ comparator, and the project writes no check that signoff makes.
 Bench times
 -----------
 
-From the CI run of commit 0d837a8 (`.ci/run` on a fresh clone with an empty HOME, 8 cores, one
-ngspice thread a run, all benches side by side, nothing else running), which ended SIGNOFF PASS
-for signoff/eucsar.toml and signoff/comparator.toml. The whole run took 21.5 min of wall time
-and 131.8 CPU-min (user and system time of `time make check`), against 30 min and 150 CPU-min.
-Each bench's wall span comes from its run folders, and the command benches print their own CPU
-time with their simulators' (scripts/bench_times.py, printed at the end of the CI log). The
-decks that signoff runs itself print none; each is one ngspice thread, so its CPU time is at
-most its wall span.
+From the CI run of commit b3857a8 (`.ci/run` on a fresh clone with an empty HOME, 8 cores, idle
+but for the run, one ngspice thread a run, all benches side by side), which ended SIGNOFF PASS
+for all four configurations with every analog block drawn and extracted. The whole run took
+16.9 min of wall time and 99.0 CPU-min (user and system time of `.ci/run`), against 30 min and
+150 CPU-min. Each bench's wall span comes from its run folders, and the command benches print
+their own CPU time with their simulators' (scripts/bench_times.py, printed at the end of the CI
+log). The decks that signoff runs itself print none; each is one ngspice thread, so its CPU time
+is at most its wall span. The configurations run one after another: signoff/bootstrap.toml took
+about 1 min, signoff/cdac.toml and signoff/comparator.toml about 20 s each, and
+signoff/eucsar.toml 14 min.
 
 =============================  ============  ==========  ==================
 bench                          wall minutes  CPU-min     CPU, a run
 =============================  ============  ==========  ==================
-enob (150 runs and 1)          14.52         24.80       9.85 s
-convert (3 corners x 4)        9.55          52.10       17.4 min a corner
-sampler (slow)                 4.75          (deck)
-trim (90 runs)                 4.60          34.87       23.3 s
-power (tt)                     3.51          3.51
-recovery (slow)                3.19          (deck)
-oxide (3 corners)              1.00          (deck)
-fault bias_startup_gate        0.49          (deck)
-startup (3 corners)            0.38          (deck)
-noise (3 corners)              0.19          (deck)
-fault cdac_group_wiring        0.16          0.12
-fault logic_c0_lower_side      0.09          0.07
-logic                          0.07          0.07
-comparator noise (3 corners)   0.13          (deck)
-fault layout_crossed_quadrant  0.06          (deck)
+enob (150 runs and 1)          10.32         18.71       7.4 s
+convert (3 corners x 4)        9.63          40.52       13.5 min a corner
+sampler (slow)                 3.71          (deck)
+trim (90 runs)                 3.11          20.92       13.9 s
+power (tt)                     2.72          2.72
+recovery (slow)                2.51          (deck)
+oxide (3 corners)              0.72          (deck)
+fault bias_startup_gate        0.38          (deck)
+fault cdac_group_wiring        0.19          0.12
+startup (3 corners)            0.19          (deck)
+noise (3 corners)              0.09          (deck)
+fault logic_c0_lower_side      0.05          0.04
+logic                          0.04          0.04
+comparator noise (3 corners)   0.07          (deck)
+fault layout_crossed_quadrant  0.05          (deck)
 =============================  ============  ==========  ==================
 
-Two earlier runs gave the same figures. Commit dfd9e6e, with two ngspice runs of the crossings
-beside it, took 24.2 min and 135.4 CPU-min (enob 10.0 s and trim 25.0 s a run). Commit 4f47520,
-whose benches differ only in how the sampler bench and the model read their sample files, took
-28.8 min and 183.6 CPU-min (enob 13.6 s, trim 38 s a run, convert 22.9 CPU-min a corner), with
-load averages of 16.5 and 13.7 read during it. The same work costs more CPU time on a loaded
-machine (a trim run took about 28 s alone and 38 s in that run), so the 150 CPU-min budget was met in
-two of the three runs, and the trim runs stay above the architecture's 10 s a run
-(signoff/pending, ``ci.time``). The build before signoff runs the flow (about 2 CPU-min) and
-compiles the sequencer twice (for d_cosim and for the model).
+The drawn blocks' own configurations add little: the extraction of the drawn array takes about a
+second (R23), signoff/bootstrap.toml's oxide runs and fault 6 about 30 s each, and
+signoff/cdac.toml's weights deck 2 s for three corners. With every block extracted, a convert
+corner took less CPU than in the earlier runs (13.5 against 17.4 CPU-min), and an enob run less
+(7.4 against 9.85 s); those runs were on other machines, so the figures compare only roughly
+(the same CI took 10.7 min and 61.5 CPU-min on one idle machine and 21.5 min and 131.8 CPU-min on
+another). A trim run stays above the architecture's 10 s (signoff/pending, ``ci.time``).
+
+Earlier runs, with the arrays and samplers as schematics: commit 0d837a8 took 21.5 min and 131.8
+CPU-min, commit dfd9e6e 24.2 min and 135.4 CPU-min with two ngspice runs of the crossings beside
+it, and commit 4f47520 28.8 min and 183.6 CPU-min with load averages of 16.5 and 13.7 read during
+it. The same work costs more CPU time on a loaded machine (a trim run took about 28 s alone and
+38 s in that run). The build before signoff runs the flow (about 2 CPU-min) and compiles the
+sequencer twice (for d_cosim and for the model).
 
 What was done for the CPU, in order: the capacitor groups as one instance with a multiplier,
 trtol 3 and a 32-sample sampler record (second step, CI at 214.8 and 251.8 CPU-min without the

@@ -65,7 +65,7 @@ def convert_plot(codes, path, label):
     axis.set_xlabel("input phase (cycles)")
     axis.set_ylabel("code")
     axis.set_title(f"convert at tt: ENOB {result['enob']:.2f} bit")
-    axis.legend(loc="upper left", fontsize=8)
+    axis.legend(loc="lower left", fontsize=8)
     stamp(figure, label)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     Path(path).parent.mkdir(parents=True, exist_ok=True)

@@ -22,33 +22,40 @@ capacitor or a half reference.
 
 ## Results
 
-Figures from the CI run of commit dfd9e6e (`.ci/run` on a fresh clone with an empty HOME,
-2026-12-25), which ended SIGNOFF PASS for signoff/eucsar.toml and signoff/comparator.toml. The
-comparator and bias are simulated from their drawn and extracted layouts, the samplers and
-arrays from their schematics ("mixed"). doc/datasheet.md lists every row with its source, and
-doc/design_review.rst, doc/model.md, doc/flow.md, doc/logic.md, doc/layout.md,
-doc/crossings.md and the failure notes in doc/failures/ give the runs behind them.
+Figures from the CI run of commit b3857a8 (`.ci/run` on a fresh clone with an empty HOME, on an
+idle 8-core machine, 2026-12-25), which ended SIGNOFF PASS for all four configurations in
+signoff/. Every analog block is drawn and simulated from its extracted layout: the comparator
+and bias (layout/comparator.py, layout/bias.py), the two capacitor arrays (layout/cdac.py) and
+the two samplers (layout/bootstrap.py). Only the wires between the blocks are still estimates
+(cells/eucsar.spice). doc/datasheet.md lists every row with its source; doc/layout.md sets each
+row beside the run in which the arrays and samplers were schematics; doc/design_review.rst,
+doc/model.md, doc/flow.md, doc/logic.md, doc/crossings.md and the failure notes in
+doc/failures/ give the runs behind them.
 
 | row (the specification's limit) | figure | tt | slow | fast | from |
 |---|---|---|---|---|---|
-| enob_model (>= 9.0 bit, worst of 50 draws; stretch 9.5) | enob | 9.881 | 9.886 | 9.877 | model |
-| function_tt, function_corners (>= 9.0 bit, 31-sample sine fit) | enob_fit | 9.765 | 9.775 | 9.805 | mixed |
-| model_agreement (<= 2 LSB) | code_diff_lsb | 1 | 1 | 1 | model and mixed |
+| enob_model (>= 9.0 bit, worst of 50 draws; stretch 9.5) | enob | 9.921 | 9.932 | 9.878 | model, on the extracted arrays' weights |
+| function_tt, function_corners (>= 9.0 bit, 31-sample sine fit) | enob_fit | 9.824 | 9.984 | 9.996 | extracted |
+| model_agreement (<= 2 LSB) | code_diff_lsb | 1 | 1 | 1 | model and extracted |
 | comp_offset_trimmed (<= 1.2 mV, 30 draws a corner) | offset_mv, worst | 0.219 | 0.531 | 0.531 | extracted |
 | comp_noise (<= 600 uV) | noise_uv | 141.1 | 119.6 | 163.1 | extracted |
-| sampler_sfdr (>= 70 dB at slow) | sfdr_db | | 104.33 | | schematic |
+| sampler_sfdr (>= 70 dB at slow) | sfdr_db | | 87.90 | | extracted |
 | bias_startup (<= 2 us) | t_start_us | 0.569 | 0.695 | 0.497 | extracted |
-| power (<= 60 uW; stretch 30 uW) | total_uw | 27.551 | | | mixed, and the routed sequencer (9.184) |
+| power (<= 60 uW; stretch 30 uW) | total_uw | 29.550 | | | extracted, and the routed sequencer (9.169) |
 | logic_bench, logic_reset (0) | failures, reset_unknowns | 0, 0 | | | RTL |
 | flow_setup_slack, flow_hold_slack (>= 0), flow_violations (0) | ns, ns, count | 0.557, 0.076, 0 | | | routed |
-| recovery_wrong_decisions (own row, 0 at slow) | count | | 0 | | mixed |
-| oxide_over_vdd (own row, <= 100 mV) | oxide_over_vdd_mv | 72.63 | 83.31 | 79.23 | schematic |
+| recovery_wrong_decisions (own row, 0 at slow) | count | | 0 | | extracted |
+| oxide_over_vdd (own row, <= 100 mV) | oxide_over_vdd_mv | 47.80 | 48.10 | 47.97 | extracted |
 | tail_vsd (own row, >= 100 mV) | tail_vsd_mv | 343.3 | 161.1 | 526.6 | extracted |
+| weight_error (own row of signoff/cdac.toml, <= 0.1 LSB) | weight_error_lsb | 0.0169 | 0.0155 | 0.0185 | extracted array |
+| oxide_over_vdd_drawn (own rows of signoff/bootstrap.toml, <= 100 mV; also ff, 1.08 V, 85 C: 41.66) | oxide_over_vdd_mv | 47.80 | 48.98 | 47.97 | extracted sampler, schematic load |
 
-All four planted faults were caught. The run took 24.2 min and 135.4 CPU-min; the CI run of
-commit 0d837a8 gave the same figures in 21.5 min and 131.8 CPU-min. signoff/pending still lists
-two items that no row judges: the routed sequencer's 9.18 uW against its 6 uW block budget, and
-CI's CPU time, which was 183.6 CPU-min in an earlier run of the same figures, against 150.
+All six planted faults were caught. The drawn blocks, with their size: comparator 132.5 x 185.4
+um, bias 110.3 x 67.9 um, capacitor array (one side) 137.4 x 109.4 um, sampler (one side) 86.7 x
+43.3 um. The run took 16.9 min and 99.0 CPU-min. signoff/pending lists three items that no row
+judges: the routed sequencer's 9.17 uW against its 6 uW block budget, the analog part's 20.38 uW
+against its 18 uW (the drawn array's bottom-plate coupling), and a trim run's 13.9 s of CPU
+against the architecture's 10 s.
 
 ## Commands
 
@@ -59,7 +66,7 @@ CI's CPU time, which was 183.6 CPU-min in an earlier run of the same figures, ag
 | `make datasheet` | redraws the datasheet's curves in doc/plots from the last whole sign-off run (build/signoff/eucsar), each naming its run |
 | `make check` | the test command: unit tests, then `signoff run` whole on each configuration in signoff/ |
 | `make flow` | the sequencer through the stock OpenROAD flow on ihp-sg13g2, timed at the slow and fast libraries (doc/flow.md) |
-| `make layout` | draws the comparator and bias with KLayout's Python ($PYTHON_EXE) into build/gds and renders doc/plots |
+| `make layout` | draws the comparator, bias, capacitor array and sampler with KLayout's Python ($PYTHON_EXE) into build/gds and renders doc/plots |
 | `make inl CORNER=fast` | INL and DNL from a slow ramp through the model, noise off (doc/model.md) |
 | `make enob-draws CORNER=fast` | the model's ENOB over 200 capacitor draws (doc/model.md) |
 | `make crossings` | the short benches at the crossings and the overload run, once, outside CI (doc/crossings.md); `BENCHES="sampler oxide"` picks benches |
@@ -87,6 +94,7 @@ everything that failed is on the list in signoff/pending.
 | flow/ | the sequencer's OpenROAD flow: its script, config.mk, SDC and timing script |
 | benches/ | ngspice decks and the command benches of the sign-off |
 | measure/ | the measurements the benches use (sine fit, spectrum, offset search, start-up time) |
-| scripts/ | generators of regular netlists and the demo |
+| layout/ | one klayout.db script a drawn block (comparator, bias, capacitor array, sampler) and the picture renderer |
+| scripts/ | generators of regular netlists, the demo and the datasheet's curves |
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |
 | doc/ | the datasheet, design notes (design, model, logic, flow, layout, crossings), the review table and the failure notes |
