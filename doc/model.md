@@ -236,6 +236,11 @@ in the second). The draws differ from the earlier deck's at the same seeds (9.97
 9.968 bit for samples 1 to 3 at tt with commit f789f5f, schematic), since the two decks' instances,
 and so the order of the draws, differ; the worst of 50 draws has not been read with this deck.
 
+On the committed drawn array and sampler, with every block extracted, the CI run of commit
+b3857a8 read the worst of 50 draws as 9.921, 9.932 and 9.878 bit at tt, slow and fast (draws 37,
+12 and 3), 10.000 bit on the nominal capacitors at tt, array_p_pf 3.4762 and cz_p_ff 26.74 at tt,
+and code_diff_lsb 1 at every corner; an enob run took 7.4 s of CPU on average.
+
 ## Not run, and open
 
 - CPU. One enob run took 9.7 to 11.7 s of CPU on average at the three corners (the ngspice
