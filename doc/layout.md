@@ -507,8 +507,14 @@ extraction of the drawn array costs about a second here, not minutes.
 
 ### Not done
 
-- No transient of the switches on the extracted cell was run (the architecture's 5 ns settling
-  budget at slow); the extracted bottom-plate nets carry their wiring, the bench here is .ac.
+- The switches' settling on the extracted cell is not a row. benches/cdac_settle.sp (code
+  665's steps from logic drivers, both sides with their samplers and the comparator) was run by
+  hand at slow on the netlists of the whole sign-off run of commit 56d7b29 (its header and
+  cells.spice, ngspice with the run's .spiceinit): 5 ns after the b7 step the differential top
+  plates are within 0.0154 LSB of their final value (0.1 LSB budget), V7's bottom plate within
+  1.25 mV, with a time constant of 0.57 ns (budget 1 ns); with the array from its schematic and
+  the sampler extracted, 0.0051 LSB, 0.04 mV and 0.41 ns. The same runs read the CDAC's power
+  as 5.12 uW extracted and 3.35 uW schematic (reference 4.98 and 3.22 uW).
 - The dummy ring's metal is beyond Magic's side halo from TOP's, so its small physical coupling
   is not in Cp_array. Wire resistance is not extracted.
 - Antenna rules are not run: TOP's mesh, about 111 x 60 um of TopMetal1, will reach the
