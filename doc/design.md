@@ -16,13 +16,13 @@ deck kept outside the repository.
 
 | block | file | how it works |
 |---|---|---|
-| sampler | cells/bootstrap.spice | two NMOS switches in series (24u and 8u, L 0.13u) whose gate is driven to VIN + VDD by a 26 x 26 um cap_cmim; in hold the middle node is lifted to about VDD - Vt so the top-plate device leaks only near 0 V |
-| CDAC | cells/cdac.spice, cells/cdac_array.spice, cells/dac_switch.spice | 512 cap_cmim units of 2.0 x 2.0 um a side, each its own instance, typed out by scripts/gen_cdac_array.py; one inverter switch a group, VREF/VSS, with a buffer sized by group |
+| sampler | cells/bootstrap.spice | two NMOS switches in series (24u and 8u, L 0.13u) whose gate is driven to VIN + VDD by a 26 x 26 um cap_cmim; in hold the middle node is lifted to about VDD - Vt so the top-plate device leaks only near 0 V; drawn by layout/bootstrap.py |
+| CDAC | cells/cdac.spice, cells/cdac_array.spice, cells/dac_switch.spice | 512 cap_cmim units of 2.0 x 2.0 um a side, each its own instance, typed out by scripts/gen_cdac_array.py; one inverter switch a group, VREF/VSS, with a buffer sized by group; drawn by layout/cdac.py |
 | preamp | cells/preamp.spice | PMOS pair with its n-well a port (preamp 1's at VDD, so its gate charge stays linear in the floating top plates' residue; preamp 2's at its common source), four rppd legs a load, an NMOS across the outputs for PRST |
 | latch | cells/latch.spice | PMOS-input StrongARM latch with a 1u/0.5u tail, NOR SR hold, trim as binary stacks of units steered into its input nodes by their gates, fed from its own reference VBT |
 | comparator | cells/comparator.spice | preamp 1 (56u/0.3u pair, 4 uA) into preamp 2 (8u/0.4u pair, 2.5 uA) into the latch; PRST, CLK delayed on both edges by an rppd string read by an inverter at VDD/2; preamp 1's pair neutralised by a 3.7 x 3.7 um cap_cmim (21 fF) from each input to the output of its own name, so the top-plate charge no longer follows preamp 1's output swing (doc/failures/converter-top-plate-charge.md) |
 | bias | cells/bias.spice | weak-inversion beta multiplier, K = 8, R_B of rppd like the loads, cascoded NMOS, always-on weak start-up pull-up that is shut off once the core runs |
-| top | cells/eucsar.spice | the blocks wired, with estimated wire loads on the top plates |
+| top | cells/eucsar.spice | the blocks wired, with estimated wire loads between them (5 fF on each top plate, 20 fF on VBP); the blocks themselves are drawn (doc/layout.md) and simulated from their extracted netlists |
 
 The gain of each preamp is about ln(K) R_L/R_B, a ratio of rppd resistors, so it holds over
 temperature and the resistor corner: 4.46 and 4.10 at tt, 4.41 and 4.22 at slow, 4.37 and 3.89
