@@ -8,8 +8,6 @@ import numpy as np
 from measure import weights
 from measure.sine import RecordError, indexed_rows
 
-# an empty group (a switch that no unit hangs on) reads about zero, never less
-EMPTY_F = -1e-18
 
 
 def array_groups(log):
@@ -37,7 +35,7 @@ def array_groups(log):
         for control, group, _ in weights.GROUPS:
             moved = values[f"moved_{side}_{control}"]
             groups[group] = -moved if control.startswith("dn") else moved
-            if not groups[group] > EMPTY_F:
+            if not groups[group] > weights.EMPTY_F:
                 raise RecordError(f"arrays: side {side}, {control.upper()} moved {moved:.4e} F, "
                                   "not a capacitance of its sign")
         total = values[f"total_{side}_f"]

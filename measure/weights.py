@@ -6,6 +6,7 @@ import re
 GROUPS = ([(f"dn{bit}", f"V{bit}", 2 ** bit) for bit in range(7, -1, -1)] + [("dnu", "C0", 1)]
           + [(f"up{bit}", f"G{bit}", 2 ** bit) for bit in range(7, -1, -1)])
 SWITCHED_UNITS = sum(units for _, _, units in GROUPS)
+EMPTY_F = -1e-18
 LINE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$", re.I)
 
 
@@ -44,7 +45,8 @@ def weights(values):
     for control, group, _ in GROUPS:
         moved = values[f"moved_{control}"]
         capacitance[group] = -moved if control.startswith("dn") else moved
-        if not capacitance[group] > 0:
+        # a switch that no unit hangs on reads about zero, which is an error of -N LSB
+        if not capacitance[group] > EMPTY_F:
             raise WeightError(f"{group}: switch {control.upper()} moved {moved:g} F, not a capacitance of its sign")
     unit = values["unit_f"]
     if not unit > 0:

@@ -55,6 +55,14 @@ def test_light_group_has_negative_error_and_worst_picks_magnitude():
     assert weights.worst({"A": -0.5, "B": 0.3})[0] == "A"
 
 
+def test_group_with_no_unit_reads_its_whole_weight_as_error():
+    # G6's units hung on G5: its switch moves nothing, G5's moves 96 units
+    scale = {"G6": 0.0, "G5": 3.0}
+    _, error, _, _, _ = weights.weights(weights.read(deck_output(scale=scale)))
+    assert error["G6"] == pytest.approx(-64.0, abs=1e-3)
+    assert error["G5"] == pytest.approx(64.0, abs=1e-3)
+
+
 def test_swapped_sign_fails():
     text = deck_output().replace("moved_dn4 = -", "moved_dn4 = ")
     with pytest.raises(weights.WeightError, match="V4"):
