@@ -42,7 +42,7 @@ SWITCH = ['tie',
           ('P', 'G', 'B', 0.5, 0.13),               # XN6
           ('VIN', 'G', 'B', XMI_W, XMI_L),          # XMI
           ('G', 'VDD', 'Y', 4, 0.13, 2),            # XMC
-          ('X', 'G', 'VOUT', 8, 0.13, 4),           # XS2
+          ('VOUT', 'G', 'X', 8, 0.13, 4),           # XS2
           ('VIN', 'G', 'X', 24, 0.13, 12),          # XS1
           ('VDD', 'XN', 'X', 0.5, 0.13),            # XMX
           ('Y', 'HOLD', 'VSS', 4, 0.13, 2),         # XMD
@@ -77,11 +77,11 @@ ROWS = [('E', XCAP, 'up', 'Metal4'),
         ('A', SWITCH, 'up', 'Metal2'),
         ('C', CLOCK_N, 'up', 'Metal2'),
         ('D', CLOCK_P, 'down', 'Metal4')]
-DOWN = {'VIN', 'X', 'VOUT'}        # the switch row's nets that leave it downwards
+DOWN = {'VIN', 'X'}               # the switch row's nets that leave it downwards
 # Channels: (row below, row above, tracks bottom to top). Nets on one track lie apart; NET#
 # is a shield of NET as long as the channel. G lowest, beside B and T, which it moves with.
-CHANNELS = [('E', 'A', ['VSS', 'VIN', 'X', 'VOUT']),
-            ('A', None, ['G', 'B', 'T', 'P', 'Y', 'VDD', ('TRKI', 'XN'), 'VSS', ('BH', 'HOLD')]),
+CHANNELS = [('E', 'A', ['VSS', 'VIN', 'X']),
+            ('A', None, ['G', 'B', ('T', 'VOUT'), 'P', 'Y', 'VDD', ('TRKI', 'XN'), 'VSS', ('BH', 'HOLD')]),
             ('C', 'D', ['VSS', 'TRK', 'VDD#', 'HOLD', 'VSS#', 'TRKI', 'VDD#', 'HOLDD', 'VSS#', 'TRKD',
                         'VDD#', 'BHM', 'BH', 'VSS#', 'XNM', 'XN', 'VDD'])]
 # Metal4 columns beside the rows, nets of several channels; a supply between two clocks
@@ -229,7 +229,7 @@ def build():
         rows[name].cell_index = cur.cell_index()
     cur = top
     x0 = CB + 3.4 + PITCH * len(LEFT)          # the rows, right of XCB's via stacks and the columns
-    rows['E'].dx = min(p[1] for p in rows['A'].pins if p[0] == 'VOUT') - 1.9
+    rows['E'].dx = min(p[1] for p in rows['A'].pins if p[0] == 'X') - 1.9
     # rows and channels, bottom to top
     starts = []
     for below, above, order in CHANNELS:
@@ -242,7 +242,8 @@ def build():
     for r in rows.values():
         top.insert(db.DCellInstArray(r.cell_index, db.DTrans(x0 + r.dx, r.y)))
     # XCB beside channel AB, its plates' via stacks on B's and T's tracks
-    yab = {net: starts[1] + k * PITCH for k, net in enumerate(CHANNELS[1][2])}
+    yab = {net: starts[1] + k * PITCH for k, entry in enumerate(CHANNELS[1][2])
+           for net in ((entry,) if isinstance(entry, str) else entry)}
     pcell('cmim', 0, (yab['B'] + yab['T'] - CB) / 2, w=f'{CB}u', l=f'{CB}u')
     xt = CB + 2.2
     pcell('via_stack', CB + 0.35, yab['B'], b_layer='Metal2', t_layer='Metal5', vn_columns=1, vn_rows=1)
