@@ -7,9 +7,11 @@ XCX, channel S, the switch row (its NMOS, the boost PMOS in a well at T, XP7 in 
 channel AB, the clock NMOS with their small capacitors, channel CD, the clock PMOS. A row's
 terminals meet their net's Metal3 track in the channel next to it: a row below a channel rises
 on Metal2, a row above comes down on Metal4. G, B, T and P have the tracks of channel AB next
-to the switch row and XCB's plates; VIN, X and VOUT leave the switch row downwards, into
-channel S. The clock nets that reach the switch row come down Metal4 columns at the ends of the
-rows, and in channel CD a supply track stands between each gate's input and output.
+to the switch row and XCB's plates; VIN and X leave the switch row downwards, into channel S.
+VOUT, the top plate, rises from XS2's inner strips to a short track of channel AB instead, so no
+strip, drop or track of X runs beside one of VOUT's outside XS2's own fingers. The clock nets
+that reach the switch row come down Metal4 columns at the ends of the rows, and in channel CD a
+supply track stands between each gate's input and output.
 """
 import os
 import sys
@@ -42,7 +44,7 @@ SWITCH = ['tie',
           ('P', 'G', 'B', 0.5, 0.13),               # XN6
           ('VIN', 'G', 'B', XMI_W, XMI_L),          # XMI
           ('G', 'VDD', 'Y', 4, 0.13, 2),            # XMC
-          ('VOUT', 'G', 'X', 8, 0.13, 4),           # XS2
+          ('VOUT', 'G', 'X', 8, 0.13, 4),           # XS2, X's strips outermost
           ('VIN', 'G', 'X', 24, 0.13, 12),          # XS1
           ('VDD', 'XN', 'X', 0.5, 0.13),            # XMX
           ('Y', 'HOLD', 'VSS', 4, 0.13, 2),         # XMD
@@ -77,9 +79,10 @@ ROWS = [('E', XCAP, 'up', 'Metal4'),
         ('A', SWITCH, 'up', 'Metal2'),
         ('C', CLOCK_N, 'up', 'Metal2'),
         ('D', CLOCK_P, 'down', 'Metal4')]
-DOWN = {'VIN', 'X'}               # the switch row's nets that leave it downwards
+DOWN = {'VIN', 'X'}                # the switch row's nets that leave it downwards
 # Channels: (row below, row above, tracks bottom to top). Nets on one track lie apart; NET#
-# is a shield of NET as long as the channel. G lowest, beside B and T, which it moves with.
+# is a shield of NET as long as the channel. G lowest, beside B and T, which it moves with;
+# VOUT on T's track, right of T's end, two tracks above G's.
 CHANNELS = [('E', 'A', ['VSS', 'VIN', 'X']),
             ('A', None, ['G', 'B', ('T', 'VOUT'), 'P', 'Y', 'VDD', ('TRKI', 'XN'), 'VSS', ('BH', 'HOLD')]),
             ('C', 'D', ['VSS', 'TRK', 'VDD#', 'HOLD', 'VSS#', 'TRKI', 'VDD#', 'HOLDD', 'VSS#', 'TRKD',
