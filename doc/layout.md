@@ -534,9 +534,9 @@ the other side.
 | left | XCB, the 1 pF boost capacitor (26 x 26 um); via stacks at its right edge take its top plate (T, TopMetal1) and bottom plate (B, Metal5) straight onto T's and B's tracks |
 | beside XCB | Metal4 columns BH, VSS, TRKI |
 | bottom, under XS2 and XS1 | XCX, X's capacitor (7 x 7 um) |
-| channel S | VSS, VIN, X, VOUT (bottom to top) |
-| switch row | a ptap; XCP, XMB, XN5; XP7 in a well at VDD; XMT and XM4 in a well at T; XN6, XMI, XMC, XS2, XS1, XMX, XMD; a ptap |
-| channel AB | G, B, T, P, Y, VDD, TRKI and XN (one track, apart), VSS, BH and HOLD (one track, apart) |
+| channel S | VSS, VIN, X (bottom to top) |
+| switch row | a ptap; XCP, XMB, XN5; XP7 in a well at VDD; XMT and XM4 in a well at T; XN6, XMI, XMC, XS2 (strips X, VOUT, X, VOUT, X), XS1, XMX, XMD; a ptap |
+| channel AB | G, B, T and VOUT (one track, apart), P, Y, VDD, TRKI and XN (one track, apart), VSS, BH and HOLD (one track, apart) |
 | clock NMOS row | XIHN, XITN, XID1N, XCD1, XID2N, XCD2, XBHN1, XBHN2, XCBH, XXN1, XXN2, XCXN, a ptap at each end |
 | channel CD | VSS, TRK, VDD, HOLD, VSS, TRKI, VDD, HOLDD, VSS, TRKD, VDD, BHM, BH, VSS, XNM, XN, VDD |
 | clock PMOS row | XIHP, XITP, XID1P, XID2P, XBHP1, XBHP2, XXP1, XXP2 in one well at VDD, an ntap at each end |
@@ -552,84 +552,99 @@ What is kept short, and why:
 - T and B: XCB's via stacks land on their tracks, which run from its edge along channel AB to the
   boost PMOS (T, 30 um) and the bottom-plate switches (B, 36 um), beside G's track and each
   other's; those nets move together in tracking.
-- VIN, X and VOUT leave the switch row downwards into channel S, on the other side of the row
-  from G, T and B. VIN's and VOUT's tracks lie at different x, with X's between them.
+- VIN and X leave the switch row downwards into channel S, on the other side of the row from G,
+  T and B. VOUT, the top plate, leaves it upwards: XS2's two inner strips rise across its poly
+  bar and G's track to a 1.3 um VOUT track on T's track, right of T's end, two tracks above G's.
+  X's outer strips go down, so no drop or track of X runs beside one of VOUT's; what is left
+  between them is XS2's own fingers (failure note "Drawn sampler: the hold node's wiring to the
+  top plate sets the third harmonic").
 - The clock nets: in channel CD a supply track stands between each gate's input and output, and
   the clocks that reach the switch row come down columns at opposite ends, a supply column
   between two clocks (doc/failures/bootstrap-layout-clock-coupling.md).
 
 Extracted wiring, by net, the sum of the extracted capacitors on it (`signoff extract
-signoff/bootstrap.toml bootstrap`, commit 72bdf5c), in fF, against the schematic's old estimates:
+signoff/bootstrap.toml bootstrap`, commit f6b153e), in fF, against the schematic's old estimates:
 
 | net | all | to VSS | to VDD | to the largest others | estimate |
 |---|---|---|---|---|---|
-| G | 9.67 | 3.13 | 0.48 | B 2.09, T 1.59, Y 1.36, P 0.35 | 3 (CWG) |
+| G | 9.87 | 3.09 | 0.47 | B 2.10, T 1.59, Y 1.33, P 0.35, X 0.34, VOUT 0.33 | 3 (CWG) |
 | T | 17.83 | 4.82 | 1.01 | B 6.37, P 3.77, G 1.59 | 2 (CWT) |
-| B | 23.87 | 12.58 | 0.18 | T 6.37, G 2.09, P 1.88 | 6 (CWB) |
-| X | 16.86 | 3.03 | 0.10 | VIN 10.36, VOUT 2.96 | 2 (CWX) |
+| B | 23.86 | 12.58 | 0.18 | T 6.37, G 2.10, P 1.88 | 6 (CWB) |
+| X | 13.72 | 3.11 | 0.10 | VIN 9.11, VOUT 0.88 | 2 (CWX) |
 | P | 10.51 | 2.00 | 2.03 | T 3.77, B 1.88 | |
-| VIN | 12.30 | 1.57 | | X 10.36 | |
-| VOUT | 3.47 | 0.29 | | X 2.96 | |
+| VIN | 10.93 | 1.50 | | X 9.11 | |
+| VOUT | 1.54 | 0.22 | | X 0.88, G 0.33, Y 0.10 | |
 
-G's wiring is within the plan's 10 fF, with 0.33 fF to spare; 5.64 fF of it goes to nets other
+G's wiring is within the plan's 10 fF, with 0.13 fF to spare; 5.84 fF of it goes to nets other
 than B, T and P. B's bottom plate is Metal5, 27.2 um square, over the substrate. X meets VIN in
 XS1's twelve fingers, whose VIN and X strips alternate, in their drops and in their neighbouring
-tracks of channel S.
+tracks of channel S. X's 0.88 fF to VOUT is XS2's four pairs of X and VOUT strips, 2.0 um side by
+side at 0.30 um in the kit's PCell; at commit 72bdf5c, with VOUT's drops and track in channel S
+beside X's, it was 2.96 fF.
 The wire estimates (CWG, CWT, CWB, CWX) left cells/bootstrap.spice, since LVS refuses ideal
 elements; the extracted netlist carries the real wiring.
 
-Size: 86.7 x 43.3 um, area 3,754 um2 (bootstrap.area_um2); XCB's plate takes 740 um2 of it. The switch row
+Size: 86.7 x 42.7 um, area 3,702 um2 (bootstrap.area_um2); XCB's plate takes 740 um2 of it. The switch row
 (51.7 um) and channel CD's 17 tracks set the size.
 
 Checks, from `make build/gds/bootstrap.gds && signoff run signoff/bootstrap.toml -j 2` at commit
-72bdf5c, which ended SIGNOFF PASS:
+f6b153e, which ended SIGNOFF PASS:
 
 - drc: the kit's KLayout deck, zero errors (density and antenna rules not run).
 - lvs: 35 devices and 5 ports match, in the configuration's port order.
-- pex: 214.9 fF of wiring (bootstrap.wiring_fF).
+- pex: 211.8 fF of wiring (bootstrap.wiring_fF).
 - spec: the two oxide rows, below.
 - faults: planted fault 6 (tests/faults/bootstrap_strong_xmi.patch: XMI drawn 2u/0.13u instead of
   0.15u/1u, in the layout script and the schematic alike) is caught by oxide_over_vdd_drawn:
-  134.76 mV at slow (80.67 at tt, 46.83 at fast; at tt and slow XS2's gate to its source, the
-  top plate, about 2 ns into a tracking phase). LVS matches it. At fast, 1.08 V it reads 95.81 mV, within the
-  low-supply row, so the fault is aimed at the three-corner row (a run of the faulted copy
-  outside the project, `signoff run signoff/bootstrap.toml --only drc,lvs,pex,spec -j 2`).
+  135.03 mV at slow (80.16 at tt, 46.72 at fast; at tt and slow XS2's gate to its source, the
+  top plate, about 2 ns into a tracking phase). LVS matches it. At fast, 1.08 V it read 95.81 mV
+  at commit 72bdf5c, within the low-supply row, so the fault is aimed at the three-corner row (a
+  run of the faulted copy outside the project, `signoff run signoff/bootstrap.toml --only
+  drc,lvs,pex,spec -j 2`); that run was not repeated at f6b153e.
 
-The whole run took 1 min 53 s and 3.3 CPU-min (`/usr/bin/time`, 2 jobs; DRC 34 s, spec 58 s,
-faults 54 s). One extraction, `signoff extract signoff/bootstrap.toml bootstrap`, takes about 1 s.
+The whole run took 2 min 15 s and 3.9 CPU-min (`/usr/bin/time`, 2 jobs; DRC 12 s, spec 75 s,
+faults 59 s). One extraction, `signoff extract signoff/bootstrap.toml bootstrap`, takes about 1 s.
 
 Oxide stress, largest voltage across any sampler MOS oxide above VDD, in mV (at most 100). The
-extracted figures are the run above; the schematic's come from `signoff sim
+extracted figures are the run above (commit f6b153e); the schematic's come from `signoff sim
 signoff/bootstrap.toml oxide --schematic -j 2` and `signoff sim signoff/bootstrap.toml oxide
---corner fast --at vdd=1.08 --schematic`, same commit:
+--corner fast --at vdd=1.08 --schematic` at commit 72bdf5c (the schematic has not changed since):
 
 | point | extracted | worst device, extracted | schematic | worst device, schematic |
 |---|---|---|---|---|
-| tt | 47.80 | XMT, gate (G) to drain (T) | 75.10 | XMT, gate to drain |
-| slow | 48.51 | XMT, gate to drain | 83.31 | XID1N, gate to source |
-| fast | 47.97 | XMT, gate to drain | 79.33 | XID2N, gate to source |
-| ff, 1.08 V, 85 C | 41.66 | XMT, gate to drain | 67.08 | XID2N, gate to source |
+| tt | 47.66 | XMT, gate (G) to drain (T) | 75.10 | XMT, gate to drain |
+| slow | 47.94 | XMT, gate to drain | 83.31 | XID1N, gate to source |
+| fast | 47.86 | XMT, gate to drain | 79.33 | XID2N, gate to source |
+| ff, 1.08 V, 85 C | 41.56 | XMT, gate to drain | 67.08 | XID2N, gate to source |
 
 The schematic read 97.93 mV at ff, 1.08 V before X's capacitor grew from 5 x 5 to 7 x 7 um
 (commit f789f5f, same command; doc/failures/bootstrap-hold-node-kick.md). The drawn sampler reads
 less than its schematic: the wiring on the delay and clock nodes (8 to 30 fF) slows their edges,
 and with them the kicks through the inverters' own gate overlap that set the schematic's worst.
-Its worst is now XMT as tracking starts: G dips 36 to 46 mV below ground while HOLD and P fall,
+Its worst is now XMT as tracking starts: G dips 36 to 46 mV below ground (commit 72bdf5c) while HOLD and P fall,
 with T 4 to 8 mV above VDD.
 
 Sampler transfer, the schematic at slow (`signoff sim signoff/eucsar.toml sampler --corner slow
 --schematic`): sfdr_db 103.88 and aperture_ns -1.6754 at commit f789f5f; 104.04 and -1.6776 with
-XCX at 7 x 7 um and the wire estimates removed (commit d69345b). Extracted, in the whole sign-off
-run below, 87.90 dB and -1.820 ns: X's wiring to VOUT sets a third harmonic (failure note "Drawn
-sampler: the hold node's wiring to the top plate sets the third harmonic").
+XCX at 7 x 7 um and the wire estimates removed (commit d69345b). Extracted, with the sampler and
+array drawn:
+
+| drawing | run | sfdr_db | aperture_ns |
+|---|---|---|---|
+| VOUT in channel S, beside X (X to VOUT 2.96 fF) | `signoff run signoff/eucsar.toml`, commit 56d7b29 | 87.90 | -1.820 |
+| VOUT led up to channel AB (X to VOUT 0.88 fF) | `signoff sim signoff/eucsar.toml sampler --corner slow -j 1`, commit 7c19ec4 (the GDS of f6b153e) | 96.24 | -1.8244 |
+
+X's wiring to VOUT set a third harmonic; what is left of it is XS2's own strips, and the wiring
+of T and G to the supplies comes next (failure note "Drawn sampler: the hold node's wiring to
+the top plate sets the third harmonic").
 
 Not done:
 
 - The layout is a first cut in area: the switch row is long, channel CD holds 17 tracks, and
   most of the space above and below XCB is empty.
-- X carries 10.4 fF to VIN from XS1's interleaved strips and 2.96 fF to VOUT from XS2's; X's
-  level in hold, which only the weak XMX sets, reaches the held top plate through the latter
-  (the failure note above). Neither is mended.
+- X carries 9.1 fF to VIN from XS1's interleaved strips and 0.88 fF to VOUT from XS2's own;
+  X's level in hold, which only the weak XMX sets, still reaches the held top plate through the
+  latter (the failure note above). Less would take a narrower XS2 or an X held firmly in hold.
 - Mismatch was not simulated on the drawn sampler.
 
 Failures met while drawing: doc/failures/bootstrap-layout-gate-wire.md and
@@ -688,7 +703,11 @@ net), and the switches charge them from VREF on every step. That takes the CDAC 
 architecture's 3 uW. Tracks that pass under other groups' plates could run a layer lower, away
 from the plates above; that was not tried.
 
-The sampler's SFDR fell from 104 to 88 dB: its third harmonic, set by the hold node X's wiring to
-the top plate (failure note "Drawn sampler: the hold node's wiring to the top plate sets the
-third harmonic"). The oxide stress fell by 25 to 35 mV: X's larger capacitor and the drawn clock
-nodes' slower edges (the sampler's figures above).
+The sampler's SFDR fell from 104 to 88 dB in that run: its third harmonic, set by the hold node
+X's wiring to the top plate (failure note "Drawn sampler: the hold node's wiring to the top plate
+sets the third harmonic"). With VOUT since led out of the switch row on the other side from X's
+wiring (commit f6b153e, X to VOUT 0.88 fF instead of 2.96), the sampler bench on the extracted
+sampler and array reads 96.24 dB and -1.8244 ns at slow (`signoff sim signoff/eucsar.toml sampler
+--corner slow -j 1`, commit 7c19ec4, the same GDS); the whole run above was not repeated, so its
+other rows are of the old drawing. The oxide stress fell by 25 to 35 mV: X's larger capacitor and
+the drawn clock nodes' slower edges (the sampler's figures above).

@@ -34,9 +34,44 @@ channel S; on 3.45 pF that is 0.86 mV a volt of X. The top plate moved by 0.09 t
 third harmonic. The wiring of T and G to the supplies makes the switch's Vgs fall with the input
 as well (104 to 99.7 dB), a smaller part.
 
-Not fixed: the row (at least 70 dB) is met by 18 dB, and 0.15 mV is 0.08 LSB. A VSS shield track
-between X's and VOUT's tracks in channel S was tried in the layout script and left out: it took
-X to VOUT from 2.96 to 2.69 fF only, since the strips and drops of XS2 carry most of it. What
-would mend it: XS2 drawn with VOUT's strips led out away from X's, or X held firmly in hold
-(a stronger lift than XMX's source follower). At the crossings the drawn sampler reads 85.9 to
-91.0 dB ("EUCSAR crossings and overload", on the drawn array and sampler).
+Tried first: a VSS shield track between X's and VOUT's tracks in channel S took X to VOUT from
+2.96 to 2.69 fF only, since the strips and drops of XS2 carry most of it; it was left out.
+
+Fix: VOUT no longer leaves the switch row downwards. XS2's strips are drawn X, VOUT, X, VOUT, X,
+and its two VOUT strips rise on Metal2, across the gate's poly bar and G's track, to a short
+VOUT track on T's track of channel AB, right of T's end; X and VIN alone go down into channel S.
+So no drop or track of X runs beside one of VOUT's. Three ways of leading VOUT up were drawn,
+each measured with `make build/gds/bootstrap.gds && signoff extract signoff/bootstrap.toml
+bootstrap` (the extracted capacitors summed by pair of nets), in fF:
+
+| VOUT's track in channel AB | X to VOUT | X to VIN | G to VOUT | G, all |
+|---|---|---|---|---|
+| as before: in channel S, beside X's | 2.96 | 10.36 | 0.11 | 9.67 |
+| a track of its own below G's; XS2's outer strips VOUT | 0.96 | 9.04 | 0.71 | 11.14 |
+| on B's track; XS2's outer strips X | 0.88 | 9.11 | 0.45 | 9.99 |
+| on T's track; XS2's outer strips X (kept) | 0.88 | 9.11 | 0.33 | 9.87 |
+
+A track below G's lengthened every drop of G, B and T by a track and put G's contact drop beside
+a VOUT drop: G's wiring went over the 10 fF of the plan. With X's strips outermost, XS2's and
+XS1's contact drops of G stand beside X strips, and two tracks between G's and VOUT's leave G
+0.13 fF within the plan.
+
+What is left of X to VOUT is XS2's own fingers: four X and VOUT Metal1 strips of the kit's PCell,
+side by side over 2.0 um at 0.30 um. The kit's Magic extraction rules give Metal1 28.7 aF/um
+over the spacing less 0.057 um, about 0.12 fF/um, so any 8 um XS2 carries about 0.9 fF from X to
+VOUT however it is wired. Going lower takes a narrower XS2 or an X held firmly in hold (a
+stronger lift than XMX's source follower); neither was tried.
+
+The sampler bench at slow with the extracted sampler and array (`signoff sim signoff/eucsar.toml
+sampler --corner slow -j 1`, commit 7c19ec4, whose GDS is that of commit f6b153e):
+
+| sampler | sfdr_db | aperture_ns |
+|---|---|---|
+| extracted, VOUT in channel S (whole sign-off run, commit 56d7b29) | 87.90 | -1.820 |
+| extracted, VOUT led up (commit 7c19ec4) | 96.24 | -1.8244 |
+
+96.24 dB is 2.4 dB short of the hand-run netlist above with X to VOUT taken out (98.67): the
+rest of that coupling is XS2's own strips. The wiring of T and G to the supplies (99.70 dB with
+only that kept) is the next part. The whole sign-off run of signoff/eucsar.toml was not repeated
+on the new drawing, nor the crossings bench, which read 85.9 to 91.0 dB on the old one ("EUCSAR
+crossings and overload", on the drawn array and sampler).
