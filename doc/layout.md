@@ -621,8 +621,8 @@ The schematic read 97.93 mV at ff, 1.08 V before X's capacitor grew from 5 x 5 t
 (commit f789f5f, same command; doc/failures/bootstrap-hold-node-kick.md). The drawn sampler reads
 less than its schematic: the wiring on the delay and clock nodes (8 to 30 fF) slows their edges,
 and with them the kicks through the inverters' own gate overlap that set the schematic's worst.
-Its worst is now XMT as tracking starts: G dips 36 to 46 mV below ground (commit 72bdf5c) while HOLD and P fall,
-with T 4 to 8 mV above VDD.
+Its worst is now XMT as tracking starts: G dips 36 to 46 mV below ground while HOLD and P fall,
+with T 4 to 8 mV above VDD (waveforms of commit 72bdf5c).
 
 Sampler transfer, the schematic at slow (`signoff sim signoff/eucsar.toml sampler --corner slow
 --schematic`): sfdr_db 103.88 and aperture_ns -1.6754 at commit f789f5f; 104.04 and -1.6776 with
