@@ -88,24 +88,29 @@ Every row is met. The oxide figure at ff, 1.08 V and 85 C is the same 97.9 mV as
 
 With the capacitor arrays and the samplers drawn (layout/cdac.py, layout/bootstrap.py) and every
 block extracted, the sampler and oxide benches were run again at the five crossings on
-2026-12-25, on the tree of commit 656d387, by
+2026-12-25, on the tree of commit 9c1d913, with the commands of crossings/run.sh
+(`BENCHES="sampler oxide" make crossings` runs them in turn; here the ten ran side by side, one
+ngspice thread each):
 
-    BENCHES="sampler oxide" JOBS=3 make crossings
-
-which runs `signoff sim crossings/crossings.toml BENCH --out build/crossings/BENCH-TAG -j 3
-CROSSING` for each bench and crossing in turn (22 min of wall time in all).
+    signoff sim crossings/crossings.toml BENCH -j 1 --out build/crossings/BENCH-TAG CROSSING
 
 | row (limit) | ss 1.08 V 85 C | ff 1.08 V 85 C | ff 1.32 V -40 C | ss, bcs passives | ff, wcs passives |
 |---|---|---|---|---|---|
-| sampler_sfdr (at least 70 dB) | 90.98 | 85.94 | 86.59 | 87.49 | 87.09 |
-| aperture_ns | -1.933 | -1.450 | -1.210 | -1.543 | -1.556 |
-| oxide_over_vdd (own row, at most 100 mV) | 44.46 | 41.67 | 52.25 | 48.79 | 48.08 |
+| sampler_sfdr (at least 70 dB) | 98.90 | 84.89 | 86.45 | 96.02 | 86.52 |
+| aperture_ns | -1.937 | -1.455 | -1.215 | -1.549 | -1.560 |
+| oxide_over_vdd (own row, at most 100 mV) | 44.33 | 41.56 | 52.12 | 48.69 | 47.96 |
 
 Every row is met. The oxide stress at ff, 1.08 V and 85 C, which read 97.9 mV on the old
-schematic, reads 41.7 mV on the drawn sampler: X's capacitor grew from 5 x 5 to 7 x 7 um, and the
-drawn clock nodes' wiring slows the edges that set the old worst (doc/layout.md, sampler). The
-sampler's SFDR is set by its third harmonic, which the drawn sampler raises at every crossing
-against the schematic at the slow corner (104 dB); the mechanism is in the failure note
-"Drawn sampler: the hold node's wiring to the top plate sets the third harmonic". The other
+schematic, reads 41.6 mV on the drawn sampler: X's capacitor grew from 5 x 5 to 7 x 7 um, and the
+drawn clock nodes' wiring slows the edges that set the old worst (doc/layout.md, sampler).
+
+The sampler's SFDR is set by odd harmonics. At the ss crossings it is the third, from X's level
+in hold reaching the held top plate (failure note "Drawn sampler: the hold node's wiring to the
+top plate sets the third harmonic"); the first drawing, with VOUT's track beside X's, read 90.98
+and 87.49 dB there (commit 656d387, `BENCHES="sampler oxide" JOBS=3 make crossings`). At the ff
+crossings the third, fifth and seventh harmonics (-84.9, -86.1 and -91.6 dB at ff, 1.08 V, 85 C)
+come from XS2's leakage while a top plate sits near 0 V, over the 100 ns the bench holds the
+sample (failure note "bootstrap: hold droop at fast from the top-plate switch's leakage"); the old
+schematic read 82.0 to 84.4 dB at those crossings and the first drawing 85.9 to 87.1 dB. The other
 crossing benches (startup, noise, recovery, trim) hold neither the arrays nor the samplers and
 were not run again.
