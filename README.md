@@ -22,7 +22,7 @@ capacitor or a half reference.
 
 ## Results
 
-Figures from the CI run of commit b3857a8 (`.ci/run` on a fresh clone with an empty HOME, on an
+Figures from the CI run of commit 650798f (`.ci/run` on a fresh clone with an empty HOME, on an
 idle 8-core machine, 2026-12-25), which ended SIGNOFF PASS for all four configurations in
 signoff/. Every analog block is drawn and simulated from its extracted layout: the comparator
 and bias (layout/comparator.py, layout/bias.py), the two capacitor arrays (layout/cdac.py) and
@@ -34,27 +34,27 @@ doc/failures/ give the runs behind them.
 
 | row (the specification's limit) | figure | tt | slow | fast | from |
 |---|---|---|---|---|---|
-| enob_model (>= 9.0 bit, worst of 50 draws; stretch 9.5) | enob | 9.921 | 9.932 | 9.878 | model, on the extracted arrays' weights |
-| function_tt, function_corners (>= 9.0 bit, 31-sample sine fit) | enob_fit | 9.824 | 9.984 | 9.996 | extracted |
+| enob_model (>= 9.0 bit, worst of 50 draws; stretch 9.5) | enob | 9.920 | 9.926 | 9.875 | model, on the extracted arrays' weights |
+| function_tt, function_corners (>= 9.0 bit, 31-sample sine fit) | enob_fit | 9.819 | 9.877 | 9.996 | extracted |
 | model_agreement (<= 2 LSB) | code_diff_lsb | 1 | 1 | 1 | model and extracted |
 | comp_offset_trimmed (<= 1.2 mV, 30 draws a corner) | offset_mv, worst | 0.219 | 0.531 | 0.531 | extracted |
 | comp_noise (<= 600 uV) | noise_uv | 141.1 | 119.6 | 163.1 | extracted |
-| sampler_sfdr (>= 70 dB at slow) | sfdr_db | | 87.90 | | extracted |
+| sampler_sfdr (>= 70 dB at slow) | sfdr_db | | 96.24 | | extracted |
 | bias_startup (<= 2 us) | t_start_us | 0.569 | 0.695 | 0.497 | extracted |
-| power (<= 60 uW; stretch 30 uW) | total_uw | 29.550 | | | extracted, and the routed sequencer (9.169) |
+| power (<= 60 uW; stretch 30 uW) | total_uw | 29.548 | | | extracted, and the routed sequencer (9.169) |
 | logic_bench, logic_reset (0) | failures, reset_unknowns | 0, 0 | | | RTL |
 | flow_setup_slack, flow_hold_slack (>= 0), flow_violations (0) | ns, ns, count | 0.557, 0.076, 0 | | | routed |
 | recovery_wrong_decisions (own row, 0 at slow) | count | | 0 | | extracted |
-| oxide_over_vdd (own row, <= 100 mV) | oxide_over_vdd_mv | 47.80 | 48.10 | 47.97 | extracted |
+| oxide_over_vdd (own row, <= 100 mV) | oxide_over_vdd_mv | 47.67 | 47.95 | 47.86 | extracted |
 | tail_vsd (own row, >= 100 mV) | tail_vsd_mv | 343.3 | 161.1 | 526.6 | extracted |
 | weight_error (own row of signoff/cdac.toml, <= 0.1 LSB) | weight_error_lsb | 0.0169 | 0.0155 | 0.0185 | extracted array |
-| oxide_over_vdd_drawn (own rows of signoff/bootstrap.toml, <= 100 mV; also ff, 1.08 V, 85 C: 41.66) | oxide_over_vdd_mv | 47.80 | 48.98 | 47.97 | extracted sampler, schematic load |
+| oxide_over_vdd_drawn (own rows of signoff/bootstrap.toml, <= 100 mV; also ff, 1.08 V, 85 C: 41.56) | oxide_over_vdd_mv | 47.66 | 47.94 | 47.86 | extracted sampler, schematic load |
 
 All six planted faults were caught. The drawn blocks, with their size: comparator 132.5 x 185.4
 um, bias 110.3 x 67.9 um, capacitor array (one side) 137.4 x 109.4 um, sampler (one side) 86.7 x
-43.3 um. The run took 16.9 min and 99.0 CPU-min. signoff/pending lists three items that no row
+42.7 um. The run took 17.7 min and 104.5 CPU-min. signoff/pending lists three items that no row
 judges: the routed sequencer's 9.17 uW against its 6 uW block budget, the analog part's 20.38 uW
-against its 18 uW (the drawn array's bottom-plate coupling), and a trim run's 13.9 s of CPU
+against its 18 uW (the drawn array's bottom-plate coupling), and a trim run's 15.1 s of CPU
 against the architecture's 10 s.
 
 ## Commands

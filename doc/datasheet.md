@@ -25,7 +25,7 @@ D1, the one C0 unit of the higher side alone is discharged. That 1 LSB step reso
 a dummy-switched unit or a half reference. The code is D9..D0 in offset binary, 512 at zero
 input. 1 LSB is VREF/512 scaled by C_T/(C_T + Cp), where C_T is the drawn array's 3.46 pF (512
 units of 6.32 fF, each with about 0.43 fF of the top plate's wiring over it) and Cp the rest of
-the top plate's load, about 134 fF (20 fF of the array's own wiring, 114 fF of the samplers, the
+the top plate's load, about 131 fF (20 fF of the array's own wiring, 111 fF of the samplers, the
 comparator and the wires between them), so about 1.88 mV differential, and full scale about
 1.93 Vpp.
 
@@ -126,7 +126,7 @@ checks that no output is unknown after reset.
 
 ## Performance
 
-Every figure below comes from the CI run of commit b3857a8 (`.ci/run` on a fresh clone with an
+Every figure below comes from the CI run of commit 650798f (`.ci/run` on a fresh clone with an
 empty HOME), which ended SIGNOFF PASS for every configuration in signoff/. In that run every
 analog block is simulated from its drawn and extracted layout ("extracted" below); only the
 wires between the blocks are estimates. The model's figures come from the real-number model,
@@ -136,27 +136,27 @@ stand beside these in doc/layout.md (the converter on the drawn blocks).
 
 | row (the specification's limit) | figure | tt | slow | fast | from |
 |---|---|---|---|---|---|
-| ENOB, near-Nyquist full-scale sine, kT/C, comparator noise, worst of 50 capacitor draws (>= 9.0 bit at the worst corner; stretch 9.5) | enob | 9.921 | 9.932 | 9.878 | model |
-| the same on the nominal capacitors (own row, >= 9.0, tt) | enob | 10.000 | | | model |
-| whole converter, 31-sample sine fit of a -0.5 dBFS sine at 15/31 MHz through 200 ohm (>= 9.0 bit at every corner) | enob_fit | 9.824 | 9.984 | 9.996 | extracted |
+| ENOB, near-Nyquist full-scale sine, kT/C, comparator noise, worst of 50 capacitor draws (>= 9.0 bit at the worst corner; stretch 9.5) | enob | 9.920 | 9.926 | 9.875 | model |
+| the same on the nominal capacitors (own row, >= 9.0, tt) | enob | 9.999 | | | model |
+| whole converter, 31-sample sine fit of a -0.5 dBFS sine at 15/31 MHz through 200 ohm (>= 9.0 bit at every corner) | enob_fit | 9.819 | 9.877 | 9.996 | extracted |
 | codes of that record | code_min, code_max | 10, 1011 | 11, 1010 | 8, 1013 | extracted |
 | model against transistors on the same input, noise off (<= 2 LSB) | code_diff_lsb | 1 | 1 | 1 | model and extracted |
 | comparator offset after trim, 30 draws a corner (<= 1.2 mV) | offset_mv, worst | 0.219 | 0.531 | 0.531 | extracted |
 | comparator offset before trim, 30 draws a corner | offset_pretrim_mv | -1.94 to 2.90 | -1.51 to 3.12 | -2.24 to 2.77 | extracted |
 | comparator input-referred noise, estimated from .noise (<= 600 uV rms) | noise_uv | 141.1 | 119.6 | 163.1 | extracted |
-| sampler SFDR, full-scale near-Nyquist sine through 200 ohm, slow, 1.08 V, -40 C (>= 70 dB) | sfdr_db | | 87.90 | | extracted |
+| sampler SFDR, full-scale near-Nyquist sine through 200 ohm, slow, 1.08 V, -40 C (>= 70 dB) | sfdr_db | | 96.24 | | extracted |
 | bias start-up from a supply ramp of 1 us or 1 ms, the worse (<= 2 us) | t_start_us | 0.569 | 0.695 | 0.497 | extracted |
-| power at 1 MS/s, analog plus the routed sequencer (<= 60 uW; stretch 30 uW) | total_uw | 29.550 | | | extracted and routed |
+| power at 1 MS/s, analog plus the routed sequencer (<= 60 uW; stretch 30 uW) | total_uw | 29.548 | | | extracted and routed |
 | sequencer self-checking bench (0 failures) | failures | 0 | | | RTL with the model |
 | reset test in Icarus (0 unknown outputs) | reset_unknowns | 0 | | | RTL |
 | sequencer setup slack, worst of slow and fast libraries, 5 % derate (>= 0) | setup_slack_ns | 0.557 | | | routed |
 | sequencer hold slack, the same (>= 0) | hold_slack_ns | 0.076 | | | routed |
 | detailed-route violations (0) | route_violations | 0 | | | routed |
 | comparator recovery from a +1 V residue to -0.25 LSB, both orders (own row, 0 at slow) | wrong_decisions | | 0 | | extracted |
-| largest sampler oxide voltage above VDD (own row, <= 100 mV) | oxide_over_vdd_mv | 47.8 | 48.1 | 48.0 | extracted |
+| largest sampler oxide voltage above VDD (own row, <= 100 mV) | oxide_over_vdd_mv | 47.7 | 48.0 | 47.9 | extracted |
 | preamp 1 tail V_SD (own row, >= 100 mV) | tail_vsd_mv | 343.3 | 161.1 | 526.6 | extracted |
 | largest group weight error of the drawn array against its binary share (own row, <= 0.1 LSB) | weight_error_lsb | 0.0169 | 0.0155 | 0.0185 | extracted array |
-| sampler oxide, the drawn sampler into schematic arrays (own row, <= 100 mV; 41.66 at ff, 1.08 V, 85 C) | oxide_over_vdd_mv | 47.8 | 49.0 | 48.0 | extracted sampler |
+| sampler oxide, the drawn sampler into schematic arrays (own row, <= 100 mV; 41.56 at ff, 1.08 V, 85 C) | oxide_over_vdd_mv | 47.7 | 47.9 | 47.9 | extracted sampler |
 
 Every drawn block passes the kit's KLayout DRC and LVS in its own configuration: the comparator
 and bias (signoff/comparator.toml, where the comparator's noise on its extracted netlist alone
@@ -167,7 +167,7 @@ schematic alike, drops the nominal model ENOB to 2.78 bit; the bias's start-up g
 node makes the start-up take 90 to 95 us; a crossed quadrant of preamp 1's pair fails LVS; C0
 switched on the lower side gives the logic bench 10298 failures; one unit of b7 on b6's bottom
 plate reads 1.009 LSB of weight error; and the sampler's weak bottom-plate switch drawn strong
-lets the gate outrun the top plate, 135.1 mV at slow.
+lets the gate outrun the top plate, 135.0 mV at slow.
 
 Note that a 31-sample sine fit scatters with the sampling phase even for an ideal quantizer.
 An ideal 10-bit quantizer sampled at the record's instants, shifted in 0.5 ns steps over 3 ns
@@ -192,7 +192,7 @@ The test sine converted at tt, the 31 codes folded onto one input period with th
 ![Convert at tt](plots/convert_tt.png)
 
 Model ENOB over the 50 capacitor draws at each corner (the worst draws are 37 at tt, 12 at slow
-and 3 at fast):
+and 37 at fast):
 
 ![ENOB over 50 draws](plots/enob_draws.png)
 
@@ -214,7 +214,7 @@ Bias start-up on the 1 us VDD ramp, extracted bias with its preamp loads:
 ![Bias start-up](plots/startup.png)
 
 The drawn blocks: the comparator (132.5 x 185.4 um), the capacitor array of one side (137.4 x
-109.4 um) and the sampler of one side (86.7 x 43.3 um):
+109.4 um) and the sampler of one side (86.7 x 42.7 um):
 
 ![Comparator layout](plots/comparator_layout.png)
 
@@ -228,14 +228,14 @@ From the power bench in the CI run above: 8 conversions at tt, 1 MS/s, the -0.5 
 
 | part | uW | from |
 |---|---|---|
-| VDD, analog (comparator, bias, samplers, DAC switch drivers) | 16.380 | extracted |
+| VDD, analog (comparator, bias, samplers, DAC switch drivers) | 16.379 | extracted |
 | VREF (the g-bank's charge and the bottom plates' wiring) | 4.001 | extracted |
-| analog total | 20.381 | extracted |
+| analog total | 20.380 | extracted |
 | sequencer, sequential cells | 4.077 | routed, activity of the same 8 conversions |
 | sequencer, combinational cells | 2.178 | routed |
 | sequencer, clock cells | 2.914 | routed |
 | sequencer total | 9.169 | routed |
-| total | 29.550 | |
+| total | 29.548 | |
 
 The power bench measures the supplies, not the blocks. The block benches at tt give the split
 (doc/design.md): the bias draws 1.07 uA, about 1.3 uW (startup bench, schematic), the preamp
@@ -256,11 +256,13 @@ above the architecture's 18 uW block budget, and the sequencer 3.2 uW above its 
   stretch row.
 - Only the wires between the blocks are estimates (5 fF on each top plate, 20 fF on VBP); the
   blocks are not yet placed together as one drawn macro.
-- The sampler's SFDR is 87.9 dB at slow, set by its third harmonic: the hold node X, which only
-  a weak source follower lifts in hold, couples into the held top plate through 2.96 fF of the
-  drawn switch's wiring (failure note "Drawn sampler: the hold node's wiring to the top plate
-  sets the third harmonic"). X also carries 10.4 fF to VIN.
-- The top-plate parasitic is about 134 fF a side against the 96 fF budget, mostly preamp 1's
+- The sampler's SFDR is 96.2 dB at slow and 84.9 to 86.5 dB at the fast crossings. At slow its
+  third harmonic comes from the hold node X, which only a weak source follower lifts in hold and
+  which couples into the held top plate through 0.88 fF of the switch's own strips (2.96 fF in
+  the first drawing, 87.9 dB; failure note "Drawn sampler: the hold node's wiring to the top plate
+  sets the third harmonic"); at fast, from the top-plate switch's leakage while a plate sits near
+  0 V. X also carries 9.1 fF to VIN.
+- The top-plate parasitic is about 131 fF a side against the 96 fF budget, mostly preamp 1's
   wide pair and its neutralisation caps; the drawn array adds 20 fF of it. Full scale shrinks to
   1.921 to 1.933 Vpp over the corners, still above the 1.888 Vpp test sine.
 - Preamp 1's bandwidth at slow is 20.0 MHz against the 25 MHz budget (schematic). The recovery
@@ -270,5 +272,6 @@ above the architecture's 18 uW block budget, and the sequencer 3.2 uW above its 
 - The comparator noise is an estimate from .noise, since ngspice's devices are silent in
   transient. The model does not include the comparator's offset, the DAC's settling, the
   latch's kickback or the input's feedthrough to the held plates.
-- A trim run takes 12.9 to 14 s of CPU against the architecture's 10 s; the whole CI is within
-  its 30 min and 150 CPU-min (16.9 min and 99.0 CPU-min, doc/design_review.rst, bench times).
+- A trim run takes 15.1 s of CPU on average against the architecture's 10 s; the whole CI is
+  within its 30 min and 150 CPU-min (17.7 min and 104.5 CPU-min, doc/design_review.rst, bench
+  times).

@@ -664,25 +664,27 @@ keys (benches/blocks.toml), and every bench that holds them simulates their extr
 convert, power, oxide, sampler and the enob bench, whose arrays deck measures the groups on the
 extracted array, one kit instance a unit, so each capacitor draw is a draw of the drawn units.
 Only the wires between the blocks (5 fF on each top plate and 20 fF on VBP in cells/eucsar.spice)
-are still estimates. The table sets the whole sign-off run of commit 56d7b29 (`signoff run
-signoff/eucsar.toml`, all blocks extracted) beside the CI run of commit dfd9e6e, in which the
-arrays and samplers were schematics with estimated wire loads ("mixed").
+are still estimates. The table sets the CI run of commit 650798f (`.ci/run`, all blocks
+extracted, the sampler as now drawn) beside the CI run of commit dfd9e6e, in which the arrays and
+samplers were schematics with estimated wire loads ("mixed"), and the whole sign-off run of
+commit 56d7b29 (`signoff run signoff/eucsar.toml`), with the first drawing of the sampler, whose
+VOUT track ran beside X's.
 
-| row (limit) | figure | mixed, dfd9e6e: tt / slow / fast | extracted, 56d7b29: tt / slow / fast |
-|---|---|---|---|
-| function_tt, function_corners (>= 9.0 bit) | enob_fit | 9.765 / 9.775 / 9.805 | 9.824 / 9.984 / 9.996 |
-| (printed) | code_min, code_max | 11, 1010 / 13, 1008 / 9, 1012 | 10, 1011 / 11, 1010 / 8, 1013 |
-| model_agreement (<= 2 LSB) | code_diff_lsb | 1 / 1 / 1 | 1 / 1 / 1 |
-| enob_model (>= 9.0 bit, worst of 50 draws) | enob | 9.881 / 9.886 / 9.877 | 9.921 / 9.932 / 9.878 |
-| enob_nominal (own row, >= 9.0 bit) | enob | 9.992 | 10.000 |
-| comp_offset_trimmed (<= 1.2 mV), worst of 30 | offset_mv | 0.219 / 0.531 / 0.531 | 0.219 / 0.531 / 0.531 |
-| comp_noise (<= 600 uV) | noise_uv | 141.1 / 119.6 / 163.1 | 141.1 / 119.6 / 163.1 |
-| sampler_sfdr (>= 70 dB at slow) | sfdr_db | 104.33 | 87.90 |
-| bias_startup (<= 2 us) | t_start_us | 0.569 / 0.695 / 0.497 | 0.569 / 0.695 / 0.497 |
-| power (<= 60 uW; stretch 30) | total_uw | 27.551 | 29.550 |
-| recovery_wrong_decisions (own row, 0 at slow) | count | 0 | 0 |
-| oxide_over_vdd (own row, <= 100 mV) | oxide_over_vdd_mv | 72.63 / 83.31 / 79.23 | 47.80 / 48.10 / 47.97 |
-| tail_vsd (own row, >= 100 mV) | tail_vsd_mv | 343.3 / 161.1 / 526.6 | 343.3 / 161.1 / 526.6 |
+| row (limit) | figure | mixed, dfd9e6e: tt / slow / fast | extracted, first sampler, 56d7b29 | extracted, 650798f |
+|---|---|---|---|---|
+| function_tt, function_corners (>= 9.0 bit) | enob_fit | 9.765 / 9.775 / 9.805 | 9.824 / 9.984 / 9.996 | 9.819 / 9.877 / 9.996 |
+| (printed) | code_min, code_max | 11, 1010 / 13, 1008 / 9, 1012 | 10, 1011 / 11, 1010 / 8, 1013 | 10, 1011 / 11, 1010 / 8, 1013 |
+| model_agreement (<= 2 LSB) | code_diff_lsb | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 |
+| enob_model (>= 9.0 bit, worst of 50 draws) | enob | 9.881 / 9.886 / 9.877 | 9.921 / 9.932 / 9.878 | 9.920 / 9.926 / 9.875 |
+| enob_nominal (own row, >= 9.0 bit) | enob | 9.992 | 10.000 | 9.999 |
+| comp_offset_trimmed (<= 1.2 mV), worst of 30 | offset_mv | 0.219 / 0.531 / 0.531 | 0.219 / 0.531 / 0.531 | 0.219 / 0.531 / 0.531 |
+| comp_noise (<= 600 uV) | noise_uv | 141.1 / 119.6 / 163.1 | 141.1 / 119.6 / 163.1 | 141.1 / 119.6 / 163.1 |
+| sampler_sfdr (>= 70 dB at slow) | sfdr_db | 104.33 | 87.90 | 96.24 |
+| bias_startup (<= 2 us) | t_start_us | 0.569 / 0.695 / 0.497 | 0.569 / 0.695 / 0.497 | 0.569 / 0.695 / 0.497 |
+| power (<= 60 uW; stretch 30) | total_uw | 27.551 | 29.550 | 29.548 |
+| recovery_wrong_decisions (own row, 0 at slow) | count | 0 | 0 | 0 |
+| oxide_over_vdd (own row, <= 100 mV) | oxide_over_vdd_mv | 72.63 / 83.31 / 79.23 | 47.80 / 48.10 / 47.97 | 47.67 / 47.95 / 47.86 |
+| tail_vsd (own row, >= 100 mV) | tail_vsd_mv | 343.3 / 161.1 / 526.6 | 343.3 / 161.1 / 526.6 | 343.3 / 161.1 / 526.6 |
 
 The comparator's and the bias's rows do not change: their benches hold neither the arrays nor
 the samplers. The logic and flow rows do not depend on the layout.
@@ -690,16 +692,18 @@ the samplers. The logic and flow rows do not depend on the layout.
 The drawn array's top plate. The enob bench's decks at tt read the array's whole capacitance on
 TOP as 3.4762 pF a side (3.2388 pF on the schematic), of which 26.74 fF is static (Z and
 Cp_array), and the top plate's other load, the samplers, the comparator and the top-level wire
-estimate, as 113.8 fF while preamp 1 amplifies (110 fF before). Every unit carries about 0.43 fF
+estimate, as 111.4 fF while preamp 1 amplifies (about 110 fF mixed, 113.8 fF with the first
+sampler drawing; CI run of 650798f). Every unit carries about 0.43 fF
 more than the lone kit unit, from the mesh over its plate's margin and the gaps its track passes,
 so the LSB of the drawn array is 6.75 fF against a unit of 6.32 fF. Full scale follows from the
 sine fit of the convert record, 0.944 V amplitude over fit_amplitude_lsb: 1.928, 1.933 and 1.921
-Vpp at tt, slow and fast (501.38, 500.16 and 503.26 LSB of amplitude), above the 1.888 Vpp test
-sine. The groups' weight errors are in the array's figures above: at most 0.019 LSB, so no
+Vpp at tt, slow and fast (501.35, 500.03 and 503.20 LSB of amplitude in the CI run of 650798f),
+above the 1.888 Vpp test sine. The groups' weight errors are in the array's figures above: at most 0.019 LSB, so no
 systematic error of the drawn array is left for a calibration to mend.
 
-Power rose by 2.0 uW, to 29.55 uW at tt, still within the 30 uW stretch row (the power bench:
-VDD 16.380 uW, VREF 4.001, sequencer 9.169, against 15.834, 2.533 and 9.184 mixed). The same
+Power rose by 2.0 uW, to 29.55 uW at tt, still within the 30 uW stretch row (the power bench in
+the CI run of 650798f: VDD 16.379 uW, VREF 4.001, sequencer 9.169, against 15.834, 2.533 and
+9.184 mixed). The same
 bench with only the array back on its schematic (the sampler extracted) read VDD 16.352 and VREF
 2.507 uW. So the drawn sampler adds about 0.5 uW on VDD, the charge of its drawn T, B and clock
 nodes, and the drawn array 1.5 uW on VREF: its bottom plates carry 620 fF of coupling to one
@@ -709,11 +713,8 @@ net), and the switches charge them from VREF on every step. That takes the CDAC 
 architecture's 3 uW. Tracks that pass under other groups' plates could run a layer lower, away
 from the plates above; that was not tried.
 
-The sampler's SFDR fell from 104 to 88 dB in that run: its third harmonic, set by the hold node
-X's wiring to the top plate (failure note "Drawn sampler: the hold node's wiring to the top plate
-sets the third harmonic"). With VOUT since led out of the switch row on the other side from X's
-wiring (commit f6b153e, X to VOUT 0.88 fF instead of 2.96), the sampler bench on the extracted
-sampler and array reads 96.24 dB and -1.8244 ns at slow (`signoff sim signoff/eucsar.toml sampler
---corner slow -j 1`, commit 7c19ec4, the same GDS); the whole run above was not repeated, so its
-other rows are of the old drawing. The oxide stress fell by 25 to 35 mV: X's larger capacitor and
-the drawn clock nodes' slower edges (the sampler's figures above).
+The sampler's SFDR fell from 104 to 88 dB with the first drawing, its third harmonic set by the
+hold node X's wiring to the top plate, and came back to 96.2 dB once VOUT was led away from X
+(failure note "Drawn sampler: the hold node's wiring to the top plate sets the third harmonic").
+The oxide stress fell by 25 to 35 mV: X's larger capacitor and the drawn clock nodes' slower
+edges (the sampler's figures above).

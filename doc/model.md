@@ -237,9 +237,9 @@ in the second). The draws differ from the earlier deck's at the same seeds (9.97
 and so the order of the draws, differ; the worst of 50 draws has not been read with this deck.
 
 On the committed drawn array and sampler, with every block extracted, the CI run of commit
-b3857a8 read the worst of 50 draws as 9.921, 9.932 and 9.878 bit at tt, slow and fast (draws 37,
-12 and 3), 10.000 bit on the nominal capacitors at tt, array_p_pf 3.4762 and cz_p_ff 26.74 at tt,
-and code_diff_lsb 1 at every corner; an enob run took 7.4 s of CPU on average.
+650798f read the worst of 50 draws as 9.920, 9.926 and 9.875 bit at tt, slow and fast (draws 37,
+12 and 37), 9.999 bit on the nominal capacitors at tt, array_p_pf 3.4762 and cz_p_ff 26.74 at tt,
+and code_diff_lsb 1 at every corner; an enob run took 7.9 s of CPU on average.
 
 ## Not run, and open
 

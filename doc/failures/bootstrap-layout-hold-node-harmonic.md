@@ -72,6 +72,8 @@ sampler --corner slow -j 1`, commit 7c19ec4, whose GDS is that of commit f6b153e
 
 96.24 dB is 2.4 dB short of the hand-run netlist above with X to VOUT taken out (98.67): the
 rest of that coupling is XS2's own strips. The wiring of T and G to the supplies (99.70 dB with
-only that kept) is the next part. The whole sign-off run of signoff/eucsar.toml was not repeated
-on the new drawing, nor the crossings bench, which read 85.9 to 91.0 dB on the old one ("EUCSAR
-crossings and overload", on the drawn array and sampler).
+only that kept) is the next part. The CI run of commit 650798f, on the new drawing,
+read the same 96.24 dB; at the crossings the new drawing reads 98.90 and 96.02 dB at the ss
+crossings (90.98 and 87.49 on the old one) and 84.89 to 86.52 dB at the ff crossings, where the
+top-plate switch's leakage sets the harmonics ("EUCSAR crossings and overload", on the drawn
+array and sampler).
