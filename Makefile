@@ -11,6 +11,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # KLayout's Python (it has the klayout module) and the kit's KLayout folder, for the layout
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+# The kit's PCell library writes and deletes one fixed file in the temporary folder as it
+# loads, so two layout scripts started together (the faults' builds run side by side) break
+# each other: each script gets a temporary folder of its own
+LAYOUT = mkdir -p $(BUILD)/tmp/$(@F) && TMPDIR=$(abspath $(BUILD)/tmp/$(@F)) $(KLAYOUT_PYTHON)
 GDS := $(BUILD)/gds/comparator.gds $(BUILD)/gds/bias.gds $(BUILD)/gds/cdac.gds $(BUILD)/gds/bootstrap.gds
 # the model with the sequencer, built once for the enob and convert benches
 MODEL := $(BUILD)/model/eucsar_model_tb
@@ -66,17 +70,17 @@ doc/plots/sequencer_layout.png: $(FLOW) layout/render.py
 	$(KLAYOUT_PYTHON) layout/render.py $(BUILD)/flow/results/ihp-sg13g2/sequencer/base/6_final.gds $@
 
 $(BUILD)/gds/comparator.gds: layout/comparator.py
-	$(KLAYOUT_PYTHON) layout/comparator.py $@
+	$(LAYOUT) layout/comparator.py $@
 
 # the bias draws with the comparator's rows and wiring
 $(BUILD)/gds/bias.gds: layout/bias.py layout/comparator.py
-	$(KLAYOUT_PYTHON) layout/bias.py $@
+	$(LAYOUT) layout/bias.py $@
 
 $(BUILD)/gds/cdac.gds: layout/cdac.py
-	$(KLAYOUT_PYTHON) layout/cdac.py $@
+	$(LAYOUT) layout/cdac.py $@
 
 $(BUILD)/gds/bootstrap.gds: layout/bootstrap.py
-	$(KLAYOUT_PYTHON) layout/bootstrap.py $@
+	$(LAYOUT) layout/bootstrap.py $@
 
 doc/plots/%_layout.png: $(BUILD)/gds/%.gds layout/render.py
 	$(KLAYOUT_PYTHON) layout/render.py $< $@
