@@ -20,7 +20,8 @@ GDS := $(BUILD)/gds/comparator.gds $(BUILD)/gds/bias.gds $(BUILD)/gds/cdac.gds $
 MODEL := $(BUILD)/model/eucsar_model_tb
 MODEL_SOURCES := model/eucsar_model.sv model/eucsar_model_tb.sv rtl/sequencer.sv rtl/clock_gate.sv
 
-.PHONY: all venv cosim model layout plots datasheet flow demo check test signoff crossings inl enob-draws clean
+.PHONY: all venv cosim model layout plots datasheet flow demo check test signoff crossings long-reset inl \
+	enob-draws clean
 
 all: venv cosim model cells/cdac_array.spice benches/recovery.sp $(GDS) flow
 
@@ -113,6 +114,11 @@ check: all test signoff
 # once, outside CI; results recorded in doc/crossings.md
 crossings: all
 	sh crossings/run.sh
+
+# once, outside CI: the first conversion after 100 us of reset at ff, bcs, 1.08 V, 85 C, where a
+# sampler's boost leaks fastest; recorded in doc/design.md
+long-reset: all
+	signoff sim crossings/crossings.toml long_reset --corner fast --at vdd=1.08 --out $(BUILD)/long-reset
 
 # outside CI: the model's linearity and its ENOB over 200 draws at the worst corner (fast, the
 # lowest worst-of-50 of the enob rows), written into doc/model.md with the figures these print

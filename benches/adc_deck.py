@@ -24,6 +24,8 @@ BRIDGE_S = 0.1e-9
 REGISTER_S = 0.5e-9
 SOURCE_OHM = 200.0
 STEP_EDGE_S = 2e-9
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.ref" \
+    / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 # record: 15 cycles in 31 conversions, -0.5 dBFS of 2.0 Vpp differential
 RECORD = 31
@@ -41,6 +43,14 @@ OUTPUTS = (
     + ["clkc", "trk"]
 )
 CODE_LINE = re.compile(r"^EUCSAR code (\d+)\s*$")
+
+# the macro's DAC pins in its port order, each with the sequencer's net behind it: the
+# sequencer's nup and pup are its pdn and ndn registers
+BANK = [str(bit) for bit in range(7, -1, -1)]
+DAC_PINS = ([(f"pdn{b}", f"pdn{b}") for b in BANK] + [("pdnu", "pdnu")]
+            + [(f"pup{b}", f"ndn{b}") for b in BANK]
+            + [(f"ndn{b}", f"ndn{b}") for b in BANK] + [("ndnu", "ndnu")]
+            + [(f"nup{b}", f"pdn{b}") for b in BANK])
 
 
 # reltol of the whole-converter deck, against the sign-off options' 1e-4: on three conversions
@@ -71,15 +81,16 @@ def input_frequency():
     return RECORD_CYCLES / (RECORD * CONVERSION_S)
 
 
-def first_sample_time():
+def first_sample_time(release_s=RESET_S):
     # the counter idles two cycles after reset; TRK falls in the middle of cycle 1
-    first_edge = math.ceil(RESET_S * CLOCK_HZ) / CLOCK_HZ
+    first_edge = math.ceil(release_s * CLOCK_HZ) / CLOCK_HZ
     return first_edge + (IDLE_CYCLES + 0.5) / CLOCK_HZ
 
 
-def last_code_time(conversions):
-    """When the last of `conversions` codes is out: valid rises on the falling edge of cycle 11."""
-    return first_sample_time() + (conversions - 1) * CONVERSION_S + 10 / CLOCK_HZ
+def last_code_time(conversions, release_s=RESET_S):
+    """When the last of `conversions` codes after the reset released at `release_s` is out:
+    valid rises on the falling edge of cycle 11."""
+    return first_sample_time(release_s) + (conversions - 1) * CONVERSION_S + 10 / CLOCK_HZ
 
 
 def sampled_phase():
@@ -113,27 +124,46 @@ def held_inputs(levels, step_after_s=20e-9):
     ]
 
 
+def reset_source(resets):
+    """rst_n's source: high, and low over each (fall, release) pair of times in seconds."""
+    points = ["0 {vdd}"]
+    for fall, release in resets:
+        points += [f"{fall:.6e} {{vdd}}", f"{fall + EDGE_S:.6e} 0",
+                   f"{release - EDGE_S:.6e} 0", f"{release:.6e} {{vdd}}"]
+    return "VRESET reset_n 0 pwl(" + " ".join(points) + ")"
+
+
 def deck(conversions, trim_code=8, power_window=None, start_phase_deg=START_PHASE_DEG,
-         inputs=None, reltol=FAST_RELTOL):
+         inputs=None, reltol=FAST_RELTOL, resets=((RESET_LOW_S, RESET_S),), supply_ramp_s=None,
+         cell_drivers=False):
     """The whole converter; `inputs` replaces the sine generator's two source lines, and
-    reltol=None keeps the sign-off options' tolerance."""
+    reltol=None keeps the sign-off options' tolerance. `conversions` counts the codes after the
+    last of `resets`. supply_ramp_s ramps VDD up from 0 V, and cell_drivers puts the kit's
+    buffers between the logic and the macro's pins."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     amplitude = 0.5 * 10 ** (LEVEL_DBFS / 20)
     period = 1 / CLOCK_HZ
-    stop = last_code_time(conversions)
+    stop = last_code_time(conversions, resets[-1][1])
     if power_window is not None:
         stop = max(stop, power_window[1])
     stop += 20e-9
+    if cell_drivers and not STDCELLS.is_file():
+        raise SimulationError(f"{STDCELLS} is missing")
+    supply = "{vdd}" if supply_ramp_s is None else f"pwl(0 0 {supply_ramp_s:.6e} {{vdd}})"
 
     lines = [
         "EUCSAR whole converter with its sequencer",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'cells' / 'eucsar.spice'}",
+    ]
+    if cell_drivers:
+        lines.append(f".include {STDCELLS}")
+    lines += [
         "",
         "* supplies, with the bench's own source resistance",
-        "VDDSOURCE vddsource 0 {vdd}",
+        f"VDDSOURCE vddsource 0 {supply}",
         "RVDDSOURCE vddsource vdd 1",
         "VREFSOURCE vrefsource 0 {vref}",
         "RVREFSOURCE vrefsource vref 1",
@@ -150,14 +180,14 @@ def deck(conversions, trim_code=8, power_window=None, start_phase_deg=START_PHAS
         "",
         "* 12 MHz clock; reset starts high so the flops see its falling edge",
         f"VCLOCK clock 0 pulse(0 {{vdd}} 0 {EDGE_S} {EDGE_S} {period / 2 - EDGE_S:.6e} {period:.6e})",
-        f"VRESET reset_n 0 pwl(0 {{vdd}} {RESET_LOW_S:.6e} {{vdd}} {RESET_LOW_S + EDGE_S:.6e} 0"
-        f" {RESET_S - EDGE_S:.6e} 0 {RESET_S:.6e} {{vdd}})",
-        "",
-        "* trim code, static",
+        reset_source(resets),
     ]
-    for bit in (3, 2, 1, 0):
-        level = "{vdd}" if trim_code >> bit & 1 else "0"
-        lines.append(f"VTRIM{bit} trim{bit} 0 {level}")
+    trims = [f"trim{bit}" for bit in (3, 2, 1, 0)]
+    if not cell_drivers:
+        lines += ["", "* trim code, static"]
+        for bit in (3, 2, 1, 0):
+            level = "{vdd}" if trim_code >> bit & 1 else "0"
+            lines.append(f"VTRIM{bit} trim{bit} 0 {level}")
     lines += [
         "",
         "* sequencer",
@@ -170,25 +200,51 @@ def deck(conversions, trim_code=8, power_window=None, start_phase_deg=START_PHAS
         + " ".join(OUTPUTS) + "] logic_out",
         f".model logic_out dac_bridge out_low=0 out_high={{vdd}} t_rise={EDGE_S} t_fall={EDGE_S}",
         "",
-        "* comparator output into the sequencer's flip-flop",
-        "RDECISION outp comp 100",
-        "CDECISION comp 0 3f",
-        "CDECISIONN outn 0 3f",
+    ]
+    controls = [("trk", "trk"), ("clkc", "clkc")] + DAC_PINS
+    if cell_drivers:
+        # The bridges' high level is the corner's supply, which stands above VDD while it
+        # ramps: the macro's inputs come from the kit's buffers on VDD, one a pin as each port
+        # of the routed sequencer has its own, and OUTP drives the sequencer's input buffer.
+        lines += ["* the sequencer's output buffers and the trim register's, on VDD"]
+        for pin, net in controls:
+            lines.append(f"XDRIVE{pin.upper()} {pin}_pin {net} vdd 0 sg13g2_buf_2")
+        for bit in (3, 2, 1, 0):
+            level = "vdd" if trim_code >> bit & 1 else "0"
+            lines.append(f"XDRIVETRIM{bit} trim{bit}_pin {level} vdd 0 sg13g2_buf_2")
+        lines += [
+            "",
+            "* comparator output into the sequencer's input buffer",
+            "XRECEIVE comp outp vdd 0 sg13g2_buf_1",
+            "CDECISIONN outn 0 3f",
+        ]
+        pins = [f"{pin}_pin" for pin, _ in controls]
+        trims = [f"{trim}_pin" for trim in trims]
+    else:
+        lines += [
+            "* comparator output into the sequencer's flip-flop",
+            "RDECISION outp comp 100",
+            "CDECISION comp 0 3f",
+            "CDECISIONN outn 0 3f",
+        ]
+        pins = [net for _, net in controls]
+    lines += [
         "",
         "* the sequencer's nup and pup are its pdn and ndn registers",
-        "XDUT vinp vinn vref vdd 0 trk clkc outp outn trim3 trim2 trim1 trim0",
-        "+ " + " ".join(f"pdn{bit}" for bit in range(7, -1, -1)) + " pdnu "
-        + " ".join(f"ndn{bit}" for bit in range(7, -1, -1)),
-        "+ " + " ".join(f"ndn{bit}" for bit in range(7, -1, -1)) + " ndnu "
-        + " ".join(f"pdn{bit}" for bit in range(7, -1, -1)) + " eucsar",
-        "",
-        "* At time zero the samplers hold, so the top plates float and their DC level is set by",
-        "* leakage alone: the operating point then hangs on a near-singular matrix and failed at",
-        "* some start phases. The plates start at mid-reference, and the first tracking phase",
-        "* overwrites that charge before the first sample is taken.",
-        ".ic v(xdut.topp)={vref/2} v(xdut.topn)={vref/2}",
+        f"XDUT vinp vinn vref vdd 0 {pins[0]} {pins[1]} outp outn " + " ".join(trims),
+        "+ " + " ".join(pins[2:19]),
+        "+ " + " ".join(pins[19:]) + " eucsar",
         "",
     ]
+    if supply_ramp_s is None:
+        lines += [
+            "* At time zero the samplers hold, so the top plates float and their DC level is set by",
+            "* leakage alone: the operating point then hangs on a near-singular matrix and failed at",
+            "* some start phases. The plates start at mid-reference, and the first tracking phase",
+            "* overwrites that charge before the first sample is taken.",
+            ".ic v(xdut.topp)={vref/2} v(xdut.topn)={vref/2}",
+            "",
+        ]
     if reltol is not None:
         lines += [f".options reltol={reltol:g}", ""]
     lines += [
