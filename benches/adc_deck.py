@@ -32,8 +32,9 @@ RECORD = 31
 RECORD_CYCLES = 15
 LEVEL_DBFS = -0.5
 START_PHASE_DEG = 23.0
-# The first conversion after reset tracks for two and a half cycles and is kept like any
-# other (design notes, reset and the first conversion), so no conversion is thrown away.
+# The first conversion after reset tracks for two cycles, the bootstrap capacitors charged in
+# the hold before it, and is kept like any other (design notes, reset and the first
+# conversion), so no conversion is thrown away.
 WARMUP = 0
 
 # sequencer output vector, most significant first as d_cosim lists it

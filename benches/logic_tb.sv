@@ -4,8 +4,9 @@
 // at 12 MHz, and the model's comparator output is the sequencer's comp. The checker watches only
 // the sequencer's ports and the decisions it sees on comp; it predicts each DAC step, the code
 // and the timing from those, never from the RTL's internal signals. It checks every conversion:
-//   - two cycles of tracking (the first conversion after a reset: at least two after release),
-//     then ten strobes on rising clock edges, none while TRK is high or reset is low;
+//   - two cycles of tracking (the first conversion after a reset: two or three, TRK rising on
+//     the first falling clock edge after release), then ten strobes on rising clock edges, none
+//     while TRK is high or reset is low; TRK low (the samplers in hold) during reset;
 //   - the DAC at the strobe and a quarter cycle after every clock edge: after decision k
 //     (k = 1..8, D9..D2), bank b(8-k) of the higher side's v-bank discharges (DN) and the lower
 //     side's g-bank charges (UP); after decision 9 (D1), C0 of the higher side alone; all DN/UP
@@ -135,25 +136,30 @@ module logic_tb;
     // ---------------------------------------------------------------- tracking
     always @(posedge trk) begin
         t_trk_rose = $realtime;
-        if (rst_n === 1'b1) begin
-            if (!converting)
-                fail("TRK rose with no conversion under way");
-            else if (strobes != 10 || decisions != 10)
-                fail($sformatf("conversion ended after %0d strobes and %0d decisions, not 10",
-                               strobes, decisions));
-        end
+        if (rst_n !== 1'b1)
+            fail("TRK rose during reset");
+        else if (first_after_reset) begin
+            if ($realtime - t_released > T + TOL)
+                fail($sformatf("TRK rose %0.3f ns after release, not on the first falling edge",
+                               $realtime - t_released));
+        end else if (!converting)
+            fail("TRK rose with no conversion under way");
+        else if (strobes != 10 || decisions != 10)
+            fail($sformatf("conversion ended after %0d strobes and %0d decisions, not 10",
+                           strobes, decisions));
         converting = 1'b0;
     end
 
-    always @(negedge trk) begin
+    // a reset in a tracking phase opens the switch: no conversion starts
+    always @(negedge trk) if (rst_n !== 1'b0) begin
         real tracked;
-        if (rst_n !== 1'b1)
-            fail("TRK fell during reset");
         if (first_after_reset) begin
-            tracked = $realtime - t_released;
-            $display("first conversion after reset: tracked %0.3f ns after release", tracked);
-            if (tracked < 2 * T - TOL)
-                fail($sformatf("first conversion after reset tracked %0.3f ns after release, under two cycles",
+            tracked = $realtime - t_trk_rose;
+            $display("first conversion after reset: tracked %0.3f ns from %0.3f ns after release",
+                     tracked, t_trk_rose - t_released);
+            // six half periods carry 2 ps of rounding, as much as TOL
+            if (tracked < 2 * T - TOL || tracked > 3 * T + 2 * TOL)
+                fail($sformatf("first conversion after reset tracked %0.3f ns, not two or three cycles",
                                tracked));
         end else begin
             tracked = $realtime - t_trk_rose;
@@ -212,7 +218,7 @@ module logic_tb;
         else if (rst_n === 1'b0) begin
             // held in reset from the first clock edge after it fell
             if (t_edge > t_reset_fell) begin
-                if (trk !== 1'b1) fail($sformatf("TRK is %b in reset, not 1", trk));
+                if (trk !== 1'b0) fail($sformatf("TRK is %b in reset, not 0", trk));
                 if (clkc !== 1'b0) fail($sformatf("CLKC is %b in reset, not 0", clkc));
                 if (valid !== 1'b0) fail($sformatf("valid is %b in reset, not 0", valid));
                 if (dac !== '0) fail($sformatf("DAC in reset: %s, expected all 0", dac_text(dac)));

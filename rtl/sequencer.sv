@@ -8,7 +8,8 @@
 // the registers that change, their enables all launched on falling edges. The DAC steps hand on
 // a token (the step written next follows the last one written), valid holds TRK through cycle
 // 12, and a 2-bit count clocked only after reset times the idle cycles before the first
-// conversion.
+// conversion. Reset holds the samplers in hold, where their bootstrap capacitors charge, and
+// TRK rises on the first falling edge after release.
 module sequencer (
     input  logic       clk,
     input  logic       rst_n,
@@ -29,6 +30,7 @@ module sequencer (
     // then C0); written[0] stands for the end of tracking
     logic       converting;     // TRK low, and the idle cycles after reset done
     logic       armed;
+    logic       idle;           // the idle count after reset runs
     logic [9:1] p_higher;
     logic [9:1] n_higher;
     logic [9:0] written;
@@ -42,7 +44,7 @@ module sequencer (
     // Gates on the free clock. A gate enabled in cycle n passes the high half of cycle n + 1.
     // The strobe gate, enabled from cycle 1's falling edge to cycle 11's, passes the rising
     // edges of cycles 2..11; the tracking gate passes cycles 11, 12 and 1, and every cycle in
-    // reset and until cycle 1.
+    // reset and until cycle 1, while the idle count runs.
     logic track_clk;
 
     clock_gate strobe_gate (
@@ -53,7 +55,7 @@ module sequencer (
 
     clock_gate track_gate (
         .clk      (clk),
-        .enable   (trk | written[9]),
+        .enable   (trk | written[9] | idle),
         .gated_clk(track_clk)
     );
 
@@ -102,14 +104,13 @@ module sequencer (
     // Idle count after reset: 00 -> 01 -> 11 -> 10 on the first three rising edges after release,
     // through a gate that closes once it is done, so the first conversion ends tracking on the
     // falling edge after the third rising edge, as a 12-cycle count idling through 14, 15 and 0
-    // would. armed is set on that falling edge and enables the strobes; as it, like every enable
-    // of a NAND gate, changes on a falling edge, and is 0 in the all-zero state, a sequencer that
-    // powers up at zero and has had no reset yet neither strobes nor switches the DAC.
+    // would. armed is set on that falling edge and enables the strobes; it changes on a falling
+    // edge, like every enable of a NAND gate. Every register resets to 0, so the all-zero state
+    // is the reset state.
     localparam logic [1:0] IDLE_DONE  = 2'b10;
     localparam logic [1:0] IDLE_RESET = 2'b00;
 
     logic [1:0] idle_count;
-    logic       idle;
     logic       idle_clk;
 
     assign idle = (idle_count != IDLE_DONE);
@@ -133,10 +134,12 @@ module sequencer (
             armed <= ~idle;
 
     // tracking switch: set on the edge that clears the steps (cycle 11), held while valid is high
-    // (cycle 12) or the idle count runs, cleared on cycle 1's falling edge
+    // (cycle 12) or the idle count runs, cleared on cycle 1's falling edge. Reset clears it so
+    // the samplers hold: a boost capacitor charges only in hold, and one never charged, or
+    // drained by a long track, leaves its switch's gate barely above the input.
     always_ff @(negedge track_clk or negedge rst_n)
         if (!rst_n)
-            trk <= 1'b1;
+            trk <= 1'b0;
         else
             trk <= written[9] | valid | idle;
 

@@ -169,3 +169,18 @@ def test_checker_wants_an_ideal_model(tmp_path):
     found, messages = logic.figures(str(tmp_path), runs=bench_runs(str(tmp_path), offset="1e-12"))
     assert found == {"failures": 1, "conversions": 2059}
     assert len(messages) == 1 and "comparator (offset, noise)" in messages[0]
+
+
+@needs_icarus
+def test_checker_counts_tracking_through_reset(tmp_path):
+    # a sequencer whose reset sets TRK: the samplers track through every reset, and each of
+    # the three first conversions tracks from the reset rather than from the first falling edge
+    text = open(os.path.join(ROOT, "rtl", "sequencer.sv")).read()
+    tracking = text.replace("            trk <= 1'b0;", "            trk <= 1'b1;")
+    assert tracking.count("trk <= 1'b1;") == 1
+    sequencer = write(str(tmp_path), "sequencer.sv", tracking)
+    found, messages = logic.figures(str(tmp_path), runs=bench_runs(str(tmp_path), sequencer))
+    assert found == {"failures": 21, "conversions": 2059}
+    assert sum("TRK rose during reset" in m for m in messages) == 3
+    assert sum("TRK is 1 in reset, not 0" in m for m in messages) == 15
+    assert sum("not two or three cycles" in m for m in messages) == 3
