@@ -1,13 +1,14 @@
 EUCSAR design review
 ====================
 
-The plan was reviewed before any circuit was drawn (R1 to R9), the first landing was reviewed
-on its schematics and its CI run (R10 to R14), and the plan for the second and third steps was
+The plan was reviewed before any circuit was drawn (R1 to R9), the first landing was reviewed on
+its schematics and its CI run (R10 to R14), and the plan for the second and third steps was
 reviewed before the work began (R15 to R18), and the plan beyond the specification was reviewed
-before the arrays and samplers were drawn (R19 to R23). Each finding below has its failing case, how much
-it matters, what the design does about it, and the run or test that shows where it stands.
-Unless a line says otherwise, figures come from schematic simulations with the kit's models,
-run with ``signoff sim signoff/eucsar.toml BENCH --corner X`` from the project root.
+before the arrays and samplers were drawn (R19 to R23); R24 was found on the landed converter.
+Each finding below has its failing case, how much it matters, what the design does about it, and
+the run or test that shows where it stands. Unless a line says otherwise, figures come from
+schematic simulations with the kit's models, run with ``signoff sim signoff/eucsar.toml BENCH
+--corner X`` from the project root.
 
 Severity: *high* breaks a row of the specification or hides a fault; *medium* costs margin,
 time or an honest figure; *low* is a matter of record.
@@ -124,15 +125,16 @@ time or an honest figure; *low* is a matter of record.
      - The first conversion after reset converted the start state (code 511): reset was low
        from time zero, so the gated flops saw no edge.
      - medium
-     - The benches pulse reset. The counter idles 14, 15, 0 after reset, so the first
-       conversion tracks for at least 2.5 cycles and is kept with its valid (design notes).
-     - The convert and power benches keep the first conversion after reset; the overload run
-       reads the same code (644) on the first conversion as on later ones. The ``logic`` bench
-       (RTL around the model in Icarus) checks the first conversion after power-on and after two
-       resets in mid-conversion: it tracks for 233.3 ns after power-on, 212.5 ns when reset is
-       released just before a rising edge and 287.5 ns just after one, and is kept
-       (logic_bench, 0 failures; doc/logic.md). The reset test starts every input unknown and
-       counts 0 unknown output bits after reset (logic_reset).
+     - The benches pulse reset. Reset holds the samplers; after release TRK rises on the first
+       falling edge and the counter idles 14, 15, 0, so the first conversion tracks for two or
+       three cycles and is kept with its valid (design notes).
+     - The convert and power benches keep the first conversion after reset, and the
+       ``first_conversion`` bench judges it after power-up (R24). The ``logic`` bench (RTL
+       around the model in Icarus) checks the first conversion after power-on and after two
+       resets in mid-conversion: it tracks for 166.7 ns after power-on and when reset is
+       released just before a rising edge, 250.0 ns just after one, and is kept (logic_bench,
+       0 failures; doc/logic.md). The reset test starts every input unknown and counts 0
+       unknown output bits after reset (logic_reset).
    * - R14
      - convert took 16 to 20 min a corner and the whole CI 21.6 min on 8 cores.
      - medium
@@ -224,6 +226,12 @@ time or an honest figure; *low* is a matter of record.
        with its fault 14 s. Extraction does not limit CI here; the array is extracted in
        signoff/cdac.toml, signoff/eucsar.toml and fault 1's and fault 5's copies.
      - Bench times from the CI log, below.
+   * - R24
+     - Power-up with reset held: samplers tracked through reset on uncharged bootstrap
+       capacitors, first codes 120 / 301 / 17 LSB short at tt / slow / fast (extracted).
+     - medium
+     - Reset holds the samplers, charging the capacitors.
+     - ``first_conversion`` (at most 1 LSB): 0 / 0 / 0.
 
 Rules the project does not script
 ---------------------------------

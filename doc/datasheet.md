@@ -42,7 +42,7 @@ is chosen once per part at 27 C and 1.2 V and then held.
 | VINP, VINN | analog in | differential input, 0.5 V common mode, 2.0 Vpp full scale; drive through up to 200 ohm a side |
 | VREF | supply in | 1.0 V reference, the same at every VDD; loaded only while the g-bank charges |
 | VDD, VSS | supply | 1.08 to 1.32 V, and ground |
-| TRK | digital in | high: the samplers track; falling edge: the sampling instant |
+| TRK | digital in | high: the samplers track; falling edge: the sampling instant; low: the samplers hold and their bootstrap capacitors charge |
 | CLKC | digital in | comparator strobe; the latch decides on the rising edge |
 | OUTP, OUTN | digital out | the decision, held until the next strobe (OUTP high: VINP side above) |
 | TRIM3..TRIM0 | digital in, static | offset trim code 0 to 15; the offset moves by about 0.4 mV a code, centred between 7 and 8 |
@@ -56,7 +56,7 @@ comparator's OUTP, and gives the result.
 | sequencer pin | direction | function |
 |---|---|---|
 | clk | in | 12 MHz clock, 50 % duty |
-| rst_n | in | asynchronous reset, active low |
+| rst_n | in | asynchronous reset, active low; TRK is held low (the samplers hold) while it is low |
 | comp | in | OUTP of the macro |
 | trk, clkc, pdn, pdnu, pup, ndn, ndnu, nup | out | to the macro's pins of the same names (pup = ndn and nup = pdn) |
 | dout[9:0] | out | the code, offset binary, held for one conversion |
@@ -74,7 +74,8 @@ A conversion takes 12 cycles of the 12 MHz clock (T = 83.3 ns), so the rate is 1
 | decision taken, next DAC step set | the falling edge after each strobe: b7 after D9 down to b0 after D2, C0 after D1; every step is cleared on the falling edge of cycle 11, after D0 |
 | PRST (inside the comparator) | from about 7 ns after each CLKC edge; it ends about 7 ns after CLKC falls |
 | dout and valid | falling edge of cycle 11; valid stays high for one cycle |
-| first conversion after reset | rst_n released: a 2-bit idle count takes the first three rising edges, and TRK falls on the falling edge after the third, so the first conversion tracks for at least 2.5 cycles and is kept |
+| reset | while rst_n is low TRK, CLKC, every DAC step and valid are low: the samplers hold, so their bootstrap capacitors are charged however long the reset lasts |
+| first conversion after reset | rst_n released: TRK rises on the first falling edge, a 2-bit idle count takes the first three rising edges, and TRK falls on the falling edge after the third, so the first conversion tracks for two cycles (release in the clock's low half) or three (high half) and is kept |
 
 ```
  cycle      11      12      1       2       3      ...      10      11      12

@@ -84,16 +84,42 @@ against 2 uA.
 
 ## Reset and the first conversion
 
-The first conversion after reset is tracked, and its valid is not withheld. While rst_n is low
-TRK is held high (the sampler tracks), the DAC steps and the result are cleared, and a 2-bit
-idle count in the sequencer sits at its reset value; after release it counts the first three
-rising edges (where a 12-cycle count would idle through 14, 15 and 0) and TRK falls on the
-falling edge after the third, which is cycle 1. So the first conversion tracks for at least two
-and a half clock cycles (about 208 ns at 12 MHz), more than the two cycles of every later
-conversion. Its code is therefore a real sample and leaves with valid
-like any other. The asynchronous reset needs an edge: the benches start rst_n high, pull it low
-and release it (a reset held low from time zero gives Verilator no negedge, and a flop on a
-gated clock then keeps its initial value).
+While rst_n is low the sequencer holds TRK low, so both samplers hold, and it clears the DAC
+steps and the result; a 2-bit idle count sits at its reset value. Hold is where a sampler's
+bootstrap capacitor XCB is charged: XMT ties its top plate to VDD and XMB its bottom plate to
+VSS. A sampler that tracked through a reset would start its first sample with a capacitor that
+was never charged after power-up, or whose boost had leaked away in a long track, and its switch's
+gate would stand barely above the input. Held in reset, the samplers start the first tracking
+phase with a charged capacitor however long the reset lasted.
+
+After release TRK rises on the first falling clock edge. The idle count takes the first three
+rising edges (where a 12-cycle count would idle through 14, 15 and 0), and TRK falls on the
+falling edge after the third, which is cycle 1. So the first conversion tracks for two cycles
+when rst_n is released in the clock's low half and three in its high half, and its code is a
+real sample that leaves with valid like any other. Every register resets to 0. The asynchronous
+reset needs an edge in simulation, so the benches start rst_n high and pull it low (a reset held
+low from time zero gives Verilator no negedge).
+
+The first_conversion bench shows the first code after power-up. VDD ramps from 0 V in 20 ns with
+rst_n low from 1 ns into the ramp and released 2 us after it, in the clock's low half; the input
+is 0.9 V differential through 200 ohm a side, and the kit's sg13g2_buf_2 cells on VDD drive the
+macro's digital pins. Its own row, first_conversion_error, allows 1 LSB between the first code
+and each of the two after it. `make long-reset` runs the same bench once, outside CI, at the fast,
+hot, low-supply crossing (ff with bcs passives, 1.08 V, 85 C): two conversions at 0.90 V, then
+100 us of reset while the input rises 0.5 mV/us to 0.95 V, then three conversions.
+
+| run (every block extracted) | first code | the two after it | first_code_error_lsb |
+|---|---|---|---|
+| power-up, tt | 989 | 989, 989 | 0 |
+| power-up, slow | 988 | 988, 988 | 0 |
+| power-up, fast | 991 | 991, 991 | 0 |
+| 100 us reset, ff, bcs, 1.08 V, 85 C (`make long-reset`, 13 min) | 1018 | 1018, 1018 | 0 |
+
+The power-up rows come from `signoff sim signoff/eucsar.toml first_conversion --corner X`, and
+all four from commit 2d551cf.
+
+The earlier sequencer, which tracked through reset, and how it was found are in
+doc/failures/sequencer-reset-tracking.md.
 
 ## Sampler oxide
 

@@ -51,33 +51,33 @@ From `make flow` at the commit of this page, then
 
 | corner | setup slack | worst setup path | hold slack | worst hold path | limit violations | check_setup warnings |
 |---|---|---|---|---|---|---|
-| slow (1.08 V, 125 C) | 0.557 ns | pdnu (and ndnu) register to its port (2 ns budget) | 0.246 ns | TRK register to step 1's registers, same falling edge | 0 | 0 |
-| fast (1.32 V, -40 C) | 1.285 ns | the same | 0.076 ns | the same | 0 | 0 |
+| slow (1.08 V, 125 C) | 0.609 ns | step 4's P register to pdn[4] and nup[4] (2 ns budget) | 0.282 ns | TRK register to step 1's registers, same falling edge | 0 | 0 |
+| fast (1.32 V, -40 C) | 1.309 ns | the same, and pdnu | 0.090 ns | the same | 0 | 0 |
 
-`setup_slack_ns` = 0.557, `hold_slack_ns` = 0.076, `route_violations` = 0 (the router's last
-pass; 27 and 0 over its two passes). Rows flow_setup_slack, flow_hold_slack and flow_violations
-are met. The NAND gates behind the strobe and tracking gates are timed as clock-gating checks
-(their enables are launched on falling edges): worst hold 0.112 ns at fast and 0.344 ns at slow
-(step 1's gate), worst setup 40.1 ns at slow (`report_checks -path_group "gated clock"` on
-6_final.odb with the SDC and 6_final.spef, a /tmp session).
+`setup_slack_ns` = 0.609, `hold_slack_ns` = 0.090, `route_violations` = 0 (the router's last
+pass; 27, 1 and 0 over its three passes). Rows flow_setup_slack, flow_hold_slack and
+flow_violations are met. The NAND gates behind the strobe and tracking gates are timed as
+clock-gating checks (their enables are launched on falling edges): worst hold 0.129 ns at fast
+and 0.389 ns at slow (step 1's gate), worst setup 40.3 ns at slow (the gated-clock paths of
+build/flow/sta_slow.rpt and sta_fast.rpt).
 
 Size (build/flow/logs/ihp-sg13g2/sequencer/base/6_report.json and 6_final.v): 164 cells and
-1585 fillers; 33 flip-flops (sg13g2_dfrbpq_1), 3 sg13g2_lgcp_1, 11 sg13g2_nand2_1 clock gates,
+1570 fillers; 33 flip-flops (sg13g2_dfrbpq_1), 3 sg13g2_lgcp_1, 11 sg13g2_nand2_1 clock gates,
 4 clock buffers (the root, the two that split CLKC's net, CLKC's port buffer), 3 clock
-inverters (TRK, valid, armed), 55 other port, placement and hold buffers, 49 logic cells and 6
-inverters; cell area 2725 um2 in a core of 8361 um2 (33 %), die 128 x 128 um. Wire 4001 um on
-Metal2 and Metal3, 829 vias. Picture: doc/plots/sequencer_layout.png (`make
+inverters (TRK, valid, armed), 56 other port, placement and hold buffers, 49 logic cells and 5
+inverters; cell area 2732 um2 in a core of 8317 um2 (33 %), die 127.4 x 127.4 um. Wire 4104 um
+on Metal2 and Metal3 (5 um on Metal4), 843 vias. Picture: doc/plots/sequencer_layout.png (`make
 doc/plots/sequencer_layout.png`, the routed GDS).
 
 ![sequencer layout](plots/sequencer_layout.png)
 
 ## Power at typical
 
-`signoff sim signoff/eucsar.toml power --corner tt` (one run at the commit of this page, analog
-part on the extracted comparator and bias, schematic bootstrap and CDAC): `analog_uw` = 19.234,
-`sequencer_uw` = 9.184, `total_uw` = 28.418. The power row (60 uW) and the stretch row (30 uW)
-are met; the architecture's 6 uW for the sequencer is not (doc/failures/sequencer-power.md).
-The first sequencer, run the same way on the same cells, gave the same 8 codes and read
+`signoff sim signoff/eucsar.toml power --corner tt` (one run at the commit of this page, every
+analog block extracted): `analog_uw` = 20.380, `sequencer_uw` = 9.235, `total_uw` = 29.615. The
+power row (60 uW) and the stretch row (30 uW) are met; the architecture's 6 uW for the sequencer
+is not (doc/failures/sequencer-power.md). The first sequencer, run the same way with the extracted
+comparator and bias and schematic samplers and arrays, gave the same 8 codes and read
 `sequencer_uw` = 22.287, `total_uw` = 41.521.
 
 How the bench gets `sequencer_uw`: the 8 codes that the transistor run prints (D9 first, the
@@ -93,10 +93,10 @@ runs here, nearly all of it ngspice.
 
 | group (report_power) | internal | switching | leakage | total |
 |---|---|---|---|---|
-| sequential | 3.81 | 0.26 | 0.02 | 4.09 uW |
-| combinational | 0.79 | 1.38 | 0.01 | 2.18 uW |
-| clock | 1.32 | 1.59 | 0.00 | 2.91 uW |
-| total | 5.91 | 3.24 | 0.03 | 9.18 uW |
+| sequential | 3.77 | 0.24 | 0.02 | 4.03 uW |
+| combinational | 0.80 | 1.37 | 0.01 | 2.19 uW |
+| clock | 1.33 | 1.69 | 0.00 | 3.01 uW |
+| total | 5.90 | 3.30 | 0.03 | 9.24 uW |
 
 The split by part is in doc/failures/sequencer-power.md: no register runs on the free clock, and
 the 18 DAC step registers, written and cleared once a conversion, take the largest share

@@ -30,7 +30,7 @@ from the RTL's internal signals. For every conversion it checks:
 
 | check | how |
 |---|---|
-| two cycles of tracking | TRK high for 2 T (166.667 ns) between its rise and fall; for the first conversion after a reset, at least 2 T from release |
+| two cycles of tracking | TRK high for 2 T (166.667 ns) between its rise and fall; for the first conversion after a reset, 2 T or 3 T, TRK rising on the first falling clock edge after release |
 | ten strobes | CLKC rises ten times between TRK falling and rising, each on a rising clock edge, none while TRK is high or in reset |
 | each DAC step against the decision before it | at every strobe and a quarter cycle after every clock edge, {pdn pdnu pup ndn ndnu nup} equals the state that the decisions so far call for: after decision k (k = 1..8, D9..D2) bank b(8-k) of the higher side's v-bank discharges (DN) and the lower side's g-bank charges (UP); one group a step, b7 down to b0 |
 | C0 on the higher side alone | after decision 9 (D1), pdnu = D1 and ndnu = not D1 |
@@ -38,8 +38,8 @@ from the RTL's internal signals. For every conversion it checks:
 | edges | DN/UP and TRK change only on falling clock edges (or with reset) |
 | result | dout at valid equals the ten decisions seen; valid once a conversion, one cycle long |
 | codes | the code of each input against floor(vd/LSB) + 512, clipped to 0..1023 |
-| reset in a conversion | reset 0.3 cycle after the fifth strobe and after the tenth (before valid): in reset TRK = 1, CLKC = 0, DN/UP = 0, valid = 0, and no valid for the cut conversion |
-| first conversion after reset | tracked at least 2 T after release, and its code (of an input set during reset) leaves with valid, after the power-on reset and after both cut conversions |
+| reset in a conversion | reset 0.3 cycle after the fifth strobe and after the tenth (before valid): in reset TRK = 0 (the samplers hold), CLKC = 0, DN/UP = 0, valid = 0, TRK never rises, and no valid for the cut conversion |
+| first conversion after reset | tracked 2 T or 3 T from the first falling edge after release, and its code (of an input set during reset) leaves with valid, after the power-on reset and after both cut conversions |
 
 Inputs, common mode 0.5 V: both full-scale ends (the middle and the outer edge of codes 0 and
 1023), over-range of 1.1 V on both sides, mid-scale (+-0.5 LSB), and both sides (+-0.25 LSB) of
@@ -60,7 +60,7 @@ were not printed, and `failures = N` last.
 
 ## Figures
 
-Command `signoff sim signoff/eucsar.toml logic --corner tt` (RTL, no extraction; 7 s):
+Command `signoff sim signoff/eucsar.toml logic --corner tt` (RTL, no extraction; 3.6 s on a machine busy with two other runs):
 
 | figure | value |
 |---|---|
@@ -68,10 +68,11 @@ Command `signoff sim signoff/eucsar.toml logic --corner tt` (RTL, no extraction;
 | failures | 0 |
 | conversions (codes checked against their inputs) | 2059 |
 | LSB from the model's nominal parameters (bench.log) | 1889.28 uV |
-| first conversion after reset, tracked after release (bench.log) | 233.3 ns after the power-on reset, 212.5 ns for a release just before a rising edge, 287.5 ns just after one |
+| first conversion after reset, tracked (bench.log) | 166.7 ns from 66.7 ns after the power-on reset's release, 166.7 ns from 45.8 ns for a release just before a rising edge, 250.0 ns from 37.5 ns just after one |
 
 So the first conversion after reset (doc/design.md, "Reset and the first conversion") tracks for
-at least 2.5 cycles and is kept.
+two cycles when rst_n is released in the clock's low half and three in its high half, and is
+kept.
 
 ## Planted fault 4
 
@@ -91,14 +92,15 @@ every row, convert included, so it was not run to its end here.
 
 ## Tests
 
-tests/test_logic.py (`python -m pytest -q tests/test_logic.py`, about 16 s): the count reader on
+tests/test_logic.py (`python -m pytest -q tests/test_logic.py`, about 7 s): the count reader on
 known output and on empty, cut, garbled, negative, doubled and misnamed lines; an Icarus compile
 error, a `$fatal` run and a run without its count line give no figure; the reset test counts 9 on
 a stand-in sequencer with dout[3] X and nup undriven, naming those nine bits, and 0 on the
 sequencer; the checker reads 0 failures on the sequencer with an ideal stand-in model, 2058 (every
 tracking phase but the three after a reset) on a sequencer that holds TRK one falling edge longer
-(valid delayed a cycle, so thirteen cycles a conversion), and exactly 1 when the stand-in's offset
-is 1 pV.
+(valid delayed a cycle, so thirteen cycles a conversion), 21 on a sequencer whose reset sets TRK
+(in each of the three resets TRK rises in reset, stands at 1 at five samples, and the first
+conversion tracks from the reset), and exactly 1 when the stand-in's offset is 1 pV.
 
 ## Not covered
 
