@@ -5,9 +5,10 @@ digitises the multiplexed channels of a biopotential acquisition chip in a weara
 Full scale is 2.0 Vpp differential, set by a 1.0 V reference at any supply from 1.08 to 1.32 V,
 and the input common mode is 0.5 V. The capacitor array uses split-MSB, discharge-only
 switching: the MSB capacitor is split into a bank that starts at VREF and can only discharge and
-a bank that starts at VSS and can only charge, so every down-transition draws nothing from the
-reference, and a single unit (C0) switched on one side resolves the last bit without a dummy
-capacitor or a half reference.
+a bank that starts at VSS and can only charge, so a down-transition only discharges a capacitor,
+and VREF restores that charge when the steps are cleared at the end of the conversion. A single
+unit (C0) switched on one side resolves the last bit without a dummy capacitor or a half
+reference.
 
 ```
  VINP -200R-> [bootstrap P] --TOPP--+-----------------------------+

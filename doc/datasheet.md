@@ -18,16 +18,19 @@ VSS and can only be charged to VREF. This is the split-MSB, discharge-only schem
 capacitor of a conventional array is split between the two banks.
 
 The first strobe compares the held input directly and gives D9. After each decision the side
-whose top plate is higher discharges the next v-bank group and the lower side charges the
-g-bank group of the same weight. The differential residue then falls by VREF/2^k at step k
-while the common mode stays at 0.5 V, and every down-transition draws nothing from VREF. After
-D1, the one C0 unit of the higher side alone is discharged. That 1 LSB step resolves D0 without
-a dummy-switched unit or a half reference. The code is D9..D0 in offset binary, 512 at zero
-input. 1 LSB is VREF/512 scaled by C_T/(C_T + Cp), where C_T is the drawn array's 3.46 pF (512
-units of 6.32 fF, each with about 0.43 fF of the top plate's wiring over it) and Cp the rest of
-the top plate's load, about 131 fF (20 fF of the array's own wiring, 111 fF of the samplers, the
-comparator and the wires between them), so about 1.88 mV differential, and full scale about
-1.93 Vpp.
+whose top plate is higher discharges the next v-bank group and the lower side charges the g-bank
+group of the same weight. The differential residue then falls by VREF/2^k at step k while the
+common mode stays at 0.5 V. A down-transition only discharges a v-bank group to VSS, but VREF is
+still loaded at every step: the top plates float while the converter steps, so when a group's
+bottom plate falls the plate falls with it, and every capacitor whose bottom plate is still at
+VREF draws charge from it. VREF restores the discharged groups' charge when every step is
+cleared as TRK rises, while the plates track. After D1, the one C0 unit of the higher side alone
+is discharged. That 1 LSB step resolves D0 without a dummy-switched unit or a half reference.
+The code is D9..D0 in offset binary, 512 at zero input. 1 LSB is VREF/512 scaled by C_T/(C_T +
+Cp), where C_T is the drawn array's 3.46 pF (512 units of 6.32 fF, each with about 0.43 fF of
+the top plate's wiring over it) and Cp the rest of the top plate's load, about 131 fF (20 fF of
+the array's own wiring, 111 fF of the samplers, the comparator and the wires between them), so
+about 1.88 mV differential, and full scale about 1.93 Vpp.
 
 The comparator is preamp 1 (a 56 um / 0.3 um PMOS pair in deep weak inversion with rppd loads)
 into preamp 2 into a PMOS-input StrongARM latch with an SR hold stage. A delayed copy of the
@@ -40,7 +43,7 @@ is chosen once per part at 27 C and 1.2 V and then held.
 | pin | direction | function |
 |---|---|---|
 | VINP, VINN | analog in | differential input, 0.5 V common mode, 2.0 Vpp full scale; drive through up to 200 ohm a side |
-| VREF | supply in | 1.0 V reference, the same at every VDD; loaded only while the g-bank charges |
+| VREF | supply in | 1.0 V reference, the same at every VDD; loaded at every DAC step, and most of all when the steps are cleared as tracking starts |
 | VDD, VSS | supply | 1.08 to 1.32 V, and ground |
 | TRK | digital in | high: the samplers track; falling edge: the sampling instant; low: the samplers hold and their bootstrap capacitors charge |
 | CLKC | digital in | comparator strobe; the latch decides on the rising edge |
@@ -230,7 +233,7 @@ From the power bench in the CI run above: 8 conversions at tt, 1 MS/s, the -0.5 
 | part | uW | from |
 |---|---|---|
 | VDD, analog (comparator, bias, samplers, DAC switch drivers) | 16.379 | extracted |
-| VREF (the g-bank's charge and the bottom plates' wiring) | 4.001 | extracted |
+| VREF (the arrays' charge at every step and as the steps are cleared, with the bottom plates' wiring) | 4.001 | extracted |
 | analog total | 20.380 | extracted |
 | sequencer, sequential cells | 4.077 | routed, activity of the same 8 conversions |
 | sequencer, combinational cells | 2.178 | routed |
@@ -247,6 +250,12 @@ read 18.37 uW (VREF 2.53 uW); the drawn array's bottom plates, which couple to o
 through the tracks under them, take VREF to 4.00 uW, and the drawn sampler's nodes add about
 0.5 uW on VDD (doc/layout.md, the converter on the drawn blocks). The analog total is 2.4 uW
 above the architecture's 18 uW block budget, and the sequencer 3.2 uW above its 6 uW.
+
+Most of the reference charge flows as the steps are cleared: in the power bench's 8 conversions
+at tt, 0.63 of VREF's charge flows between 3 ns before TRK rises and 150 ns after it (a copy of
+the bench's deck at commit 2d551cf, run by hand with VREF's current written out; extracted). A
+reference source and its decoupling must restore that charge within the two cycles of tracking,
+before the next sample is taken.
 
 ## Known limits
 
