@@ -237,6 +237,7 @@ def deck(conversions, trim_code=8, power_window=None, start_phase_deg=START_PHAS
         "+ " + " ".join(pins[19:]) + " eucsar",
         "",
     ]
+    # from a supply ramp the plates start where the unpowered circuit leaves them (about 0 V)
     if supply_ramp_s is None:
         lines += [
             "* At time zero the samplers hold, so the top plates float and their DC level is set by",
