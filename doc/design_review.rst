@@ -243,45 +243,48 @@ comparator, and the project writes no check that signoff makes.
 Bench times
 -----------
 
-From the CI run of commit 650798f (`.ci/run` on a fresh clone with an empty HOME, 8 cores, idle
+From the CI run of commit c0401e1 (`.ci/run` on a fresh clone with an empty HOME, 8 cores, idle
 but for the run, one ngspice thread a run, all benches side by side), which ended SIGNOFF PASS
 for all four configurations with every analog block drawn and extracted. The whole run took
-17.7 min of wall time and 104.5 CPU-min (user and system time of `.ci/run`), against 30 min and
+17.0 min of wall time and 105.6 CPU-min (user and system time of `.ci/run`), against 30 min and
 150 CPU-min. Each bench's wall span comes from its run folders, and the command benches print
 their own CPU time with their simulators' (scripts/bench_times.py, printed at the end of the CI
 log). The decks that signoff runs itself print none; each is one ngspice thread, so its CPU time
 is at most its wall span. The configurations run one after another: signoff/bootstrap.toml took
-about 1 min, signoff/cdac.toml and signoff/comparator.toml about 20 s each, and
+about 1 min, signoff/cdac.toml and signoff/comparator.toml about 10 s each, and
 signoff/eucsar.toml 15 min.
 
 =============================  ============  ==========  ==================
 bench                          wall minutes  CPU-min     CPU, a run
 =============================  ============  ==========  ==================
-enob (150 runs and 1)          11.03         19.81       7.9 s
-convert (3 corners x 4)        10.48         42.79       14.3 min a corner
-sampler (slow)                 3.92          (deck)
-trim (90 runs)                 3.40          22.66       15.1 s
-power (tt)                     3.02          3.02
-recovery (slow)                2.51          (deck)
-oxide (3 corners)              0.80          (deck)
+enob (150 runs and 1)          10.51         19.43       7.7 s
+convert (3 corners x 4)        9.93          42.39       14.1 min a corner
+sampler (slow)                 3.65          (deck)
+trim (90 runs)                 2.96          20.02       13.3 s
+power (tt)                     2.66          2.66
+first_conversion (3 corners)   2.41          5.42        1.8 min
+recovery (slow)                2.34          (deck)
+oxide (3 corners)              0.71          (deck)
 fault bias_startup_gate        0.36          (deck)
-fault cdac_group_wiring        0.18          0.13
-startup (3 corners)            0.18          (deck)
-noise (3 corners)              0.12          (deck)
+startup (3 corners)            0.22          (deck)
+fault cdac_group_wiring        0.17          0.12
+noise (3 corners)              0.08          (deck)
 fault logic_c0_lower_side      0.05          0.04
 logic                          0.04          0.04
-comparator noise (3 corners)   0.07          (deck)
-fault layout_crossed_quadrant  0.05          (deck)
+comparator noise (3 corners)   0.08          (deck)
+fault layout_crossed_quadrant  0.07          (deck)
 =============================  ============  ==========  ==================
 
 The drawn blocks' own configurations add little: the extraction of the drawn array takes about a
 second (R23), signoff/bootstrap.toml's oxide runs and fault 6 about 30 s each, and
 signoff/cdac.toml's weights deck 2 s for three corners. With every block extracted, a convert
-corner took less CPU than in the earlier runs (14.3 against 17.4 CPU-min), and an enob run less
-(7.9 against 9.85 s); those runs were on other machines, so the figures compare only roughly
+corner took less CPU than in the earlier runs (14.1 against 17.4 CPU-min), and an enob run less
+(7.7 against 9.85 s); those runs were on other machines, so the figures compare only roughly
 (the same CI took 10.7 min and 61.5 CPU-min on one idle machine and 21.5 min and 131.8 CPU-min on
-another). A trim run stays above the architecture's 10 s (signoff/pending, ``ci.time``). The CI run of
-commit b3857a8, with the first drawing of the sampler, gave 16.9 min and 99.0 CPU-min.
+another). A trim run stays above the architecture's 10 s (signoff/pending, ``ci.time``). The
+first_conversion bench, added with R24, costs 5.4 CPU-min. The CI run of commit 650798f, before
+it, gave 17.7 min and 104.5 CPU-min, and that of commit b3857a8, with the first drawing of the
+sampler, 16.9 min and 99.0 CPU-min.
 
 Earlier runs, with the arrays and samplers as schematics: commit 0d837a8 took 21.5 min and 131.8
 CPU-min, commit dfd9e6e 24.2 min and 135.4 CPU-min with two ngspice runs of the crossings beside

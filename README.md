@@ -23,8 +23,8 @@ reference.
 
 ## Results
 
-Figures from the CI run of commit 650798f (`.ci/run` on a fresh clone with an empty HOME, on an
-idle 8-core machine, 2026-12-25), which ended SIGNOFF PASS for all four configurations in
+Figures from the CI run of commit c0401e1 (`.ci/run` on a fresh clone with an empty HOME, on an
+idle 8-core machine, 2026-12-26), which ended SIGNOFF PASS for all four configurations in
 signoff/. Every analog block is drawn and simulated from its extracted layout: the comparator
 and bias (layout/comparator.py, layout/bias.py), the two capacitor arrays (layout/cdac.py) and
 the two samplers (layout/bootstrap.py). Only the wires between the blocks are still estimates
@@ -42,20 +42,21 @@ doc/failures/ give the runs behind them.
 | comp_noise (<= 600 uV) | noise_uv | 141.1 | 119.6 | 163.1 | extracted |
 | sampler_sfdr (>= 70 dB at slow) | sfdr_db | | 96.24 | | extracted |
 | bias_startup (<= 2 us) | t_start_us | 0.569 | 0.695 | 0.497 | extracted |
-| power (<= 60 uW; stretch 30 uW) | total_uw | 29.548 | | | extracted, and the routed sequencer (9.169) |
+| power (<= 60 uW; stretch 30 uW) | total_uw | 29.615 | | | extracted, and the routed sequencer (9.235) |
 | logic_bench, logic_reset (0) | failures, reset_unknowns | 0, 0 | | | RTL |
-| flow_setup_slack, flow_hold_slack (>= 0), flow_violations (0) | ns, ns, count | 0.557, 0.076, 0 | | | routed |
+| flow_setup_slack, flow_hold_slack (>= 0), flow_violations (0) | ns, ns, count | 0.609, 0.090, 0 | | | routed |
 | recovery_wrong_decisions (own row, 0 at slow) | count | | 0 | | extracted |
 | oxide_over_vdd (own row, <= 100 mV) | oxide_over_vdd_mv | 47.67 | 47.95 | 47.86 | extracted |
 | tail_vsd (own row, >= 100 mV) | tail_vsd_mv | 343.3 | 161.1 | 526.6 | extracted |
+| first_conversion_error (own row, <= 1 LSB: the first code after a power-on reset against the two after it) | first_code_error_lsb | 0 | 0 | 0 | extracted |
 | weight_error (own row of signoff/cdac.toml, <= 0.1 LSB) | weight_error_lsb | 0.0169 | 0.0155 | 0.0185 | extracted array |
 | oxide_over_vdd_drawn (own rows of signoff/bootstrap.toml, <= 100 mV; also ff, 1.08 V, 85 C: 41.56) | oxide_over_vdd_mv | 47.66 | 47.94 | 47.86 | extracted sampler, schematic load |
 
 All six planted faults were caught. The drawn blocks, with their size: comparator 132.5 x 185.4
 um, bias 110.3 x 67.9 um, capacitor array (one side) 137.4 x 109.4 um, sampler (one side) 86.7 x
-42.7 um. The run took 17.7 min and 104.5 CPU-min. signoff/pending lists three items that no row
-judges: the routed sequencer's 9.17 uW against its 6 uW block budget, the analog part's 20.38 uW
-against its 18 uW (the drawn array's bottom-plate coupling), and a trim run's 15.1 s of CPU
+42.7 um. The run took 17.0 min and 105.6 CPU-min. signoff/pending lists three items that no row
+judges: the routed sequencer's 9.24 uW against its 6 uW block budget, the analog part's 20.38 uW
+against its 18 uW (the drawn array's bottom-plate coupling), and a trim run's 13.3 s of CPU
 against the architecture's 10 s.
 
 ## Commands
@@ -71,6 +72,7 @@ against the architecture's 10 s.
 | `make inl CORNER=fast` | INL and DNL from a slow ramp through the model, noise off (doc/model.md) |
 | `make enob-draws CORNER=fast` | the model's ENOB over 200 capacitor draws (doc/model.md) |
 | `make crossings` | the short benches at the crossings and the overload run, once, outside CI (doc/crossings.md); `BENCHES="sampler oxide"` picks benches |
+| `make long-reset` | the first conversion after 100 us of reset at ff, 1.08 V, 85 C, once, outside CI (doc/design.md, reset and the first conversion) |
 
 On a fresh machine `make demo` and `make check` each do all their own set-up. CI runs
 `.ci/run`, which installs what the checks use and then calls `make check`.

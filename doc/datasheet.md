@@ -130,7 +130,7 @@ checks that no output is unknown after reset.
 
 ## Performance
 
-Every figure below comes from the CI run of commit 650798f (`.ci/run` on a fresh clone with an
+Every figure below comes from the CI run of commit c0401e1 (`.ci/run` on a fresh clone with an
 empty HOME), which ended SIGNOFF PASS for every configuration in signoff/. In that run every
 analog block is simulated from its drawn and extracted layout ("extracted" below); only the
 wires between the blocks are estimates. The model's figures come from the real-number model,
@@ -150,15 +150,16 @@ stand beside these in doc/layout.md (the converter on the drawn blocks).
 | comparator input-referred noise, estimated from .noise (<= 600 uV rms) | noise_uv | 141.1 | 119.6 | 163.1 | extracted |
 | sampler SFDR, full-scale near-Nyquist sine through 200 ohm, slow, 1.08 V, -40 C (>= 70 dB) | sfdr_db | | 96.24 | | extracted |
 | bias start-up from a supply ramp of 1 us or 1 ms, the worse (<= 2 us) | t_start_us | 0.569 | 0.695 | 0.497 | extracted |
-| power at 1 MS/s, analog plus the routed sequencer (<= 60 uW; stretch 30 uW) | total_uw | 29.548 | | | extracted and routed |
+| power at 1 MS/s, analog plus the routed sequencer (<= 60 uW; stretch 30 uW) | total_uw | 29.615 | | | extracted and routed |
 | sequencer self-checking bench (0 failures) | failures | 0 | | | RTL with the model |
 | reset test in Icarus (0 unknown outputs) | reset_unknowns | 0 | | | RTL |
-| sequencer setup slack, worst of slow and fast libraries, 5 % derate (>= 0) | setup_slack_ns | 0.557 | | | routed |
-| sequencer hold slack, the same (>= 0) | hold_slack_ns | 0.076 | | | routed |
+| sequencer setup slack, worst of slow and fast libraries, 5 % derate (>= 0) | setup_slack_ns | 0.609 | | | routed |
+| sequencer hold slack, the same (>= 0) | hold_slack_ns | 0.090 | | | routed |
 | detailed-route violations (0) | route_violations | 0 | | | routed |
 | comparator recovery from a +1 V residue to -0.25 LSB, both orders (own row, 0 at slow) | wrong_decisions | | 0 | | extracted |
 | largest sampler oxide voltage above VDD (own row, <= 100 mV) | oxide_over_vdd_mv | 47.7 | 48.0 | 47.9 | extracted |
 | preamp 1 tail V_SD (own row, >= 100 mV) | tail_vsd_mv | 343.3 | 161.1 | 526.6 | extracted |
+| first code after a power-on reset against the two after it, 0.9 V differential (own row, <= 1 LSB) | first_code_error_lsb | 0 | 0 | 0 | extracted |
 | largest group weight error of the drawn array against its binary share (own row, <= 0.1 LSB) | weight_error_lsb | 0.0169 | 0.0155 | 0.0185 | extracted array |
 | sampler oxide, the drawn sampler into schematic arrays (own row, <= 100 mV; 41.56 at ff, 1.08 V, 85 C) | oxide_over_vdd_mv | 47.7 | 47.9 | 47.9 | extracted sampler |
 
@@ -235,11 +236,11 @@ From the power bench in the CI run above: 8 conversions at tt, 1 MS/s, the -0.5 
 | VDD, analog (comparator, bias, samplers, DAC switch drivers) | 16.379 | extracted |
 | VREF (the arrays' charge at every step and as the steps are cleared, with the bottom plates' wiring) | 4.001 | extracted |
 | analog total | 20.380 | extracted |
-| sequencer, sequential cells | 4.077 | routed, activity of the same 8 conversions |
-| sequencer, combinational cells | 2.178 | routed |
-| sequencer, clock cells | 2.914 | routed |
-| sequencer total | 9.169 | routed |
-| total | 29.548 | |
+| sequencer, sequential cells | 4.033 | routed, activity of the same 8 conversions |
+| sequencer, combinational cells | 2.188 | routed |
+| sequencer, clock cells | 3.014 | routed |
+| sequencer total | 9.235 | routed |
+| total | 29.615 | |
 
 The power bench measures the supplies, not the blocks. The block benches at tt give the split
 (doc/design.md): the bias draws 1.07 uA, about 1.3 uW (startup bench, schematic), the preamp
@@ -259,10 +260,10 @@ before the next sample is taken.
 
 ## Known limits
 
-- The sequencer takes 9.17 uW routed against its 6 uW budget. Its 18 DAC-step registers,
+- The sequencer takes 9.24 uW routed against its 6 uW budget. Its 18 DAC-step registers,
   written and cleared once a conversion, take 2.8 uW of it (doc/failures/sequencer-power.md).
 - The analog part takes 20.38 uW against its 18 uW budget, 1.5 uW of it the drawn array's
-  bottom-plate coupling charged from VREF. The total, 29.55 uW, is 0.45 uW inside the 30 uW
+  bottom-plate coupling charged from VREF. The total, 29.62 uW, is 0.38 uW inside the 30 uW
   stretch row.
 - Only the wires between the blocks are estimates (5 fF on each top plate, 20 fF on VBP); the
   blocks are not yet placed together as one drawn macro.

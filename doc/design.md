@@ -115,8 +115,9 @@ hot, low-supply crossing (ff with bcs passives, 1.08 V, 85 C): two conversions a
 | power-up, fast | 991 | 991, 991 | 0 |
 | 100 us reset, ff, bcs, 1.08 V, 85 C (`make long-reset`, 13 min) | 1018 | 1018, 1018 | 0 |
 
-The power-up rows come from `signoff sim signoff/eucsar.toml first_conversion --corner X`, and
-all four from commit 2d551cf.
+All four rows come from commit 2d551cf, the power-up rows from `signoff sim
+signoff/eucsar.toml first_conversion --corner X`; the CI run of commit c0401e1 read the same
+power-up codes.
 
 The earlier sequencer, which tracked through reset, and how it was found are in
 doc/failures/sequencer-reset-tracking.md.
