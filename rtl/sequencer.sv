@@ -8,7 +8,7 @@
 // the registers that change, their enables all launched on falling edges. The DAC steps hand on
 // a token (the step written next follows the last one written), valid holds TRK through cycle
 // 12, and a 2-bit count clocked only after reset times the idle cycles before the first
-// conversion. Reset holds the samplers in hold, where their bootstrap capacitors charge, and
+// conversion. Reset puts the samplers in hold, where their bootstrap capacitors charge, and
 // TRK rises on the first falling edge after release.
 module sequencer (
     input  logic       clk,
