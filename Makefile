@@ -115,8 +115,8 @@ check: all test signoff
 crossings: all
 	sh crossings/run.sh
 
-# once, outside CI: the first conversion after 100 us of reset at ff, bcs, 1.08 V, 85 C, where a
-# sampler's boost leaks fastest; recorded in doc/design.md
+# once, outside CI: the first conversion after 100 us of reset at the fast, hot, low-supply
+# crossing (ff, bcs, 1.08 V, 85 C); recorded in doc/design.md
 long-reset: all
 	signoff sim crossings/crossings.toml long_reset --corner fast --at vdd=1.08 --out $(BUILD)/long-reset
 
